@@ -1,0 +1,68 @@
+# aitrx: the receiver's commands. Figures come from `signoff sim` (one bench, one
+# corner) and the whole sign-off from `signoff run`; both need the venv below for
+# the measurement scripts (numpy, scipy) that the benches run after ngspice.
+#
+#   make rx CORNER=tt_27 RATE=1G [SPACING=50]   PRBS-7 through the coil pair
+#   make hyst CORNER=ss_1v08_m20                slow ramp: trip points, hysteresis
+#   make mc                                     fixed-seed mismatch of offset and hysteresis
+#   make selftest                               the self-test controller's Icarus bench
+#   make test                                   pytest, the Icarus bench, then signoff run
+
+SHELL    := /bin/bash
+CONFIG   := signoff/aitrx.toml
+CORNER   ?= tt_27
+RATE     ?= 1G
+SPACING  ?= 50
+SAMPLES  ?= 50
+VENV     := .venv
+PYTHON   ?= python3
+
+export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)/python
+export PDK        ?= ihp-sg13g2
+
+rate_gbps = $(patsubst %G,%,$(RATE))
+
+.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet generated clean
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+rx: setup
+	signoff sim $(CONFIG) rx --corner $(CORNER) --at rate_gbps=$(rate_gbps) --at spacing_um=$(SPACING)
+
+hyst: setup
+	signoff sim $(CONFIG) hyst --corner $(CORNER)
+
+mc: setup
+	signoff sim $(CONFIG) mc --corner tt_27 --samples $(SAMPLES)
+
+selftest:
+	$(MAKE) -C tb
+
+pytest: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+test: pytest selftest signoff
+
+# generated bench includes, committed with their generators
+generated: setup
+	$(VENV)/bin/python -m aitrx.coil > benches/link.inc
+	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
+
+# parts of the specification not built yet: each names its row in signoff/pending
+layout pex:
+	@echo "make $@: not built yet; see 'aitrx:layout' in signoff/pending" >&2; exit 1
+flow:
+	@echo "make flow: not built yet; see 'aitrx:flow' in signoff/pending" >&2; exit 1
+model:
+	@echo "make model: not built yet; see 'aitrx:model' in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

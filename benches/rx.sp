@@ -1,0 +1,96 @@
+aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
+* The Tx chiplet (bench only): the kit's sg13g2_inv_16, behind an sg13g2_inv_4
+* for a real edge, on its own supply {vdd_tx}, drives Ltx against a node held at
+* vdd_tx/2 by an ideal source of the Tx chiplet, so the Tx current reverses at
+* every data edge and the Rx coil sees one pulse per transition of either sign
+* (review finding R2). The Tx supply never counts in supply_ma (R9): that is the
+* receiver's vdd source, which also feeds the 50 uA bench current into ibias.
+*
+* k is set at each corner with one scaling step: a probe run over the lead-in
+* measures both pulse signs at v(coilp) - v(coiln) (R6) with k = kprobe, and the
+* full run uses k60 * M(spacing) / M(50 um), where k60 makes the smaller sign
+* 60 mV at 50 um. Figures come from aitrx.measure (post script).
+
+.param rate_gbps = 1
+.param spacing_um = 50
+.param ui = {1e-9 / rate_gbps}
+.param kprobe = 0.05
+.param kc = 0.05
+
+.include $ROOT/benches/link.inc
+.include $ROOT/benches/prbs7.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/aitrx_rx.spice
+
+.csparam t0c = {t0_ui * ui}
+.csparam uic = {ui}
+.csparam tstopc = {(t0_ui + nbits + 2) * ui}
+.csparam vddc = {vdd}
+.csparam ratec = {rate_gbps}
+.csparam mratioc = {mratio}
+.csparam kprobec = {kprobe}
+
+* Tx chiplet
+vddtx vtx 0 {vdd_tx}
+vmid vmidtx 0 {vdd_tx / 2}
+xd1 dinb din vtx 0 sg13g2_inv_4
+xd2 txo dinb vtx 0 sg13g2_inv_16
+ltx txo txl {ltx}
+rtx txl vmidtx {rtx}
+
+* Rx coil, outside the core
+lrx coilp rxl {lrx}
+rrx rxl coiln {rrx}
+kx ltx lrx {kc}
+
+* receiver, test mode off
+vdd vdd 0 {vdd}
+ib vdd ibias 50u
+vlo lo 0 0
+xdut coilp coiln rxd ibias lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+crxd rxd 0 20f
+* start the comparator low (data idles low; the ramp starts at -80 mV): a failed or
+* symmetric operating point would leave the latch metastable
+.ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
+
+.control
+set num_threads=1
+if mratioc < 0
+  echo "rx: spacing_um has no entry in benches/link.inc"
+  quit 1
+end
+save v(coilp) v(coiln) v(rxd) i(vdd)
+* probe: the lead-in's first rising edge (after idle) and first falling edge (after 7 ones)
+let tprobe = t0c + 8 * uic
+tran 2p $&tprobe
+let vd = v(coilp) - v(coiln)
+let ta = t0c
+let tb = t0c + uic
+meas tran ppos max vd from=$&ta to=$&tb
+let ta = t0c + 7 * uic
+let tb = t0c + 8 * uic
+meas tran pneg min vd from=$&ta to=$&tb
+let k60 = kprobec * 0.06 / min(ppos, -pneg)
+let kuse = k60 * mratioc
+echo "k60 = $&k60"
+alterparam kc = $&kuse
+reset
+tran 2p $&tstopc 0 5p
+let vd = v(coilp) - v(coiln)
+let ta = t0c
+let tb = t0c + uic
+meas tran pulse_pos max vd from=$&ta to=$&tb
+let ta = t0c + 7 * uic
+let tb = t0c + 8 * uic
+meas tran pulse_neg min vd from=$&ta to=$&tb
+let pulse_pos_mv = pulse_pos * 1000
+let pulse_neg_mv = -pulse_neg * 1000
+echo "pulse_pos_mv = $&pulse_pos_mv"
+echo "pulse_neg_mv = $&pulse_neg_mv"
+echo "ui=$&uic" > rx.meta
+echo "t0=$&t0c" >> rx.meta
+echo "vdd=$&vddc" >> rx.meta
+echo "rate_gbps=$&ratec" >> rx.meta
+write rx.raw v(coilp) v(coiln) v(rxd) i(vdd)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""aitrx: link model and measurements for the aitrx inductive-link receiver."""

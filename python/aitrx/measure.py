@@ -1,0 +1,335 @@
+"""Measurements of the aitrx benches, from ngspice raw files.
+
+    python3 -m aitrx.measure rx   [DIR]   bit errors, delay, width spread, supply, energy
+    python3 -m aitrx.measure hyst [DIR]   trip points, hysteresis, offset, hold margin
+
+DIR defaults to $SIGNOFF_DIR, the run folder that signoff gives a post script.
+DIR holds the bench's raw file (rx.raw, hyst.raw) and its meta file (rx.meta,
+hyst.meta: lines of name=value that the deck echoes). Figures are printed as
+"name = value". A measurement that cannot be made raises MeasureError and the
+command exits non-zero: a truncated file, a missing signal, fewer than 127
+compared bits, a pulse with no output crossing (delay, width), trip points in
+the wrong order. A missed pulse is a bit error, not a refusal: the
+bit errors are printed before delay and width refuse.
+"""
+import os
+import struct
+import sys
+
+import numpy as np
+
+from . import prbs
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- raw files
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ascii, real, one plot) into {name: array}."""
+    try:
+        with open(path, "rb") as f:
+            data = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    header = {}
+    names = []
+    pos = 0
+    mode = None
+    while True:
+        end = data.find(b"\n", pos)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends early")
+        line = data[pos:end].decode("latin-1").rstrip("\r")
+        pos = end + 1
+        if line.startswith("Binary:"):
+            mode = "binary"
+            break
+        if line.startswith("Values:"):
+            mode = "ascii"
+            break
+        if line.startswith("Variables:"):
+            nvar = int(header.get("No. Variables", "0"))
+            for _ in range(nvar):
+                end = data.find(b"\n", pos)
+                if end < 0:
+                    raise MeasureError(f"{path}: variable list ends early")
+                parts = data[pos:end].decode("latin-1").split()
+                pos = end + 1
+                if len(parts) < 3:
+                    raise MeasureError(f"{path}: unreadable variable line {parts}")
+                names.append(parts[1].lower())
+            continue
+        if ":" in line:
+            key, val = line.split(":", 1)
+            header[key.strip()] = val.strip()
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path}: complex data is not read here")
+    try:
+        nvar = int(header["No. Variables"])
+        npts = int(header["No. Points"])
+    except (KeyError, ValueError) as e:
+        raise MeasureError(f"{path}: header lacks variable or point count") from e
+    if nvar != len(names) or nvar == 0 or npts == 0:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {nvar} declared, {npts} points")
+    if mode == "binary":
+        need = 8 * nvar * npts
+        body = data[pos:pos + need]
+        if len(body) < need:
+            raise MeasureError(f"{path}: truncated, {len(body)} of {need} data bytes")
+        arr = np.frombuffer(body, dtype="<f8").reshape(npts, nvar)
+    elif mode == "ascii":
+        tokens = data[pos:].decode("latin-1").split()
+        vals = []
+        i = 0
+        for _ in range(npts):
+            if i + nvar + 1 > len(tokens):
+                raise MeasureError(f"{path}: truncated, {len(vals)} of {npts} points")
+            vals.append([float(x.split(",")[0]) for x in tokens[i + 1:i + 1 + nvar]])
+            i += nvar + 1
+        arr = np.array(vals)
+    else:
+        raise MeasureError(f"{path}: no data section")
+    out = {n: arr[:, j].copy() for j, n in enumerate(names)}
+    t = out.get("time")
+    if t is not None and np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return out
+
+
+def read_meta(path):
+    meta = {}
+    try:
+        with open(path) as f:
+            for line in f:
+                line = line.strip()
+                if not line:
+                    continue
+                if "=" not in line:
+                    raise MeasureError(f"{path}: unparsed line {line!r}")
+                k, v = line.split("=", 1)
+                meta[k.strip()] = float(v)
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    return meta
+
+
+def signal(raw, *names):
+    for n in names:
+        if n.lower() in raw:
+            return raw[n.lower()]
+    raise MeasureError(f"none of {names} in the raw file")
+
+
+# ---------------------------------------------------------------- crossings
+
+def crossings(t, v, level):
+    """Times and directions (+1 rising, -1 falling) where v crosses level, interpolated."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    dirs = []
+    for i in idx:
+        v0, v1 = v[i], v[i + 1]
+        f = (level - v0) / (v1 - v0) if v1 != v0 else 0.0
+        times.append(t[i] + f * (t[i + 1] - t[i]))
+        dirs.append(1 if v1 > v0 else -1)
+    return np.array(times), np.array(dirs, dtype=int)
+
+
+def interp(t, v, at):
+    return float(np.interp(at, t, v))
+
+
+# ---------------------------------------------------------------- rx
+
+def data_edges(bits, t0, ui, idle=0):
+    """(bit index, time, direction) of each data transition; bit k starts at t0 + k*ui."""
+    edges = []
+    prev = idle
+    for k, b in enumerate(bits):
+        if b != prev:
+            edges.append((k, t0 + k * ui, 1 if b > prev else -1))
+        prev = b
+    return edges
+
+
+def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JUDGED,
+               ivdd=None, rate_gbps=None):
+    """Figures of one rx run. bits: lead-in then judged bits; rxd should follow them."""
+    if len(bits) < lead + judged:
+        raise MeasureError("fewer bits than lead-in plus judged")
+    th = vdd / 2
+    ct, cd = crossings(t, rxd, th)
+    edges = data_edges(bits, t0, ui)
+    # latency from the clean lead-in edges: data edge to the first rxd crossing of its sign
+    lats = []
+    for k, te, d in edges:
+        if k >= lead:
+            break
+        nxt = [x for x, dd in zip(ct, cd) if x > te and dd == d and x < te + 3 * ui]
+        if nxt:
+            lats.append(nxt[0] - te)
+    notes = []
+    if lats:
+        lat = float(np.median(lats))
+    else:
+        lat = 0.5 * ui
+        notes.append("no output crossing in the lead-in: latency taken as ui/2")
+    # bit errors: rxd at each judged bit's centre, delayed by the latency
+    errors = 0
+    compared = 0
+    for k in range(lead, lead + judged):
+        ts = t0 + (k + 0.5) * ui + lat
+        if ts > t[-1]:
+            break
+        got = 1 if interp(t, rxd, ts) > th else 0
+        errors += int(got != bits[k])
+        compared += 1
+    if compared < judged:
+        raise MeasureError(f"only {compared} of {judged} bits could be compared")
+    fig = {"bit_errors": errors, "latency_ps": lat * 1e12}
+    # supply over the judged bits
+    t_a, t_b = t0 + lead * ui, t0 + (lead + judged) * ui
+    if ivdd is not None:
+        m = (t >= t_a) & (t <= t_b)
+        # trapezoidal mean of the current drawn from the supply
+        tt, ii = t[m], ivdd[m]
+        i_avg = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
+        fig["supply_ma"] = i_avg * 1e3
+        if rate_gbps:
+            fig["energy_pj_per_bit"] = vdd * i_avg * 1e3 / rate_gbps
+    # per-edge pulse peak and its output crossing (judged edges only)
+    judged_edges = [(k, te, d) for k, te, d in edges if lead <= k < lead + judged]
+    peaks = []
+    delays = {1: [], -1: []}
+    cross_of = []
+    for k, te, d in judged_edges:
+        m = (t >= te) & (t <= te + ui)
+        if not np.any(m):
+            raise MeasureError(f"no samples after the edge of bit {k}")
+        seg = d * vin[m]
+        j = int(np.argmax(seg))
+        tp = t[m][j]
+        peaks.append((d, float(seg[j])))
+        hit = [x for x, dd in zip(ct, cd) if dd == d and te < x <= te + lat + ui / 2]
+        cross_of.append(hit[0] if hit else None)
+        if hit:
+            delays[d].append(hit[0] - tp)
+    pos = [p for d, p in peaks if d > 0]
+    neg = [p for d, p in peaks if d < 0]
+    if pos and neg:
+        fig["pulse_min_mv"] = min(min(pos), min(neg)) * 1e3
+    missing = [k for (k, _, _), c in zip(judged_edges, cross_of) if c is None]
+    fig["_notes"] = notes
+    if missing:
+        fig["_refused"] = (f"{len(missing)} pulses with no output crossing (bits {missing[:8]}): "
+                           "delay and width are not measured")
+        return fig
+    fig["delay_rise_ps"] = max(delays[1]) * 1e12
+    fig["delay_fall_ps"] = max(delays[-1]) * 1e12
+    fig["delay_ps"] = max(fig["delay_rise_ps"], fig["delay_fall_ps"])
+    fig["delay_mean_ps"] = float(np.mean(delays[1] + delays[-1])) * 1e12
+    # width spread: each run between two judged edges, width minus n*ui
+    dev = []
+    for (k1, _, _), (k2, _, _), c1, c2 in zip(judged_edges, judged_edges[1:], cross_of, cross_of[1:]):
+        dev.append((c2 - c1) - (k2 - k1) * ui)
+    fig["width_spread_ps"] = (max(dev) - min(dev)) * 1e12
+    return fig
+
+
+# ---------------------------------------------------------------- hyst
+
+def hyst_figures(t, vin, rxd, vdd):
+    """Trip points from a slow ramp up and down (either order), read at the receiver input."""
+    ct, cd = crossings(t, rxd, vdd / 2)
+    ups = [x for x, d in zip(ct, cd) if d > 0]
+    downs = [x for x, d in zip(ct, cd) if d < 0]
+    if len(ups) != 1 or len(downs) != 1:
+        raise MeasureError(f"expected one rising and one falling output crossing, "
+                           f"got {len(ups)} and {len(downs)}")
+    hi = interp(t, vin, ups[0])
+    lo = interp(t, vin, downs[0])
+    if not hi > lo:
+        raise MeasureError(f"trip points in the wrong order: high {hi * 1e3:.2f} mV, "
+                           f"low {lo * 1e3:.2f} mV")
+    return {
+        "trip_hi_mv": hi * 1e3,
+        "trip_lo_mv": lo * 1e3,
+        "hysteresis_mv": (hi - lo) * 1e3,
+        "offset_mv": (hi + lo) / 2 * 1e3,
+        "hold_margin_mv": min(hi, -lo) * 1e3,
+    }
+
+
+# ---------------------------------------------------------------- selftest
+
+LSB_MV = 3.0
+
+
+def selftest_figures(code_rise, code_fall, hyst_ramp_mv, lsb_mv=LSB_MV):
+    """Self-test hysteresis from the two trip codes against the ramp-measured one."""
+    for c in (code_rise, code_fall):
+        if not (0 <= c <= 31) or int(c) != c:
+            raise MeasureError(f"code {c} is not a 5-bit code")
+    hyst_st = (code_rise + code_fall - 1) * lsb_mv
+    return {
+        "code_rise": int(code_rise),
+        "code_fall": int(code_fall),
+        "hyst_selftest_mv": hyst_st,
+        "hyst_ramp_mv": hyst_ramp_mv,
+        "hyst_error_lsb": abs(hyst_st - hyst_ramp_mv) / lsb_mv,
+    }
+
+
+# ---------------------------------------------------------------- command line
+
+def print_figures(fig):
+    for k, v in fig.items():
+        if k.startswith("_"):
+            continue
+        if isinstance(v, (int, np.integer)):
+            print(f"{k} = {int(v)}")
+        else:
+            print(f"{k} = {v:.4f}")
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("rx", "hyst"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    bench = argv[1]
+    d = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not d:
+        print("measure: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        meta = read_meta(os.path.join(d, f"{bench}.meta"))
+        raw = read_raw(os.path.join(d, f"{bench}.raw"))
+        t = signal(raw, "time")
+        vin = signal(raw, "v(coilp)") - signal(raw, "v(coiln)")
+        rxd = signal(raw, "v(rxd)")
+        if bench == "rx":
+            ivdd = -signal(raw, "i(vdd)", "vdd#branch")
+            fig = rx_figures(t, vin, rxd, prbs.bench_bits(), meta["t0"], meta["ui"], meta["vdd"],
+                             ivdd=ivdd, rate_gbps=meta["rate_gbps"])
+        else:
+            fig = hyst_figures(t, vin, rxd, meta["vdd"])
+    except (MeasureError, KeyError) as e:
+        print(f"measure {bench}: refused: {e}", file=sys.stderr)
+        return 1
+    for n in fig.get("_notes", []):
+        print(f"note: {n}")
+    print_figures(fig)
+    if "_refused" in fig:
+        # the bit errors stand; delay and width are left unprinted, so their rows
+        # read as not measured and fail (review finding R8)
+        print(f"note: measure {bench}: refused: {fig['_refused']}")
+        print(f"measure {bench}: refused: {fig['_refused']}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
