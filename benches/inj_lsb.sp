@@ -1,38 +1,36 @@
-* inj_lsb: injector LSB, linearity, return ramp and off-state load on a PA1 stand-in
+* inj_lsb: the injector's LSB on the real receiver at tt_27, its linearity, return
+* ramp and off-state load (review finding R3: the LSB is sized by this bench)
 *
-* PA1 STAND-IN (to be replaced by aitrx_pa1): rppd load of 800 ohm to vdd per
-* side, 80 fF a side, and an ideal 250 uA pull-down a side for the pair
-* (output common mode vdd - 0.2 V); A1 = 1.7, Gm1 = A1 / R_L1 = 2.125 mS.
-* Every step is referred to the receiver input as v(outp, outn) / A1.
+* The injector steps PA1's outputs (the PA2 inputs) inside aitrx_rx; every step is
+* referred to the receiver input as v(p1p, p1n) / A1, with PA1's DC gain A1 taken in
+* the same run from a 10 mV step at the coil.
 *
 * Sequence (inj_fire high 80 ns, as the controller's FIRE_CLKS = 4 at 50 MHz):
 *   20 ns test_en; 200 ns code 1 pol 1; 500 ns code 16 pol 1;
 *   800 ns code 31 pol 1 (then its return ramp); 1100 ns code 31 pol 0.
 * Codes change only while inj_fire is low.
-* Prints: lsb_mv (code 16 step / 16: the codes a trip search uses lie below
+* Prints: a1, lsb_mv (code 16 step / 16: the codes a trip search uses lie below
 * 16), step_c1_mv, step_c16_mv, step_c31_mv, step_c31n_mv (pol 0, magnitude),
 * lin_c1_lsb and lin_c31_lsb (step / lsb - code: code 31 compresses, since
 * its top plates swing most), ret_step_mv (code 31 return, magnitude),
 * ret_ratio (step / return step), t_ramp_ns and t_ret_ns (widths at half
-* height), cap_off_ff (on outp with test_en low), idle_ua and test_ua.
+* height), cap_off_ff (a second injector's load on one PA1 output with test_en low),
+* test_ua (the whole receiver in test mode, idle).
 
-.param a1 = 1.7
-.param rl1 = 800
+.include $ROOT/benches/link.inc
+.include $ROOT/cells/aitrx_rx.spice
 
 vdd  vdd  0 {vdd}
-vddi vddi 0 {vdd}
+ib   vdd ibias 50u
 
-* bias unit (until aitrx_bias exists)
-ib   vdd nb 50u
-xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-
-* PA1 stand-in: rppd w=2u l=5.88u: 260 * 5.88 / 2 + 2 * 17.5 ohm heads = 800 ohm
-xrlp vdd outp 0 rppd w=2u l=5.88u b=0 m=1
-xrln vdd outn 0 rppd w=2u l=5.88u b=0 m=1
-clp  outp 0 80f
-cln  outn 0 80f
-itp  outp 0 250u
-itn  outn 0 250u
+* the receiver, coil attached; vcal steps the input by 10 mV from 40 to 120 ns so
+* that the same run measures PA1's DC gain A1 at PA1's outputs
+lrx  coilp ca {lrx}
+rrx  ca cb {rrx}
+vcal cb coiln pwl(0 0 40n 0 41n 10m 120n 10m 121n 0)
+xdut coilp coiln rxd ibias c4 c3 c2 c1 c0 pol fire ten vdd 0 aitrx_rx
+crxd rxd 0 20f
+.ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
 
 * digital controls (the controller's outputs; 100 ps edges)
 vten ten 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -47,18 +45,26 @@ vc3  c3 0 pwl(0 0 750n 0 750.1n {vdd})
 vc4  c4 0 pwl(0 0 450n 0 450.1n {vdd})
 vpol pol 0 pwl(0 0 150n 0 150.1n {vdd} 1050n {vdd} 1050.1n 0)
 
-xinj outp outn c4 c3 c2 c1 c0 pol fire ten nb vddi 0 aitrx_inj
-
 * off-state load: a second injector, test_en low, outp ramped 0.1 V in 10 ns
 vprb op2 0 pwl(0 {vdd-0.25} 100n {vdd-0.25} 110n {vdd-0.15})
 vo2n on2 0 {vdd-0.2}
+ib2  vdd nb 50u
+xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xinj2 op2 on2 0 0 0 0 0 0 0 0 nb vdd 0 aitrx_inj
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vddi) i(vprb)
+save v(xdut.p1p) v(xdut.p1n) v(coilp) v(coiln) i(vdd) i(vprb)
 tran 0.2n 1300n
-let vd = (v(outp) - v(outn)) / 1.7 * 1000
+let vp1 = v(xdut.p1p) - v(xdut.p1n)
+let vin = v(coilp) - v(coiln)
+meas tran p1a find vp1 at=35n
+meas tran p1b find vp1 at=115n
+meas tran via find vin at=35n
+meas tran vib find vin at=115n
+let a1 = (p1b - p1a) / (vib - via)
+echo "a1 = $&a1"
+let vd = vp1 / a1 * 1000
 * baselines just before each fire
 meas tran b1  find vd at=195n
 meas tran b16 find vd at=495n
@@ -90,9 +96,9 @@ let t_ret_ns = (tq2 - tq1) * 1e9
 * off-state capacitance on outp: C = i / (dV/dt), dV/dt = 1e7 V/s
 meas tran iprb avg i(vprb) from=102n to=108n
 let cap_off_ff = abs(iprb) / 1e7 * 1e15
-meas tran iidle avg i(vddi) from=5n to=15n
-meas tran itest avg i(vddi) from=100n to=190n
-let idle_ua = abs(iidle) * 1e6
+* the receiver's supply with test_en low is not reached here (test_en rises at 20 ns
+* while the receiver settles); test_ua is the whole receiver's in test mode, idle
+meas tran itest avg i(vdd) from=150n to=190n
 let test_ua = abs(itest) * 1e6
 echo "lsb_mv = $&lsb_mv"
 echo "step_c1_mv = $&step_c1_mv"
@@ -106,7 +112,6 @@ echo "ret_ratio = $&ret_ratio"
 echo "t_ramp_ns = $&t_ramp_ns"
 echo "t_ret_ns = $&t_ret_ns"
 echo "cap_off_ff = $&cap_off_ff"
-echo "idle_ua = $&idle_ua"
 echo "test_ua = $&test_ua"
 .endc
 .end

@@ -2,9 +2,13 @@ preamp_ac: PA1 -> PA2 with their real loads, biased by aitrx_bias
 * Gains at 10 MHz, each stage's -3 dB frequency, output common modes and each
 * stage's supply current. Stage loads:
 *   PA1 output: PA2's input pair, PA1's wire estimate (in the cell), and the
-*   injector's open series switch, at most 5 fF a side (architecture, R3).
-*   PA2 output: the comparator's input pair, 25 fF a side: ESTIMATE until
-*   aitrx_comp exists; then replace cc1/cc2 by the comparator.
+*   injector with test_en low (its open series switches, R3).
+*   PA2 output: the comparator's input pair, 25 fF a side: an ESTIMATE, since the
+*   comparator's operating point at zero input is its metastable point, which an
+*   AC analysis cannot use; the rx bench carries the real comparator.
+* The gains are the DC (ratio-set) ones; the boost caps across PA1's and PA2's
+* degeneration lift the response above about 1 GHz, so the -3 dB points are those
+* of the boosted response.
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vddb vddb 0 {vdd}
@@ -14,11 +18,10 @@ xb ibias vbn vcm vddb 0 aitrx_bias
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac 0.5 180
 xpa1 inp inn p1p p1n vbn vdd1 0 aitrx_pa1
-* injector switch, open: 5 fF a side (estimate, architecture R3)
-cinjp p1p 0 5f
-cinjn p1n 0 5f
+* the injector, test mode off
+xinj p1p p1n 0 0 0 0 0 0 0 0 vbn vdd1 0 aitrx_inj
 xpa2 p1p p1n p2p p2n vbn vdd2 0 aitrx_pa2
-* comparator input pair: ESTIMATE 25 fF a side until aitrx_comp exists
+* comparator input pair: ESTIMATE, 25 fF a side (see above)
 cc1 p2p 0 25f
 cc2 p2n 0 25f
 .control

@@ -12,7 +12,6 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 * 60 mV at 50 um. Figures come from aitrx.measure (post script).
 
 .param rate_gbps = 1
-.param spacing_um = 50
 .param ui = {1e-9 / rate_gbps}
 .param kprobe = 0.05
 .param kc = 0.05
@@ -59,7 +58,7 @@ if mratioc < 0
   echo "rx: spacing_um has no entry in benches/link.inc"
   quit 1
 end
-save v(coilp) v(coiln) v(rxd) i(vdd)
+save v(coilp) v(coiln) v(rxd) i(vdd) v(xdut.p2p) v(xdut.p2n)
 * probe: the lead-in's first rising edge (after idle) and first falling edge (after 7 ones)
 let tprobe = t0c + 8 * uic
 tran 2p $&tprobe
@@ -87,6 +86,18 @@ let pulse_pos_mv = pulse_pos * 1000
 let pulse_neg_mv = -pulse_neg * 1000
 echo "pulse_pos_mv = $&pulse_pos_mv"
 echo "pulse_neg_mv = $&pulse_neg_mv"
+* the same two pulses at the comparator's input, against its trips (review finding R4)
+let vc = v(xdut.p2p) - v(xdut.p2n)
+let ta = t0c
+let tb = t0c + uic
+meas tran cmp_pos max vc from=$&ta to=$&tb
+let ta = t0c + 7 * uic
+let tb = t0c + 8 * uic
+meas tran cmp_neg min vc from=$&ta to=$&tb
+let cmp_pulse_pos_mv = cmp_pos * 1000
+let cmp_pulse_neg_mv = -cmp_neg * 1000
+echo "cmp_pulse_pos_mv = $&cmp_pulse_pos_mv"
+echo "cmp_pulse_neg_mv = $&cmp_pulse_neg_mv"
 echo "ui=$&uic" > rx.meta
 echo "t0=$&t0c" >> rx.meta
 echo "vdd=$&vddc" >> rx.meta

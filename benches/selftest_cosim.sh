@@ -8,8 +8,8 @@
 # .param vdd) and SIGNOFF_NETLIST (the cells) set. It
 #   1. compiles rtl/aitrx_selftest.sv to $SIGNOFF_DIR/aitrx_selftest.vvp
 #      (built here each run: benches share no results);
-#   2. writes $SIGNOFF_DIR/run.sp = title, header, netlist, BODY.sp with
-#      @VVP@ replaced by the .vvp's absolute path;
+#   2. writes $SIGNOFF_DIR/run.sp = title, netlist, BODY.sp, header, with
+#      @VVP@ replaced by the .vvp's absolute path and @ROOT@ by the project's;
 #   3. runs ngspice there, with a .spiceinit that loads the kit's OSDI models;
 #   4. prints the "name = number" lines of the run, and fails (exit 1) if the
 #      simulation did or the figures are missing.
@@ -21,11 +21,14 @@ osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 iverilog -g2012 -o "$dir/aitrx_selftest.vvp" "$root/rtl/aitrx_selftest.sv"
 
+# the header comes after the body's own .param defaults, so that the corner's
+# and a row's parameters (the last .param wins) override them
 {
   echo "* selftest cosim: $(basename "$body") at ${SIGNOFF_CORNER:-?}"
-  echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  sed "s#@VVP@#$dir/aitrx_selftest.vvp#" "$root/$body"
+  sed -e "s#@VVP@#$dir/aitrx_selftest.vvp#" -e "s#@ROOT@#$root#g" -e '/^\.end *$/d' "$root/$body"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".end"
 } > "$dir/run.sp"
 
 {

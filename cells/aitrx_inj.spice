@@ -2,25 +2,25 @@
 *
 * Per side a 5-bit cap_cmim array (unit Cu = 16.9 fF, bit k = 2^k units).
 * Each bit's bottom plate idles at vdd and is driven by a current-starved
-* inverter: pull-down 2^k x Iu, an NMOS mirror of vbn (unit w=0.66u l=0.5u,
+* inverter: pull-down 2^k x Iu, an NMOS mirror of vbn (unit w=0.715u l=0.5u,
 * Iu about 7 uA at tt_27), steered rather than switched; pull-up (return)
 * 2^k x Iu/64 from a PMOS mirror, always on. With current and capacitance
 * both scaled by the bit, every code ramps in the same time
 *   T = Cu * Vramp / Iu = 16.9 fF * 0.85 V / 7 uA = 2.0 ns  (tt, 1.2 V),
-* (3.2 ns wide at half height on the PA1 stand-in, code 31), and the return
-* is 64 x slower in current: 1.7 mV at code 31 against 89 mV (52 x, >= 40
-* required; <= 2.3 mV); it runs the plate over the whole supply, about 175 ns.
+* (3.1 ns wide at half height, code 31, inj_lsb tt_27), and the return is 64 x
+* slower in current: 1.7 mV at code 31 against 90 mV (51 x; the second review
+* asks >= 40 x and <= 2.3 mV); it runs the plate over the whole supply, about 175 ns.
 * While the ramp runs, the current drawn from PA1's load is the flat step
 * code * Iu, so the equivalent input step is code * Iu / Gm1 (Gm1 = A1 / R_L1):
 * the LSB follows the bias current and PA1's Gm, not vdd or the cap corner
 * (those move T only).
-* Sized on the PA1 STAND-IN (R_L1 = 800 ohm, A1 = 1.7, Gm1 = 2.125 mS, 80 fF):
-* lsb_mv = 3.00 at tt_27 (inj_lsb); the lead re-sizes Iu (the unit width of
-* xns and xnret, kept equal) against the real PA1.
+* Sized on the real receiver (inj_lsb, tt_27): lsb_mv = 2.995, A1 = 1.66. A unit
+* width of 0.66u had given 3.00 mV on an early PA1 stand-in (800 ohm, A1 = 1.7) and
+* 2.77 mV on the real PA1; xns and xnret keep equal unit widths.
 * Full scale compresses: the top plate falls by code * Iu * (R_L1 + Ron of the
 * series switch, about 1.7 kohm) and eats the plate's headroom; code 31 gives
-* 89 mV (-1.2 LSB) at tt_27 but only 53..59 mV at 1.08 V. Codes up to 16 stay
-* within 0.05 LSB of the line at every corner.
+* 90 mV at tt_27 but only 53..66 mV at 1.08 V (inj_lsb at the slow corners), where
+* the reset still beats any trip inside the hysteresis window, narrowly.
 *
 * pol = 1: the outn-side array steps DOWN (its output falls: a positive
 * differential step, rxd high); pol = 0: the outp side steps down. The other
@@ -58,7 +58,7 @@ xdmp   vdump ten_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.45p as=1.74p pd=
 * units (w=0.5u l=2u each): each return unit carries Iu/64, about 0.11 uA.
 * The ratio is set by device count, not by a length ratio. 50 units gave a
 * return of 2.2 mV against a compressed 83.6 mV step (38 x; debug run).
-xnret  vbr vbi nre vss sg13_lv_nmos w=0.66u l=0.5u ng=1 ad=0.19p as=0.19p pd=1.9u ps=1.9u
+xnret  vbr vbi nre vss sg13_lv_nmos w=0.715u l=0.5u ng=1 ad=0.21p as=0.21p pd=2.0u ps=2.0u
 * its enable, in the source (full Vgs at every corner; < 10 mV drop)
 xnren  nre test_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpdio  vbr vbr vdd vdd sg13_lv_pmos w=32u l=2u ng=64 ad=9.28p as=9.28p pd=101u ps=101u
@@ -117,13 +117,14 @@ conw outn vss 1f
 * source switched off instead charges its drain node and dumps that charge on
 * the bottom plate at the next fire (a spike of 1.4 x the step; inj_lsb, run 1).
 .subckt aitrx_inj_bit top h hb vbi vbr vdump vdd vss n=1
-* Pull-down current source: n x Iu, unit w=0.66u l=0.5u (same L as the bias
+* Pull-down current source: n x Iu, unit w=0.715u l=0.5u (same L as the bias
 * unit). Narrow-width effect: w=0.5u carries 5.25 uA, not 50/8 = 6.25 uA, and
-* w=0.6u 6.3 uA (mirror check, tt_27); 0.66u with the plate's losses makes
-* 3.00 mV a code on the PA1 stand-in. The narrow unit's ratio to the 4u bias
+* w=0.6u 6.3 uA (mirror check, tt_27). 0.66u made 3.00 mV a code on a PA1
+* stand-in and 2.77 mV on the real PA1 (inj_lsb tt_27); 0.715u re-sizes it to
+* the real PA1. The narrow unit's ratio to the 4u bias
 * unit moves with the corner (test current 349 uA at ss_1v08_m20 against 445
 * at tt_27). Alone, sigma(VT) 6.8 mV, about 7% of one unit; the 16-unit bit 2%.
-xns  sn  vbi vss vss sg13_lv_nmos w={n*0.66u} l=0.5u ng={n} ad={n*0.19p} as={n*0.19p} pd={n*1.9u} ps={n*1.9u}
+xns  sn  vbi vss vss sg13_lv_nmos w={n*0.715u} l=0.5u ng={n} ad={n*0.21p} as={n*0.21p} pd={n*2.0u} ps={n*2.0u}
 * NMOS switch, also a cascode for xns while the plate is high. Small (0.3u a
 * unit): its overlap kicks the plate as h switches.
 xnw  bot h   sn  vss sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} ad={n*0.087p} as={n*0.087p} pd={n*1.18u} ps={n*1.18u}

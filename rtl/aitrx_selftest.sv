@@ -28,8 +28,8 @@
 // take MAX_RESETS times running (a comparator that cannot hold that state, or
 // rxd stuck). A tester must fail a die that reports 0 on either edge.
 //
-// Polarity convention: inj_pol = 1 steps the outp side up, a positive
-// differential step, which drives rxd high.
+// Polarity convention: inj_pol = 1 makes a positive differential step (the
+// injector pulls the outn side down), which drives rxd high.
 //
 // rxd is asynchronous to clk (it comes from the comparator): two flip-flops
 // synchronise it; the FSM reads only the synchronised copy.

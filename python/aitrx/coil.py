@@ -138,10 +138,12 @@ def link_include():
         "* Coil values from the current-sheet square-spiral formula, series R for Q = 5 at 1 GHz,",
         "* and M(x)/M(50 um) from a Neumann sum over both coils' segments, at the reference",
         "* chip's spacings. Another spacing gives mratio = -1, which the rx bench refuses.",
+        "* spacing_um defaults to 50 um; a later .param (a row's `at`) overrides it.",
         f".param ltx = {ltx:.5e}",
         f".param rtx = {series_r(ltx):.4f}",
         f".param lrx = {lrx:.5e}",
         f".param rrx = {series_r(lrx):.4f}",
+        f".param spacing_um = {REF_SPACING_UM:g}",
         f".param mratio = {{{chain}}}",
         f"* |M| at 50 um from the Neumann sum: {mutual(50e-6) * 1e9:.4f} nH "
         f"(k = {mutual(50e-6) / math.sqrt(ltx * lrx):.4f}); the bench sets k from the 60 mV pulse instead.",

@@ -1,0 +1,138 @@
+# aitrx design notes
+
+Each design failure met while building the first cut: symptom, cause, fix, and the
+run that showed it. "Scratch" runs were decks outside the repository (copies of a
+signoff run folder with one change); they are named so that the step can be
+repeated, not kept. All runs are schematic simulations at tt_27 unless named.
+
+## Link and benches
+
+**Coupling from geometry gives a third of the specified pulse.**
+Symptom: with k from the Neumann sum (0.056 at 50 um), the pulse at coilp - coiln
+was about 20 mV, not 60 mV. Cause: the specification fixes the pulse amplitude (60 mV
+peak differential at 50 um), not the coupling; the side-by-side coplanar geometry of
+`aitrx.coil` couples weakly. Fix: none needed in the circuit; the rx bench sets k60
+from the pulse at each corner (k60 = 0.156 at tt_27, 0.212 to 0.226 at the slow
+corners) and uses the Neumann sum only for the ratio M(x)/M(50 um). Run: rx tt_27,
+`k60 = 0.15621` in its log.
+
+**Latch starts metastable.** Symptom: at t = 0 both comparator outputs sat at
+0.533 V and rxd at 0.05 V until the first pulse. Cause: the operating point of a
+symmetric latch at zero input is its metastable point. Fix: `.ic` on the comparator's
+outputs in the rx, hyst, selftest and inj_lsb decks (start low). Run: rx tt_27
+scratch copy, before and after.
+
+**A refused delay voided the bit-error count.** Symptom: a run with stuck rxd
+printed "not measured" for prbs_errors instead of 63 errors. Cause: the measurement
+script exited non-zero when delay and width had to be refused, and signoff then
+discards the whole run. Fix: `aitrx.measure rx` prints bit_errors and exits 0, and
+leaves delay_ps and width_spread_ps unprinted, so only those rows read as not
+measured (review finding R8). Run: rx tt_27, first integration.
+
+## Front end (termination, bias, PA1, PA2)
+
+**Termination 105 ohm a half, not 70.** Cause: the draft sized the rppd from sheet
+resistance alone; the contacts add about 66 ohm um. Fix: w = 4 um, l = 0.82 um
+(141 ohm differential at tt_27, 131 to 151 over corners). Run: fe_char tt_27 (a
+device characterisation deck used while designing).
+
+**PA1 bandwidth 2.54 GHz with a1 = 1.42.** Cause: PA1's output carried its own
+80 um of drain with Miller, and PA2's input (46 fF a side with a cascoded 36 um pair).
+Fix: a cascode on PA1 with its gate at vdd, and a smaller PA2 pair (24 um x 0.18 um).
+Run: preamp_ac tt_27, bw1 from 2.54 to 3.41 GHz.
+
+**PA2 cascode starved its pair.** PA2's input sits at vdd - 0.2 V, so a cascode with
+its gate at vdd left the pair 0.13 V of Vds. Fix: no cascode on PA2. Run: preamp_ac
+tt_27, vds_pair2_v = 0.128.
+
+**PA1 gain collapsed at ss_1v08_85** (a1 = 1.12). Cause: the pair in triode (cascode
+Vgs too high, vcm too high). Fix: cascode 12 um, vcm's resistor 22.8 um to 18.8 um,
+the vcm replica at PA1's current density. Run: preamp_ac ss_1v08_85 (scratch).
+
+**Offset 4.2 mV sigma where A_VT predicted about 2.3 mV.** Cause: the kit draws a
+2 nm sigma on L that is not scaled by area, and at L = 0.13 um it dominates. Fix:
+PA1 pair at L = 0.26 um, PA2 at 0.18 um; PA1 + PA2 now 2.73 mV sigma (20 samples).
+Runs: fe_offset tt_27 --samples 20, before (4.20 mV) and after (2.73 mV).
+
+**A second `op` in `.control` voids the first's vectors.** Fix: carry values across
+with `set`. Run: fe_offset, first attempt (20 of 20 samples failed).
+
+## Comparator and buffer
+
+**No flip on the chain's pulse.** Symptom: rxd stuck high, 63 bit errors at tt_27;
+the comparator's differential output moved from 516 to 202 mV on a -92 mV pulse at
+its input and recovered. Cause: the chain's DC gain is 2.9 but its pulse gain only
+1.5 (two 3 GHz poles on a 150 ps pulse), so the pulse at the comparator (90 mV) was
+only twice the DC trip (46 mV); the first comparator (150 uA a side, 0.8 kohm
+degeneration) needed 150 mV and a 1 pF bypass of its degeneration to flip. Fix, in
+three parts: (1) a 0.5 pF cap_cmim across PA1's degeneration and 0.3 pF across PA2's,
+which short the degeneration for the pulse and leave the DC gains (and so the
+hysteresis) ratio-set: the pulse at the comparator rose from 90 to 165 mV;
+(2) the comparator's tails from 3 to 6 units a side (0.3 mA), degeneration 430 ohm,
+trips +-45.5 mV; (3) no bypass in the comparator. Runs: rx tt_27 (63 errors, then 0),
+and scratch sweeps of the comparator alone on ideal pulses (runs a0 to i3).
+
+**Buffer took 200 ps after the latch had crossed.** Symptom: 170 to 200 ps from an
+ideal input step to rxd. Cause: three stages, the middle one a minimum inverter, and
+the latch's rising output (pulled up by a diode load that weakens as it rises) slow to
+release the buffer's first stage. Fix: two stages only (the first stage's inputs
+crossed), first stage at 3 um. Still about 150 ps: open.
+
+**Rise against fall.** Symptom: width_spread 110 ps at tt_27 (limit 100) with
+delay_rise 423 ps and delay_fall 395 ps. Cause: the buffer's mirror, 1:1, pulled y
+down slower than the PMOS pulled it up. Fix: mirror 1.5 um : 1.6 um; 1:1.33 overshot
+(366 / 447 ps, spread 232 ps). Runs: rx tt_27 three times; now 407 / 404 ps, spread
+94 ps.
+
+**Slow corners do not flip.** Symptom: 64 bit errors at ss_1v08_m20 and ss_1v08_85,
+at 1 and 2 Gb/s, and at 25 um at ss_1v08_85. Cause: as at tt before the fix, the
+comparator's pulse threshold: smaller pulse gain and slower latch. Open for the next
+issue. Run: `signoff sim signoff/aitrx.toml hyst rx --corner ss_1v08_m20,ss_1v08_85,ff_1v32_m20`.
+
+## Injector and self-test
+
+**Switched current source dumped charge.** Symptom: code 31 read 171 mV with a
+1.16 ns ramp (about 91 mV intended). Cause: the node between a switched-off source
+and the plate charged to vdd and dumped on the plate at each fire. Fix: steer the
+current to a dump rail between fires. Run: inj_lsb tt_27 (on a PA1 stand-in).
+
+**A step-up design lost headroom.** The step drooped 25% and the top plate reached
+1.34 V. Fix: the side steps down (NMOS source and switch); `pol` selects the side.
+Run: inj_lsb tt_27 (scratch).
+
+**PMOS dump kicked the mirror gate** (step 12% low). Fix: an NMOS dump. **The return
+source on a switched path** kicked the plate or lost 16% of the step. Fix: the return
+source is never switched. Runs: inj_lsb tt_27 (scratch).
+
+**Narrow-width effect.** A 0.5 um unit carried 5.25 uA, not 6.25. Fix: a 0.66 um
+unit (3.00 mV a code on the PA1 stand-in), then 0.715 um on the real PA1, which gave
+2.77 mV a code with 0.66 um. Runs: inj_lsb tt_27 on the stand-in; inj_lsb tt_27 on
+aitrx_rx, lsb_mv 2.774 then 2.995.
+
+**The pass switch starved the mirror at cold** (half the step at ss_1v08_m20). Fix:
+an RC on the mirror gate; gating moved to the dump rail and the return bias. Run:
+inj_lsb ss_1v08_m20 (stand-in).
+
+**Every reset flipped back.** Symptom: the first co-simulation read codes 0. Cause: a
+16 mV, 0.1 ns spike of the trial's sign as the dump turned on while the plate switch
+was still closed. Fix: the dump's control derived from the switch's (NAND, h, hb).
+Run: selftest_cosim_hold3 tt_27, first run.
+
+**Return ratio.** 50 return units gave 38 times against the step; 64 units give 51
+(inj_lsb tt_27 on aitrx_rx: ret_ratio 51.5, return step 1.6 mV against the second
+review's 2.3 mV bound).
+
+## Open, noticed and left for the next issue
+
+**The comparator's trips move with its input common mode.** comp_hyst at tt_27 with
+the input common mode at vdd - 0.25 V gives +-27.9 mV; in the chain, where PA2's
+output sits at vdd - 0.30 V, the comparator trips near +-43 mV (hysteresis 29.7 mV
+input-referred through a DC gain of 2.88). PA2's output common mode stays within
+vdd - 0.29 to vdd - 0.31 V over the four corners (preamp_ac), which is why the
+hysteresis holds its window, but the dependence is steep (the low output's load
+device leaves saturation as the input rises; the comparator designer saw the
+hysteresis vanish at vdd - 0.15 V). Runs: `signoff sim signoff/aitrx.toml comp_hyst
+--corner tt_27`; hyst at the four corners.
+
+**Offset sigma 2.99 mV against 3 mV.** PA1 + PA2 alone give 2.73 mV (20 samples);
+the comparator adds the rest. Run: `signoff run`, offset_sigma over 50 samples.
