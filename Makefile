@@ -19,7 +19,6 @@ PYTHON   ?= python3
 
 export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
-export PDK        ?= ihp-sg13g2
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 

@@ -9,7 +9,9 @@
 #   1. compiles rtl/aitrx_selftest.sv to $SIGNOFF_DIR/aitrx_selftest.vvp
 #      (built here each run: benches share no results);
 #   2. writes $SIGNOFF_DIR/run.sp = title, netlist, BODY.sp, header, with
-#      @VVP@ replaced by the .vvp's absolute path and @ROOT@ by the project's;
+#      @VVP@ replaced by the .vvp's name (relative: ngspice lowercases a
+#      model's string parameters, so an absolute path with capitals is not
+#      found) and @ROOT@ by the project's;
 #   3. runs ngspice there, with a .spiceinit that loads the kit's OSDI models;
 #   4. prints the "name = number" lines of the run, and fails (exit 1) if the
 #      simulation did or the figures are missing.
@@ -26,7 +28,7 @@ iverilog -g2012 -o "$dir/aitrx_selftest.vvp" "$root/rtl/aitrx_selftest.sv"
 {
   echo "* selftest cosim: $(basename "$body") at ${SIGNOFF_CORNER:-?}"
   echo ".include $SIGNOFF_NETLIST"
-  sed -e "s#@VVP@#$dir/aitrx_selftest.vvp#" -e "s#@ROOT@#$root#g" -e '/^\.end *$/d' "$root/$body"
+  sed -e "s#@VVP@#aitrx_selftest.vvp#" -e "s#@ROOT@#$root#g" -e '/^\.end *$/d' "$root/$body"
   echo ".include $SIGNOFF_HEADER"
   echo ".end"
 } > "$dir/run.sp"

@@ -136,3 +136,11 @@ hysteresis vanish at vdd - 0.15 V). Runs: `signoff sim signoff/aitrx.toml comp_h
 
 **Offset sigma 2.99 mV against 3 mV.** PA1 + PA2 alone give 2.73 mV (20 samples);
 the comparator adds the rest. Run: `signoff run`, offset_sigma over 50 samples.
+
+**The self-test bench failed on a clean clone.** Symptom: in the first `.ci/run` on a
+clone under a temporary folder with capitals in its name, the selftest run printed
+codes 0 ("Unable to open input file" for the .vvp, and d_cosim with 0 inputs and 0
+outputs), and the selftest_hold3 run hung at t = 0. Cause: ngspice lowercases a
+model's string parameters, so d_cosim's sim_args lost the path's capitals. Fix: the
+script passes the .vvp by its name, relative to the run folder where ngspice runs.
+Run: `.ci/run` on a clean clone, first attempt.
