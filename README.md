@@ -22,9 +22,10 @@ corners still fail (see "Status").
 
 ## Results
 
-From `signoff run signoff/aitrx.toml` (this commit's run, spec/table.md), on
-schematics with wire estimates; nothing is extracted yet. Limits are the
-specification's; own rows are the project's.
+From `signoff run signoff/aitrx.toml` as `make test` ran it in `.ci/run` on a clean
+clone, 2026-12-20 (its build/signoff/aitrx/spec/table.md), on schematics with wire
+estimates; nothing is extracted yet. Limits are the specification's; own rows are
+the project's.
 
 | Row | Limit | Worst over corners | Where | tt_27 | Status |
 |---|---|---|---|---|---|
@@ -42,6 +43,10 @@ specification's; own rows are the project's.
 | own: hold_margin, 50 samples | at least 3 mV | 5.24 | tt_27 sample 16 | | met |
 | own: selftest_hold3 (trips near +3 / -27 mV) | within 2 LSB | 1.09 | tt_27 | 1.09 | met |
 | own: selftest_bench (Icarus) | 0 failed | 0 | | | met |
+| own: preamp_bandwidth_pa1, pa2 | at least 3 GHz | 5.16, 6.75 | ss_1v08_85 | 5.49, 7.59 | met |
+| own: injector_lsb | 2.7 to 3.3 mV | 2.995 | tt_27 | 2.995 | met |
+| own: injector_return_step | at most 2.3 mV | 1.84 | ss_1v08_85 | 1.75 | met |
+| R1 cross case, slow hot with res bcs (signoff/aitrx_r1.toml, not a locked corner) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
 
 Further figures at tt_27 (rx): pulses 68.0 / 60.3 mV at the coil and about 165 mV at
 the comparator input; delay rise / fall 407 / 404 ps; k60 = 0.156. Hysteresis over
@@ -61,7 +66,7 @@ Set up and run the main job (a 2^7-1 PRBS through the coil pair at the typical c
 
     make rx CORNER=tt_27 RATE=1G
 
-Run the tests (pytest, the controller's Icarus bench, then `signoff run`, about 15 minutes on 8 cores):
+Run the tests (pytest, the controller's Icarus bench, then `signoff run`, about 10 minutes on 8 cores):
 
     make test
 

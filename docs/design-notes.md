@@ -134,6 +134,15 @@ device leaves saturation as the input rises; the comparator designer saw the
 hysteresis vanish at vdd - 0.15 V). Runs: `signoff sim signoff/aitrx.toml comp_hyst
 --corner tt_27`; hyst at the four corners.
 
+**Hysteresis collapses at R1's slow, hot, low-rppd cross case.** Symptom: 10.3 mV
+at ss_1v08_85 with res bcs, against 24.8 mV with res wcs. Likely cause, not yet isolated by
+a run: a lower rppd lowers PA2's load drop (0.30 V at tt_27) and so raises the
+comparator's input common mode, where its trips fall steeply (previous note); the
+comparator's degeneration rppd falls too. The locked corners pair slow with wcs and so hide it. Open: the
+comparator's trip must stop depending on its input common mode (a common-mode-
+referenced load, or PA2's output common mode set by a replica). Run: `signoff sim
+signoff/aitrx_r1.toml hyst --corner ss_1v08_85_resbcs,ff_1v32_m20_reswcs`.
+
 **Offset sigma 2.99 mV against 3 mV.** PA1 + PA2 alone give 2.73 mV (20 samples);
 the comparator adds the rest. Run: `signoff run`, offset_sigma over 50 samples.
 
