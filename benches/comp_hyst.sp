@@ -3,7 +3,7 @@ comp_hyst: comparator trip points and hysteresis on a slow differential ramp
 * read at the comparator's input nodes; the buffer is attached and its output decides.
 .param vcm_off=0.25
 vdd vdd 0 {vdd}
-* bias reference (until aitrx_bias exists): 50 uA into a diode-connected unit
+* bias reference as aitrx_bias makes it (kept here so the bench holds the block alone): 50 uA into a diode-connected unit
 ib vdd nb 50u
 xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * differential ramp about the common mode

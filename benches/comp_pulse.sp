@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 vhalf half 0 {vdd/2}
-* bias reference (until aitrx_bias exists): 50 uA into a diode-connected unit
+* bias reference as aitrx_bias makes it (kept here so the bench holds the block alone): 50 uA into a diode-connected unit
 ib vdd nb 50u
 xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 vcm cm 0 {vdd-vcm_off}

@@ -7,13 +7,12 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 * receiver's vdd source, which also feeds the 50 uA bench current into ibias.
 *
 * k is set at each corner with one scaling step: a probe run over the lead-in
-* measures both pulse signs at v(coilp) - v(coiln) (R6) with k = kprobe, and the
+* measures both pulse signs at v(coilp) - v(coiln) (R6) with the starting k, and the
 * full run uses k60 * M(spacing) / M(50 um), where k60 makes the smaller sign
 * 60 mV at 50 um. Figures come from aitrx.measure (post script).
 
 .param rate_gbps = 1
 .param ui = {1e-9 / rate_gbps}
-.param kprobe = 0.05
 .param kc = 0.05
 
 .include $ROOT/benches/link.inc
@@ -27,7 +26,7 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 .csparam vddc = {vdd}
 .csparam ratec = {rate_gbps}
 .csparam mratioc = {mratio}
-.csparam kprobec = {kprobe}
+.csparam kprobec = {kc}
 
 * Tx chiplet
 vddtx vtx 0 {vdd_tx}

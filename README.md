@@ -48,8 +48,8 @@ the project's.
 | own: injector_return_step | at most 2.3 mV | 1.84 | ss_1v08_85 | 1.75 | met |
 | R1 cross case, slow hot with res bcs (signoff/aitrx_r1.toml, not a locked corner) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
 
-Further figures at tt_27 (rx): pulses 68.0 / 60.3 mV at the coil and about 165 mV at
-the comparator input; delay rise / fall 407 / 404 ps; k60 = 0.156. Hysteresis over
+Further figures at tt_27 (rx): pulses 68.0 / 60.3 mV at the coil and 160 / 150 mV at
+the comparator input (cmp_pulse_pos_mv, cmp_pulse_neg_mv); delay rise / fall 407 / 404 ps; k60 = 0.156. Hysteresis over
 corners (hyst): 29.7, 26.1, 24.8, 32.1 mV at tt_27, ss_1v08_m20, ss_1v08_85,
 ff_1v32_m20. Injector (inj_lsb, tt_27): 2.995 mV a code, code 31 = 89.8 mV, return
 step 1.7 mV. Self-test (selftest, tt_27): codes 6 / 6, ramp hysteresis 29.7 mV.

@@ -67,7 +67,7 @@ only twice the DC trip (46 mV); the first comparator (150 uA a side, 0.8 kohm
 degeneration) needed 150 mV and a 1 pF bypass of its degeneration to flip. Fix, in
 three parts: (1) a 0.5 pF cap_cmim across PA1's degeneration and 0.3 pF across PA2's,
 which short the degeneration for the pulse and leave the DC gains (and so the
-hysteresis) ratio-set: the pulse at the comparator rose from 90 to 165 mV;
+hysteresis) ratio-set: the pulse at the comparator rose from 90 to about 160 mV (rx tt_27: 160 / 150 mV);
 (2) the comparator's tails from 3 to 6 units a side (0.3 mA), degeneration 430 ohm,
 trips +-45.5 mV; (3) no bypass in the comparator. Runs: rx tt_27 (63 errors, then 0),
 and scratch sweeps of the comparator alone on ideal pulses (runs a0 to i3).
