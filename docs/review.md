@@ -11,7 +11,7 @@ or marked open. Figures are schematic simulations; the runs are named as
 | R1 Hysteresis window across PVT | PA gains set by rppd ratios (PA1 735/163 ohm, PA2 1240/253 ohm); comparator trip set by tail current times a 430 ohm rppd. hyst at all four corners: 29.7 (tt_27), 26.1 (ss_1v08_m20), 24.8 (ss_1v08_85), 32.1 (ff_1v32_m20) mV; ratio ss_1v08_85 / ss_1v08_m20 = 0.95. Cross cases, run once from signoff/aitrx_r1.toml (`signoff sim signoff/aitrx_r1.toml hyst --corner ss_1v08_85_resbcs,ff_1v32_m20_reswcs`): 10.3 mV slow and hot with res bcs, 31.4 mV fast and cold with res wcs. | met at the four locked corners (24.8 mV is 0.8 mV inside the window); the slow, hot, res bcs cross case fails (`r1_cross_cases` in signoff/pending) |
 | R2 Width spread counts the skew twice; Tx made it large | Tx returns Ltx to a vdd_tx/2 source (benches/rx.sp); rx prints delay_rise_ps, delay_fall_ps, pulse_pos_mv, pulse_neg_mv: 407 / 404 ps and 68.0 / 60.3 mV at tt_27, width_spread 94 ps | answered at tt_27; slow corners fail (no flip) |
 | R3 Injector could not reach the trip codes | injector sized by charge, behind a PMOS series switch per side opened by test_en; benches/inj_lsb.sp sizes the LSB on the real receiver: 2.995 mV at tt_27, code 31 = 89.8 mV, 3.8 fF left on a PA1 output with test_en low; rx runs with test_en low | answered at tt_27 |
-| R4 Preamp gain-bandwidth against its load | benches/preamp_ac.sp prints gain, -3 dB point, common modes and currents with PA2 and the injector as PA1's load (the comparator still a 25 fF estimate); rx prints the pulse at the comparator input (cmp_pulse_pos_mv, cmp_pulse_neg_mv) against its trips (+-45.5 mV at its own input) | answered at tt_27: 160 / 150 mV against about 43 mV |
+| R4 Preamp gain-bandwidth against its load | benches/preamp_ac.sp prints gain, -3 dB point, common modes and currents with PA2 and the injector as PA1's load (the comparator still a 25 fF estimate); rx prints the pulse at the comparator input (cmp_pulse_pos_mv, cmp_pulse_neg_mv) against its trips (about +-43 mV at its own input in the chain: 14.85 mV input-referred times the DC gain 2.88) | answered at tt_27: 160 / 150 mV against about 43 mV |
 | R5 Reset return ramp pushed the trials | controller waits 10 clocks (floor 5) after each reset and trial, checks the reset and repeats it (at most 4 times); tb/ has a late-trip case (30 ns); selftest tt_27 gives codes 6 / 6, error 1.09 LSB | answered at tt_27 |
 | R6 Ramp read at the source | hyst, mc and selftest read trips at v(coilp) - v(coiln) (the selftest ramp copy at its own input) | answered |
 | R7 Unsigned hold margin | hold_margin_mv = min(trip_hi, -trip_lo), signed; tests/test_measure.py: trips +4 and +36 mV give -4 mV; trips in the wrong order are refused | answered |
