@@ -48,9 +48,11 @@ vpol pol 0 pwl(0 0 150n 0 150.1n {vdd} 1050n {vdd} 1050.1n 0)
 * off-state load: a second injector, test_en low, outp ramped 0.1 V in 10 ns
 vprb op2 0 pwl(0 {vdd-0.25} 100n {vdd-0.25} 110n {vdd-0.15})
 vo2n on2 0 {vdd-0.2}
-ib2  vdd nb 50u
+* on its own supply, so that test_ua holds the receiver alone
+vddp vddp 0 {vdd}
+ib2  vddp nb 50u
 xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xinj2 op2 on2 0 0 0 0 0 0 0 0 nb vdd 0 aitrx_inj
+xinj2 op2 on2 0 0 0 0 0 0 0 0 nb vddp 0 aitrx_inj
 
 .control
 set num_threads=1
