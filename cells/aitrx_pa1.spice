@@ -37,7 +37,4 @@ xrs2 s2 tl vss rppd w=2e-6 l=1.0e-6 b=0 m=1
 * the injector, so the self-test steps see flat gains.
 xcs s1 s2 cap_cmim w=18.3e-6 l=18.3e-6
 xt tl vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
-* wire estimate: 3 fF a side from PA1 to PA2
-cw1 outp vss 3f
-cw2 outn vss 3f
 .ends aitrx_pa1

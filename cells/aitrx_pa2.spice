@@ -27,7 +27,4 @@ xrs2 s2 tl vss rppd w=2e-6 l=1.69e-6 b=0 m=1
 * step edges too; the selftest bench shows what that costs.
 xcs s1 s2 cap_cmim w=14e-6 l=14e-6
 xt tl vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-* wire estimate: 3 fF a side from PA2 to the comparator
-cw1 outp vss 3f
-cw2 outn vss 3f
 .ends aitrx_pa2

@@ -16,13 +16,14 @@ xinj p1p p1n inj_code4 inj_code3 inj_code2 inj_code1 inj_code0 inj_pol inj_fire 
 * hysteresis comparator and the CMOS output buffer
 xcmp p2p p2n cp cn vbn vdd vss aitrx_comp
 xbuf cp cn rxd vdd vss aitrx_buf
- * wire estimate: PA1 to PA2 and the injector, about 150 um of metal 2 a side
-cw1p p1p vss 8f
-cw1n p1n vss 8f
-* wire estimate: PA2 to the comparator, about 100 um a side
-cw2p p2p vss 6f
-cw2n p2n vss 6f
-* wire estimate: comparator to buffer, about 30 um a side
-cw3p cp vss 2f
-cw3n cn vss 2f
+* wire estimates, a side (the drawn blocks carry their own wiring once extracted):
+* PA1 to PA2 and the injector, about 200 um of metal 2
+cw1p p1p vss 11f
+cw1n p1n vss 11f
+* PA2 to the comparator, about 150 um
+cw2p p2p vss 9f
+cw2n p2n vss 9f
+* comparator to buffer, about 60 um
+cw3p cp vss 4f
+cw3n cn vss 4f
 .ends aitrx_rx
