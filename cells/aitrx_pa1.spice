@@ -35,6 +35,6 @@ xrs2 s2 tl vss rppd w=2e-6 l=1.0e-6 b=0 m=1
 * where the slow ramp that sets the hysteresis sees RL/(Rs + 1/gm) (1.66): the pulse at
 * PA1's output rose from 83 to 111 mV at tt_27 (rx scratch runs). The boost sits before
 * the injector, so the self-test steps see flat gains.
-xcs s1 s2 cap_cmim w=18.3e-6 l=18.3e-6
+xcs s1 s2 cap_cmim w=44.7e-6 l=44.7e-6
 xt tl vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 .ends aitrx_pa1

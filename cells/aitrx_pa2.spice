@@ -6,8 +6,9 @@
 * the output common mode vdd-0.25..vdd-0.28 V, inside the comparator's
 * vdd-0.35..vdd-0.15 window. Output node about 40 fF (comparator estimate 25,
 * wire 3, drains, loads): -3 dB at 3.03..3.78 GHz over corners.
-xrl1 vdd outn vss rppd w=2e-6 l=9.28e-6 b=0 m=1
-xrl2 vdd outp vss rppd w=2e-6 l=9.28e-6 b=0 m=1
+xrl1 ptop outn vss rppd w=2e-6 l=9.28e-6 b=0 m=1
+xrl2 ptop outp vss rppd w=2e-6 l=9.28e-6 b=0 m=1
+xrcm vdd ptop vss rppd w=4e-6 l=1.3e-6 b=0 m=1
 * Input pair: 24 um x 0.18 um. It is PA1's load (about 38 fF a side at 0.13 um),
 * so its area is bought with PA1's bandwidth: L 0.13 um left PA2 about 2.5 mV
 * referred to the input (the kit's unscaled 2 nm L sigma), L 0.26 um cost PA1
@@ -25,6 +26,6 @@ xrs2 s2 tl vss rppd w=2e-6 l=1.69e-6 b=0 m=1
 * pulse at the comparator rose from 120 to 150 mV at tt_27 (rx scratch runs), the
 * overdrive the latch needs to flip within about 120 ps. It overshoots the self-test's
 * step edges too; the selftest bench shows what that costs.
-xcs s1 s2 cap_cmim w=14e-6 l=14e-6
+xcs s1 s2 cap_cmim w=18.3e-6 l=18.3e-6
 xt tl vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 .ends aitrx_pa2
