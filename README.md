@@ -82,8 +82,8 @@ aitrx_inj, aitrx_comp, aitrx_buf, and the top aitrx_rx) · `rtl/aitrx_selftest.s
 `tb/` its Icarus bench · `benches/` ngspice decks (rx, hyst, selftest with d_cosim,
 preamp_ac, inj_lsb, and design-time decks) · `python/aitrx/` the link model
 (`coil.py`), PRBS (`prbs.py`) and measurements (`measure.py`) · `tests/` pytest ·
-`signoff/` configuration, locked limits and the pending list · `docs/` design notes and
-the review table. `benches/link.inc` and `benches/prbs7.inc` are generated
+`signoff/` configuration, locked limits and the pending list · `doc/` design notes and
+the review table (`doc/design_review.rst`). `benches/link.inc` and `benches/prbs7.inc` are generated
 (`make generated`) and committed with their generators.
 
 ## Status
