@@ -7,9 +7,15 @@
 #   make mc                                     fixed-seed mismatch of offset and hysteresis
 #   make selftest                               the self-test controller's Icarus bench
 #   make test                                   pytest, the Icarus bench, then signoff run
+#                                               on each configuration in signoff/, whole
+#
+# Design-time configurations (design/) are run by hand with signoff sim, never by CI.
 
 SHELL    := /bin/bash
 CONFIG   := signoff/aitrx.toml
+# every sign-off configuration; the locked *.limits.toml are included by them
+CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+LOGS     := build/signoff-logs
 CORNER   ?= tt_27
 RATE     ?= 1G
 SPACING  ?= 50
@@ -39,16 +45,34 @@ hyst: setup
 mc: setup
 	signoff sim $(CONFIG) mc --corner tt_27 --samples $(SAMPLES)
 
+# the bench exits 0 whatever it finds: its closing figure is the verdict
 selftest:
-	$(MAKE) -C tb
+	@mkdir -p build
+	$(MAKE) -s -C tb | tee build/selftest.log; test $${PIPESTATUS[0]} -eq 0
+	@grep -qx 'tb_failed = 0' build/selftest.log || { echo "make selftest: failed cases, or no tb_failed line" >&2; exit 1; }
 
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
+# each configuration whole, one log each; fails unless every verdict is PASS or OPEN
 signoff: setup
-	signoff run $(CONFIG)
+	@[ -n "$(CONFIGS)" ] || { echo "make signoff: no configuration in signoff/" >&2; exit 1; }
+	@rm -rf $(LOGS); mkdir -p $(LOGS); bad=0; \
+	for c in $(CONFIGS); do \
+	  log=$(LOGS)/$$(basename $$c .toml).log; \
+	  echo "---- signoff run $$c ----"; \
+	  signoff run $$c 2>&1 | tee $$log; rc=$${PIPESTATUS[0]}; \
+	  v=$$(grep -E '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b' $$log | tail -n 1); \
+	  echo "make signoff: $$c: $${v:-no verdict} (exit $$rc)"; \
+	  case "$$v" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; *) bad=1 ;; esac; \
+	  [ $$rc -eq 0 ] || bad=1; \
+	done; \
+	exit $$bad
 
 test: pytest selftest signoff
+
+# one step at a time, in the order written
+.NOTPARALLEL:
 
 # generated bench includes, committed with their generators
 generated: setup

@@ -46,7 +46,7 @@ the project's.
 | own: preamp_bandwidth_pa1, pa2 | at least 3 GHz | 5.16, 6.75 | ss_1v08_85 | 5.49, 7.59 | met |
 | own: injector_lsb | 2.7 to 3.3 mV | 2.995 | tt_27 | 2.995 | met |
 | own: injector_return_step | at most 2.3 mV | 1.84 | ss_1v08_85 | 1.75 | met |
-| R1 cross case, slow hot with res bcs (signoff/aitrx_r1.toml, not a locked corner) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
+| R1 cross case, slow hot with res bcs (design/aitrx_r1.toml, not a locked corner) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
 
 Further figures at tt_27 (rx): pulses 68.0 / 60.3 mV at the coil and 160 / 150 mV at
 the comparator input (cmp_pulse_pos_mv, cmp_pulse_neg_mv); delay rise / fall 407 / 404 ps; k60 = 0.156. Hysteresis over
@@ -66,7 +66,9 @@ Set up and run the main job (a 2^7-1 PRBS through the coil pair at the typical c
 
     make rx CORNER=tt_27 RATE=1G
 
-Run the tests (pytest, the controller's Icarus bench, then `signoff run`, about 10 minutes on 8 cores):
+Run the tests (pytest, the controller's Icarus bench, then `signoff run` on each
+configuration in `signoff/`, whole; it fails unless each ends SIGNOFF PASS or
+SIGNOFF OPEN):
 
     make test
 

@@ -141,7 +141,8 @@ comparator's input common mode, where its trips fall steeply (previous note); th
 comparator's degeneration rppd falls too. The locked corners pair slow with wcs and so hide it. Open: the
 comparator's trip must stop depending on its input common mode (a common-mode-
 referenced load, or PA2's output common mode set by a replica). Run: `signoff sim
-signoff/aitrx_r1.toml hyst --corner ss_1v08_85_resbcs,ff_1v32_m20_reswcs`.
+design/aitrx_r1.toml hyst --corner ss_1v08_85_resbcs,ff_1v32_m20_reswcs` (the
+configuration then stood in signoff/).
 
 **Offset sigma 2.99 mV against 3 mV.** PA1 + PA2 alone give 2.73 mV (20 samples);
 the comparator adds the rest. Run: `signoff run`, offset_sigma over 50 samples.
@@ -153,3 +154,12 @@ outputs), and the selftest_hold3 run hung at t = 0. Cause: ngspice lowercases a
 model's string parameters, so d_cosim's sim_args lost the path's capitals. Fix: the
 script passes the .vvp by its name, relative to the run folder where ngspice runs.
 Run: `.ci/run` on a clean clone, first attempt.
+
+**CI ran one configuration of two.** Symptom: the R1 cross case missed its window
+(10.3 mV) and CI stayed green. Cause: `.ci/run` judged the verdict of `signoff run
+signoff/aitrx.toml` alone, while the cross-case configuration sat beside it in
+signoff/ (the review of the first cut, F5). Fix: `make test` runs `signoff run` on
+each configuration in signoff/ but the locked limits, whole, one log each, and CI
+fails unless every one ends SIGNOFF PASS or SIGNOFF OPEN; the cross-case
+configuration, a design-time one, moved to design/aitrx_r1.toml. Run: open, the
+next clean-clone `.ci/run`.
