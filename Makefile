@@ -80,12 +80,16 @@ generated: setup
 	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
 
 # parts of the specification not built yet: each names its row in signoff/pending
-layout pex:
-	@echo "make $@: not built yet; see 'aitrx:layout' in signoff/pending" >&2; exit 1
+layout:
+	@echo "make layout: not built yet; see 'layout' in signoff/pending" >&2; exit 1
+pex:
+	@echo "make pex: not built yet; see 'extraction' in signoff/pending" >&2; exit 1
 flow:
-	@echo "make flow: not built yet; see 'aitrx:flow' in signoff/pending" >&2; exit 1
+	@echo "make flow: not built yet; see 'flow' in signoff/pending" >&2; exit 1
 model:
-	@echo "make model: not built yet; see 'aitrx:model' in signoff/pending" >&2; exit 1
+	@echo "make model: not built yet; see 'model' in signoff/pending" >&2; exit 1
+datasheet:
+	@echo "make datasheet: not built yet; see 'datasheet' in signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build
