@@ -1,50 +1,16 @@
 // aitrx_selftest: self-test controller of the aitrx receiver.
-//
-// Finds, for each edge of the comparator, the smallest injector code that
-// flips it, by a 5-bit binary search (architecture, "Test mode"; review R3, R5).
-//
-// One trial of edge s (s = 1: rising, rxd 0 -> 1; s = 0: falling):
-//   1. reset: code 31 with pol = !s, inj_fire high FIRE_CLKS clocks, then low;
-//   2. wait WAIT_CLKS clocks with inj_fire low: the reset's slow return ramp
-//      (64 x less current than the 2 ns trial ramp; 175 ns at tt_27, 210 ns
-//      at ss_1v08_m20, half-height widths) ends inside it;
-//   3. check the synchronised rxd: it must read !s. If not, repeat the reset,
-//      at most MAX_RESETS times in all; then the edge is reported as 0;
-//   4. trial: the code under test with pol = s, inj_fire high FIRE_CLKS clocks;
-//      rxd is sampled at the last clock edge of inj_fire, long after the
-//      2 ns ramp and before the return ramp starts;
-//   5. wait WAIT_CLKS clocks with inj_fire low (the trial's return ramp).
-// Codes and pol change only on a clock edge at which inj_fire has been low for
-// at least one whole clock, and they are held while it is high, so the
-// injector never sees a code change during a ramp.
-//
-// The search keeps r = the largest code known not to flip the edge, MSB first;
-// the trip code is r + 1. Each edge's trip is then estimated as (code - 1/2) LSB
-// and the hysteresis as (code_rise + code_fall - 1) LSB.
-//
-// Code 0 means "edge not measured": code 0 injects nothing and cannot be a
-// trip code, so it is free as a flag. It is reported when code 31 (93 mV,
-// full scale) did not flip the edge, or when the reset before a trial did not
-// take MAX_RESETS times running (a comparator that cannot hold that state, or
-// rxd stuck). A tester must fail a die that reports 0 on either edge.
-//
-// Polarity convention: inj_pol = 1 makes a positive differential step (the
-// injector pulls the outn side down), which drives rxd high.
-//
-// rxd is asynchronous to clk (it comes from the comparator): two flip-flops
-// synchronise it; the FSM reads only the synchronised copy.
-//
-// Clock: 50 MHz test clock. FIRE_CLKS = 4 reads rxd as it was about two clocks
-// (40 ns) after the ramp started, which leaves a slow (late) trip 38 ns.
-// WAIT_CLKS = 10: the reset check reads rxd as it was 180 ns after inj_fire
-// fell, and the trial fires 260 ns after it, past the injector's return
-// (175 ns at tt_27, 210 ns at ss_1v08_m20). The floor is 5 clocks (100 ns).
+// For each edge of the comparator it binary-searches, MSB first, the smallest
+// injector code that flips rxd; each trial follows a full-scale reset of the
+// other sign, which is checked and repeated up to MAX_RESETS times. It reports
+// code_rise and code_fall, or 0 for an edge that could not be measured (code 31
+// did not flip it, or its reset did not take). rxd is read through a two-flip-flop
+// synchroniser, and inj_code and inj_pol change only while inj_fire is low.
 
 `timescale 1ns / 1ps
 
 module aitrx_selftest #(
-    parameter int FIRE_CLKS  = 4,  // clocks inj_fire stays high (>= 3: sync latency + 1)
-    parameter int WAIT_CLKS  = 10, // clocks inj_fire stays low after each fire (>= 5)
+    parameter int FIRE_CLKS  = 4,  // clocks inj_fire stays high (>= 3: sync latency + 1); 4 at 50 MHz leaves a late trip 38 ns
+    parameter int WAIT_CLKS  = 10, // clocks inj_fire stays low after each fire (>= 5): past the injector's return ramp
     parameter int MAX_RESETS = 4   // reset attempts before an edge is given up
 ) (
     input  logic       clk,
@@ -53,10 +19,10 @@ module aitrx_selftest #(
     input  logic       rxd,
     output logic       test_en,
     output logic [4:0] inj_code,
-    output logic       inj_pol,
+    output logic       inj_pol,   // 1: positive differential step, drives rxd high
     output logic       inj_fire,
     output logic       st_done,
-    output logic [4:0] code_rise,
+    output logic [4:0] code_rise, // trip codes; trip (code - 1/2) LSB, 0: not measured
     output logic [4:0] code_fall
 );
 

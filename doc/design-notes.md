@@ -122,6 +122,17 @@ Run: selftest_cosim_hold3 tt_27, first run.
 (inj_lsb tt_27 on aitrx_rx: ret_ratio 51.5, return step 1.6 mV against the second
 review's 2.3 mV bound).
 
+**The controller's waits.** Review finding R5 asked for at least 3 clocks after each
+reset and each trial; the injector's return ramp lasts longer: 175 ns at tt_27 and
+210 ns at ss_1v08_m20, half-height widths (inj_lsb prints them as t_ret_ns; the
+first cut's controller header gave these two). Fix: WAIT_CLKS = 10 at 50 MHz, so the
+reset check reads rxd as it was 180 ns after inj_fire fell and the trial fires
+260 ns after it; the floor is 5 clocks (100 ns). FIRE_CLKS = 4 reads rxd as it was
+about 40 ns after the ramp started, which leaves a late trip 38 ns (tb/ has a 30 ns
+late-trip case). The injector's polarity changed with the step-down design: inj_pol
+= 1 now pulls the outn side down (it stepped the outp side up). Runs: selftest
+tt_27, codes 6 / 6; `make selftest`, 11 passed.
+
 ## Open, noticed and left for the next issue
 
 **The comparator's trips move with its input common mode.** comp_hyst at tt_27 with
