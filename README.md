@@ -20,7 +20,7 @@ corners still fail (see "Status").
                                                         clk, rst_n, st_start -> st_done, code_rise, code_fall
 ```
 
-## Results
+## Results (first cut, to be replaced by this issue's clean-clone run)
 
 From `signoff run signoff/aitrx.toml` as `make test` ran it in `.ci/run` on a clean
 clone, 2026-12-20 (its build/signoff/aitrx/spec/table.md), on schematics with wire
@@ -46,7 +46,7 @@ the project's.
 | own: preamp_bandwidth_pa1, pa2 | at least 3 GHz | 5.16, 6.75 | ss_1v08_85 | 5.49, 7.59 | met |
 | own: injector_lsb | 2.7 to 3.3 mV | 2.995 | tt_27 | 2.995 | met |
 | own: injector_return_step | at most 2.3 mV | 1.84 | ss_1v08_85 | 1.75 | met |
-| R1 cross case, slow hot with res bcs (design/aitrx_r1.toml, not a locked corner) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
+| R1 cross case, slow hot with res bcs (not a locked corner, not in that run: `signoff sim design/aitrx_r1.toml hyst`) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
 
 Further figures at tt_27 (rx): pulses 68.0 / 60.3 mV at the coil and 160 / 150 mV at
 the comparator input (cmp_pulse_pos_mv, cmp_pulse_neg_mv); delay rise / fall 407 / 404 ps; k60 = 0.156. Hysteresis over
@@ -75,7 +75,8 @@ SIGNOFF OPEN):
 Other commands: `make hyst CORNER=ss_1v08_m20` (trip points and hysteresis),
 `make mc` (50 fixed-seed mismatch samples), `make selftest` (the controller's Icarus
 bench), `make rx ... SPACING=25` (the 25 um spacing). `make layout`, `make pex`,
-`make flow` and `make model` fail with the pending row that names them.
+`make flow`, `make model` and `make datasheet` fail with the pending row that names
+them.
 
 ## Files
 
@@ -84,9 +85,12 @@ aitrx_inj, aitrx_comp, aitrx_buf, and the top aitrx_rx) · `rtl/aitrx_selftest.s
 `tb/` its Icarus bench · `benches/` ngspice decks (rx, hyst, selftest with d_cosim,
 preamp_ac, inj_lsb, and design-time decks) · `python/aitrx/` the link model
 (`coil.py`), PRBS (`prbs.py`) and measurements (`measure.py`) · `tests/` pytest ·
-`signoff/` configuration, locked limits and the pending list · `doc/` design notes and
-the review table (`doc/design_review.rst`). `benches/link.inc` and `benches/prbs7.inc` are generated
-(`make generated`) and committed with their generators.
+`signoff/` the sign-off configurations (each run whole by CI), locked limits and the
+pending list · `design/` design-time configurations, run by hand with `signoff sim`
+(`aitrx_r1.toml`: the R1 cross corners) · `doc/` design notes (`design-notes.md`) and
+the review table (`design_review.rst`) · `.ci/run` CI. `benches/link.inc` and
+`benches/prbs7.inc` are generated (`make generated`) and committed with their
+generators.
 
 ## Status
 
@@ -95,3 +99,10 @@ corner"). Every binding row is met at tt_27 on schematics. At ss_1v08_m20 and
 ss_1v08_85 the comparator does not flip on the chain's pulse, so bit errors, delay and
 width spread fail there; layout, extraction, the Verilog-A model, the OpenROAD flow
 and the datasheet are not built. `signoff/pending` lists each with its best figure.
+
+CI (`.ci/run`) runs `make test`: pytest, the controller's Icarus bench (failing on
+any failed case), then `signoff run` on each configuration in `signoff/` but the
+locked `*.limits.toml`, each whole and logged apart. It fails unless every one ends
+SIGNOFF PASS or SIGNOFF OPEN; a configuration with no verdict fails. The R1 cross
+corners are a design-time configuration in `design/`, which CI does not run; their
+missed case stands on the pending list (`r1_cross_cases`).
