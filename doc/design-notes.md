@@ -1,6 +1,6 @@
 # aitrx design notes
 
-Each design failure met while building the first cut: symptom, cause, fix, and the
+Each design failure met while building the receiver: symptom, cause, fix, and the
 run that showed it. "Scratch" runs were decks outside the repository (copies of a
 signoff run folder with one change); they are named so that the step can be
 repeated, not kept. All runs are schematic simulations at tt_27 unless named.
