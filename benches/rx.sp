@@ -57,7 +57,7 @@ if mratioc < 0
   echo "rx: spacing_um has no entry in benches/link.inc"
   quit 1
 end
-save v(coilp) v(coiln) v(rxd) i(vdd) v(xdut.p2p) v(xdut.p2n)
+save v(coilp) v(coiln) v(rxd) i(vdd) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
 * probe: the lead-in's first rising edge (after idle) and first falling edge (after 7 ones)
 let tprobe = t0c + 8 * uic
 tran 2p $&tprobe
@@ -101,6 +101,6 @@ echo "ui=$&uic" > rx.meta
 echo "t0=$&t0c" >> rx.meta
 echo "vdd=$&vddc" >> rx.meta
 echo "rate_gbps=$&ratec" >> rx.meta
-write rx.raw v(coilp) v(coiln) v(rxd) i(vdd)
+write rx.raw v(coilp) v(coiln) v(rxd) i(vdd) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
 .endc
 .end

@@ -1,23 +1,18 @@
-* aitrx_buf: the comparator's differential outputs (about vdd-0.75 V low and vdd-0.3 V
-* high at tt) to a rail-to-rail CMOS rxd that drives 20 fF. out is high when inp > inn.
-* Stage 1 turns the two outputs into currents with a PMOS each, on while that output
-* is low: inn's PMOS current is mirrored by N1/N2 to pull y down, inp's PMOS pulls y
-* up (the inputs are crossed, so y falls when inp > inn). One inverter restores and
-* drives rxd. P1 = P2; the mirror's gain sets rise against fall.
-* First cut: a third stage (two inverters) cost 60 ps more at tt (scratch runs).
+* aitrx_buf: the comparator's outputs (vdd - 0.8 V low, vdd - 0.1 V high) to a rail-to-rail
+* rxd driving 20 fF. out is high when inp > inn. Stage 1 compares two currents: each
+* PMOS is on while its gate's output is low; inn's current, mirrored by N1/N2, pulls y
+* down against inp's PMOS pulling y up. One inverter restores and drives rxd.
 .subckt aitrx_buf inp inn out vdd vss
-* P 3 um at minimum L: about 0.1 mA with the comparator output low; the gate loads the
-* comparator by about 4 fF a side
-xp1 a inn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xp2 y inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* N mirror: diode 1.5 um, copy 1.6 um. The gain sets rise against fall, which counts
-* twice in the width spread (review finding R2). rx tt_27, largest delays rise/fall:
-* 1:1 gave 423/395 ps, 1:1.33 gave 366/447 ps, 1:1.07 gives 407/404 ps.
-xn1 a a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=4.68u ps=4.68u
-xn2 y a vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.78u ps=3.78u
-* output inverter: P twice N for a mid-supply threshold, sized for 20 fF in about 40 ps
-xip out y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xin out y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=4.68u ps=4.68u
+* P 5 um at minimum L: about 0.2 mA with its gate low; about 7 fF on each comparator output
+xp1 a inn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+xp2 y inp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+* N mirror 2.5 : 2.67 um: the ratio balances rise against fall, which counts twice in the
+* width spread (R2)
+xn1 a a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u
+xn2 y a vss vss sg13_lv_nmos w=2.67u l=0.13u ng=2 ad=0.5073p as=0.9078p pd=3.43u ps=6.7u
+* output inverter: P twice N for a mid-supply threshold, 20 fF in about 30 ps
+xip out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xin out y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * wire estimate
 cw1 y vss 1f
 .ends aitrx_buf

@@ -157,8 +157,10 @@ def data_edges(bits, t0, ui, idle=0):
 
 
 def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JUDGED,
-               ivdd=None, rate_gbps=None):
-    """Figures of one rx run. bits: lead-in then judged bits; rxd should follow them."""
+               ivdd=None, rate_gbps=None, vcmp_in=None, vcmp_out=None):
+    """Figures of one rx run. bits: lead-in then judged bits; rxd should follow them.
+    vcmp_in, vcmp_out: the comparator's differential input and output, for the stage
+    arrivals (largest over the judged edges, from the coil pulse's peak)."""
     if len(bits) < lead + judged:
         raise MeasureError("fewer bits than lead-in plus judged")
     th = vdd / 2
@@ -232,6 +234,19 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     fig["delay_fall_ps"] = max(delays[-1]) * 1e12
     fig["delay_ps"] = max(fig["delay_rise_ps"], fig["delay_fall_ps"])
     fig["delay_mean_ps"] = float(np.mean(delays[1] + delays[-1])) * 1e12
+    if vcmp_in is not None and vcmp_out is not None:
+        oct_, ocd = crossings(t, vcmp_out, 0.0)
+        pa2, cmp_ = [], []
+        for (k, te, d), c in zip(judged_edges, cross_of):
+            m = (t >= te) & (t <= te + ui)
+            tp = t[m][int(np.argmax(d * vin[m]))]
+            pa2.append(t[m][int(np.argmax(d * vcmp_in[m]))] - tp)
+            hit = [x for x, dd in zip(oct_, ocd) if dd == d and te < x <= c]
+            if not hit:
+                raise MeasureError(f"bit {k}: rxd crossed with no comparator crossing before it")
+            cmp_.append(hit[-1] - tp)
+        fig["arrival_pa2_ps"] = max(pa2) * 1e12
+        fig["arrival_cmp_ps"] = max(cmp_) * 1e12
     # width spread: each run between two judged edges, width minus n*ui
     dev = []
     for (k1, _, _), (k2, _, _), c1, c2 in zip(judged_edges, judged_edges[1:], cross_of, cross_of[1:]):
@@ -313,8 +328,10 @@ def main(argv):
         rxd = signal(raw, "v(rxd)")
         if bench == "rx":
             ivdd = -signal(raw, "i(vdd)", "vdd#branch")
+            vci = signal(raw, "v(xdut.p2p)") - signal(raw, "v(xdut.p2n)")
+            vco = signal(raw, "v(xdut.cp)") - signal(raw, "v(xdut.cn)")
             fig = rx_figures(t, vin, rxd, prbs.bench_bits(), meta["t0"], meta["ui"], meta["vdd"],
-                             ivdd=ivdd, rate_gbps=meta["rate_gbps"])
+                             ivdd=ivdd, rate_gbps=meta["rate_gbps"], vcmp_in=vci, vcmp_out=vco)
         else:
             fig = hyst_figures(t, vin, rxd, meta["vdd"])
     except (MeasureError, KeyError) as e:
