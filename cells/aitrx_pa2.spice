@@ -8,16 +8,16 @@ xrl1 ptop outn vss rppd w=2e-6 l=9.28e-6 b=0 m=1
 xrl2 ptop outp vss rppd w=2e-6 l=9.28e-6 b=0 m=1
 * common mode: 100 ohm carries both sides, 46 mV lower output common mode, no differential gain
 xrcm vdd ptop vss rppd w=4e-6 l=1.3e-6 b=0 m=1
-* pair: 24 um x 0.18 um, PA1's load; L 0.18 um against the kit's area-free L sigma, short
-* enough for PA1's bandwidth; no cascode (input at vdd - 0.2 V)
-xm1 outn inp s1 vss sg13_lv_nmos w=24u l=0.18u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-xm2 outp inn s2 vss sg13_lv_nmos w=24u l=0.18u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* pair: 32 um x 0.22 um, PA1's load: area for offset against PA1's bandwidth; no cascode
+* (input at vdd - 0.23 V)
+xm1 outn inp s1 vss sg13_lv_nmos w=32u l=0.22u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+xm2 outp inn s2 vss sg13_lv_nmos w=32u l=0.22u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 * degeneration: 253 ohm a side to one tail; gm*Rs about 0.55
 xrs1 s1 tl vss rppd w=2e-6 l=1.69e-6 b=0 m=1
 xrs2 s2 tl vss rppd w=2e-6 l=1.69e-6 b=0 m=1
-* boost: 0.5 pF (18.3 um square), zero near 630 MHz; kept small, since the self-test steps
+* boost: 0.7 pF (21.6 um square), zero near 450 MHz; kept small, since the self-test steps
 * pass through it
-xcs s1 s2 cap_cmim w=18.3e-6 l=18.3e-6
+xcs s1 s2 cap_cmim w=21.6e-6 l=21.6e-6
 * tail: 10 units of w 4 um l 0.5 um from vbn, about 0.46 mA
 xt tl vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 .ends aitrx_pa2
