@@ -85,9 +85,73 @@ down slower than the PMOS pulled it up. Fix: mirror 1.5 um : 1.6 um; 1:1.33 over
 94 ps.
 
 **Slow corners do not flip.** Symptom: 64 bit errors at ss_1v08_m20 and ss_1v08_85,
-at 1 and 2 Gb/s, and at 25 um at ss_1v08_85. Cause: as at tt before the fix, the
-comparator's pulse threshold: smaller pulse gain and slower latch. Open for the next
-issue. Run: `signoff sim signoff/aitrx.toml hyst rx --corner ss_1v08_m20,ss_1v08_85,ff_1v32_m20`.
+at 1 and 2 Gb/s, and at 25 um at ss_1v08_85. Run: `signoff sim signoff/aitrx.toml hyst
+rx --corner ss_1v08_m20,ss_1v08_85,ff_1v32_m20`. Cause and fix: see "Corners and
+mismatch" below.
+
+## Corners and mismatch (the issue "Corners and mismatch closed, then PA1, PA2 and the comparator drawn and extracted")
+
+Scratch runs here are of two kinds, both outside the repository: the chain (coil, PA1,
+PA2, comparator, buffer) on the rx deck with 40 or 135 bits and one cell changed, and
+the comparator with the buffer driven by the PA2 output recorded in an rx run at the
+same corner (the chain's own pulse, R6 and F2), judged by `aitrx.measure`. Offsets by
+block come from the kit's `mm_ok=0` on every device but the group under test.
+
+**Slow corners do not flip: the cause.** Symptom: 64 bit errors at ss_1v08_m20 and
+ss_1v08_85. Cause, read from the comparator's nodes in the chain at both corners: its
+low output sits at vdd - 0.87 V (the 4 um diode carries 0.3 mA), so the conducting
+pair device and the tails are in triode (Vds 0.03 to 0.08 V); the latch's outputs
+crossed on the pulse and fell back, because the PA1 boost's undershoot (-30 mV at the
+comparator 250 ps after the peak) met the latch halfway. Removing 5 fF of wire from
+the comparator's outputs alone let ss_1v08_m20 flip: no margin. Runs: rx
+ss_1v08_m20 (signoff sim); scratch chain at the four corners.
+
+**Comparator attempts that did not serve** (scratch, comparator on the recorded pulse
+at the four corners, then its trips on a ramp):
+- wider loads at the same current (8/16 um, 16/32 um): slower, no flip even at tt_27;
+- alpha 3 at the same degeneration: trips 50% higher, no flip;
+- PMOS current sources (bleeders) taking half of each side's current: the pair
+  saturates, but the trips fall to 4 to 16 mV; with the degeneration raised to restore
+  them, no flip at any corner;
+- a resistor across the outputs, or rppd loads with the cross-coupled pair and no
+  diodes: no hysteresis (1 to 13 mV);
+- a bypass cap across the degeneration alone (0.1 to 0.8 pF): a few ps; 0.4 pF and more
+  flips back on the undershoot (width spread 230 ps at ss_1v08_85).
+
+**Slow corners: the fix.** The pulse at the comparator against its trips, and the
+undershoot: PA1's boost from 0.5 to 4 pF (zero at 120 MHz: the undershoot spreads thin
+over a nanosecond and helps the next pulse, which has the other sign), PA2's from 0.3
+to 0.7 pF; PA2's loads on a common 100 ohm rppd, which sets the comparator's input
+50 mV lower (vdd - 0.35 V) so its tails and pair keep some Vds; the comparator's tails
+from 6 to 8 units a side. Runs: scratch chain, PA1 boost 1, 1.5, 2, 3 pF at ss_1v08_85:
+no flip, 6 misses, 5 misses, 0 misses; rx (signoff sim) at the four corners with 3 pF:
+0 errors everywhere.
+
+**Width spread 120 ps at ss_1v08_85.** Symptom: with the fix above, rx gave 120 ps (limit
+100). Cause: the comparator flipped 60 ps sooner after a one-bit run than after a long
+one (the previous pulse's undershoot adds to the next pulse), and the latch worked
+near its regeneration limit there, so small changes of overdrive moved its delay.
+Attempts (scratch, comparator on the recorded pulse): a larger buffer (rx at 5 um:
+113 ps; 6 to 8 um loaded the latch, which then missed pulses); no bypass with 9 tail
+units (65 to 95 ps, hysteresis at ss_1v08_85 down to 24.7 mV); smaller loads (faster,
+but no hysteresis). Fix: the offset redesign below, which raised the chain's gain 1.35
+times and moved the comparator to alpha 2.5: 44 ps at ss_1v08_85 (scratch chain, 135
+bits).
+
+**Offset sigma 3.6 mV.** Symptom: `signoff sim mc` at tt_27, 50 samples: 3.62 mV with
+the fixes above (2.99 mV in the first cut, whose 50 seeds had fallen low: the same
+design's blocks add to about 3.4 mV). Cause, by block (scratch, 24 to 40 samples): PA1's
+pair 1.2 mV, PA1's loads, degeneration and cascodes 1.0 mV, PA2 referred to the input
+1.6 mV, and the comparator 7.7 mV at its own input (loads 6.0, pair 4.0, tails 1.1),
+2.7 mV referred to the input. The comparator's share is its offset over its
+hysteresis times the input hysteresis, so gain before it does not help by itself.
+Fix: PA1's pair 120 um x 0.3 um (its gate loads only the termination), its
+degeneration rppd 4 um x 2.25 um, its loads 899 ohm (gain 1.22 times); PA2's pair
+32 um x 0.22 um; the comparator at alpha 2.5 (offset over hysteresis 5.6% against
+8.5%), its degeneration 183 ohm; the bias replica follows PA1's pair. Front end 1.66 mV
+(40 samples), offset_sigma 2.30 mV and hold margin at least 9.2 mV (`signoff sim
+signoff/aitrx.toml mc --corner tt_27 --samples 50`, with the degeneration at 144 ohm;
+the final 183 ohm is in the sign-off run).
 
 ## Injector and self-test
 
@@ -132,6 +196,12 @@ about 40 ns after the ramp started, which leaves a late trip 38 ns (tb/ has a 30
 late-trip case). The injector's polarity changed with the step-down design: inj_pol
 = 1 now pulls the outn side down (it stepped the outp side up). Runs: selftest
 tt_27, codes 6 / 6; `make selftest`, 11 passed.
+
+**LSB 2.81 mV after PA1's gain change.** Symptom: inj_lsb at tt_27 gave 2.81 mV a code
+(own row injector_lsb, 2.7 to 3.3) once PA1's loads went to 899 ohm: the LSB is
+Iu / Gm1, and Gm1 = A1 / R_L1 rose. Fix: unit width 0.715 to 0.763 um in xns and xnret
+alike: 2.98 mV. Run: `signoff sim signoff/aitrx.toml inj_lsb --corner tt_27`, before
+(in the sign-off run of the offset redesign) and after.
 
 ## Open, noticed and left for the next issue
 
