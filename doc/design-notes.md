@@ -197,6 +197,28 @@ late-trip case). The injector's polarity changed with the step-down design: inj_
 = 1 now pulls the outn side down (it stepped the outp side up). Runs: selftest
 tt_27, codes 6 / 6; `make selftest`, 11 passed.
 
+**Crossings of the specification's ranges** (the issue's item 5; R1's cross cases), run
+once from `design/aitrx_cross.toml` on the final schematics: `signoff sim
+design/aitrx_cross.toml preamp_ac comp_hyst hyst inj_lsb --corner
+ff_1v08_85,ss_1v08_85_rcbcs,ff_1v32_m20_rcwcs`, and rx at the slow, hot one.
+
+| Figure | ff_1v08_85 | ss_1v08_85, res and cap bcs | ff_1v32_m20, res and cap wcs |
+|---|---|---|---|
+| hysteresis (hyst), mV | 35.8 | 27.9 | 29.9 |
+| comparator hysteresis at its input, mV (comp_hyst) | 116 | 104 | 142 |
+| the same, 50 mV below / above the common mode, mV | 124 / 98 | 113 / 74 | 146 / 133 |
+| A1, A2 (preamp_ac) | 2.00, 1.66 | 1.79, 1.58 | 2.48, 2.00 |
+| PA1 / PA2 -3 dB, GHz (preamp_ac) | 3.54 / 8.18 | 3.82 / 8.13 | 3.56 / 8.67 |
+| PA2 output common mode, below vdd, V (preamp_ac) | 0.356 | 0.305 | 0.405 |
+| injector LSB / return step, mV (inj_lsb) | 3.44 / 1.75 | 2.89 / 1.74 | 3.20 / 1.91 |
+| rx: errors, delay, width spread | | 0, 352 ps, 35.7 ps | |
+
+All inside the binding rows' limits; R1's slow, hot, low-rppd case gives 27.9 mV where the
+first cut gave 10.3 mV. Left as it is: with res bcs PA2's output common mode sits 50 mV
+higher, and there the comparator's hysteresis at its own input falls 28% for a further
+50 mV (pair towards triode); the chain still holds 27.9 mV. Kept as a listed weakness,
+not a row.
+
 **LSB 2.81 mV after PA1's gain change.** Symptom: inj_lsb at tt_27 gave 2.81 mV a code
 (own row injector_lsb, 2.7 to 3.3) once PA1's loads went to 899 ohm: the LSB is
 Iu / Gm1, and Gm1 = A1 / R_L1 rose. Fix: unit width 0.715 to 0.763 um in xns and xnret
