@@ -210,7 +210,7 @@ ff_1v08_85,ss_1v08_85_rcbcs,ff_1v32_m20_rcwcs`, and rx at the slow, hot one.
 | A1, A2 (preamp_ac) | 2.00, 1.66 | 1.79, 1.58 | 2.48, 2.00 |
 | PA1 / PA2 -3 dB, GHz (preamp_ac) | 3.54 / 8.18 | 3.82 / 8.13 | 3.56 / 8.67 |
 | PA2 output common mode, below vdd, V (preamp_ac) | 0.356 | 0.305 | 0.405 |
-| injector LSB / return step, mV (inj_lsb) | 3.44 / 1.75 | 2.89 / 1.74 | 3.20 / 1.91 |
+| injector LSB / return step, mV (inj_lsb) | 3.44 / 2.08 | 2.89 / 1.74 | 3.20 / 1.91 |
 | rx: errors, delay, width spread | | 0, 352 ps, 35.7 ps | |
 
 All inside the binding rows' limits; R1's slow, hot, low-rppd case gives 27.9 mV where the
