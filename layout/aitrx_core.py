@@ -187,6 +187,12 @@ class Block:
         os.makedirs(OUT, exist_ok=True)
         self.ly.write(os.path.join(OUT, f"{self.name}.gds"))
 
+    def ntap(self, x, y, l):
+        """An ntap1 bar (1 um wide, NBL.a) standing beside a PMOS row; its stub goes up to vdd."""
+        cell, tr = self.pcell("ntap1", {"w": "1u", "l": l}, x, y)
+        m = self.shapes_of(cell, "m1", tr)[0]
+        return [((m[0] + m[2]) / 2, m[3], "up", "vdd")], cell.dbbox().transformed(tr)
+
     def cmim(self, x, y, w, top, bot, xs_top, xs_bot, y_top, y_bot):
         """cap_cmim at (x, y): the bottom plate (Metal5) by a tab to the spine at xs_bot,
         the top plate (TopMetal1) by a tab and TopVia1 to the spine at xs_top."""
@@ -215,6 +221,10 @@ def pmos(w, l, ng, g, d, s):
 
 def res(w, l, top, bot):
     return lambda b, x, y: b.rppd(x, y, w, l, top, bot)
+
+
+def ntap(l):
+    return lambda b, x, y: b.ntap(x, y, l)
 
 
 def place(b, devs, gap, dn=None, up=None, x0=0.0):
@@ -270,6 +280,39 @@ def pa2():
     return b
 
 
+def comp():
+    b = Block("aitrx_comp")
+    # sizes as cells/aitrx_comp.spice
+    pair = ("8u", "0.18u", 2)         # one half of xm1 or xm2 (16u, ng 4)
+    dum_pair = ("4u", "0.18u", 1)
+    tail = ("12u", "0.5u", 3)         # one half of xt1 or xt2 (24u, ng 6)
+    dum_tail = ("4u", "0.5u", 1)
+    rd = ("1u", "1.4u")
+    diode = ("4u", "0.13u", 1)
+    cross = ("8u", "0.13u", 2)
+    dum_p = ("4u", "0.13u", 1)
+    x0 = 9 * TP
+    # tails interdigitated, dummies at the ends
+    place(b, [nmos(*dum_tail, "vss", "vss", "vss"),
+              nmos(*tail, "vbn", "s1", "vss"), nmos(*tail, "vbn", "s2", "vss"),
+              nmos(*tail, "vbn", "s1", "vss"), nmos(*tail, "vbn", "s2", "vss"),
+              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
+    place(b, [res(*rd, "s1", "s2")], GAP_RES, x0=x0 + 4.0)
+    # pair interdigitated, dummies at the ends
+    place(b, [nmos(*dum_pair, "vss", "vss", "vss"),
+              nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
+              nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
+              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0)
+    # PMOS loads in one well, ntap bars at its ends
+    r = place(b, [ntap("4u"), pmos(*dum_p, "vdd", "vdd", "vdd"),
+                  pmos(*diode, "outn", "outn", "vdd"), pmos(*cross, "outp", "outn", "vdd"),
+                  pmos(*cross, "outn", "outp", "vdd"), pmos(*diode, "outp", "outp", "vdd"),
+                  pmos(*dum_p, "vdd", "vdd", "vdd"), ntap("4u")], 0.8, x0=x0)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+    finish(b, ["vbn", "inp", "inn", "s1", "s2", "outn", "outp", "vdd"])
+    return b
+
+
 def finish(b, left, cap=None):
     """Spines in the left channel, the cap and its two spines to the right, the ring."""
     for i, net in enumerate(left):
@@ -295,5 +338,5 @@ def finish(b, left, cap=None):
 PORTS = ["inp", "inn", "outp", "outn", "vbn", "vdd", "vss"]
 
 if __name__ == "__main__":
-    for make in (pa1, pa2):
+    for make in (pa1, pa2, comp):
         make().write()
