@@ -56,8 +56,17 @@ generated: setup
 	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
 
 # parts of the specification not built yet: each names its row in signoff/pending
-layout pex:
-	@echo "make $@: not built yet; see 'aitrx:layout' in signoff/pending" >&2; exit 1
+# the drawn core: PA1, PA2 and the comparator from one klayout.db script, then each
+# block's DRC, LVS, C-only extraction and row (signoff/aitrx_{pa1,pa2,comp}.toml)
+BLOCKS   := aitrx_pa1 aitrx_pa2 aitrx_comp
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout-png
+layout:
+	$(KLAYOUT) -r layout/aitrx_core.py
+pex: layout
+	@status=0; for b in $(BLOCKS); do signoff run signoff/$$b.toml || status=1; done; exit $$status
+layout-png: layout
+	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=docs/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
 flow:
 	@echo "make flow: not built yet; see 'aitrx:flow' in signoff/pending" >&2; exit 1
 model:
