@@ -18,7 +18,7 @@ set num_threads=1
 op
 let cm_out = (v(p2p)+v(p2n))/2
 let drop = v(vdd) - cm_out
-let held = v(cn) - v(cp)
+let held = abs(v(cn) - v(cp))
 echo "out_drop_v = $&drop"
 echo "comp_held_v = $&held"
 ac dec 40 1e7 3e10

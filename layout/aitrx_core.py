@@ -72,13 +72,16 @@ class Block:
 
     # ---- devices: each returns its stubs (x, y, 'up'|'dn', net) and its box ----
 
-    def mos(self, x, y, kind, w, l, ng, g, d, s):
-        """One MOS instance; strips alternate s, d, s, ... from the left; gates joined below."""
+    def mos(self, x, y, kind, w, l, ng, g, d, s, flip=False):
+        """One MOS instance; strips alternate s, d, s, ... from the left (from the right if
+        flip, which mirrors the device); gates joined below."""
         cell, tr = self.pcell(kind, {"w": w, "l": l, "ng": ng}, x, y)
         strips = [b for b in self.shapes_of(cell, "m1", tr)]
         gates = [b for b in self.shapes_of(cell, "poly", tr)]
         top = max(b[3] for b in strips)
-        stubs = [((b[0] + b[2]) / 2, top, "up", s if i % 2 == 0 else d) for i, b in enumerate(strips)]
+        n = len(strips) - 1
+        stubs = [((b[0] + b[2]) / 2, top, "up", s if (n - i if flip else i) % 2 == 0 else d)
+                 for i, b in enumerate(strips)]
         # gate bar: poly below the fingers, a contact on each, Metal1 over
         gx0, gx1 = gates[0][0] - 0.15, gates[-1][2] + 0.15
         gy = gates[0][1]                       # finger ends, 0.18 below the active
@@ -211,8 +214,8 @@ class Block:
         self.via("m4", xs_top, y_top, 0.50)
 
 
-def nmos(w, l, ng, g, d, s):
-    return lambda b, x, y: b.mos(x, y, "nmos", w, l, ng, g, d, s)
+def nmos(w, l, ng, g, d, s, flip=False):
+    return lambda b, x, y: b.mos(x, y, "nmos", w, l, ng, g, d, s, flip)
 
 
 def pmos(w, l, ng, g, d, s):
@@ -244,10 +247,10 @@ def pa1():
     x0 = 10 * TP                       # left channel: ten spines
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
               nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
-    # input pair, common centroid A B B A, dummies at the ends
+    # input pair, common centroid A B B A (the right B A mirrored), dummies at the ends
     place(b, [nmos(*dum_pair, "vss", "vss", "vss"),
               nmos(*pair, "inp", "d1", "s1"), nmos(*pair, "inn", "d2", "s2"),
-              nmos(*pair, "inn", "d2", "s2"), nmos(*pair, "inp", "d1", "s1"),
+              nmos(*pair, "inn", "d2", "s2", True), nmos(*pair, "inp", "d1", "s1", True),
               nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0)
     place(b, [nmos(*casc, "vdd", "outn", "d1"), nmos(*casc, "vdd", "outp", "d2")], GAP_MOS, x0=x0)
     place(b, [res(*rl, "vdd", "outn"), res(*rl, "vdd", "outp"),
