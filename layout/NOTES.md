@@ -1,0 +1,48 @@
+# Layout notes (PA1, PA2, comparator)
+
+Design failures and findings met while drawing the core, for the design notes:
+symptom, cause, fix, and the run that showed it. "Scratch" runs are copies of a
+signoff run folder with one change, named so that the step can be repeated.
+
+**pSD gaps at the guard ring's corners.** Symptom: 2 DRC markers pSD.b (min. pSD
+space 0.31 um) at the ring's lower corners of aitrx_pa1. Cause: the ring is four
+ptap1 bars with the vertical ones held 0.3 um off the horizontal ones; each bar's
+pSD overhangs its Activ by 0.03 um, leaving 0.24 um of pSD gap. Fix: a pSD
+rectangle across each corner gap (Activ stays apart, Metal1 is joined). Run:
+`signoff run signoff/aitrx_pa1.toml`, first run; zero markers after.
+
+**Extracted bandwidth below the schematic's.** Symptom: PA1's -3 dB point with
+PA2 as its load fell from 4.69 GHz (schematic) to 3.70 GHz (extracted) at
+ss_1v08_85, PA2's from 7.12 to 5.18 GHz; both rows (3 GHz) still met. Cause, from
+a scratch copy of the tt_27 run with capacitors removed by net (3.98 GHz as
+extracted): every extracted capacitor removed gives 4.79 GHz (the rest, to 4.97,
+is the drawn junction areas); PA1's own wiring costs 0.59 GHz, of which the
+cascode nodes d1 and d2 take 0.45 GHz (d1 to s1 8.9 fF: the pair's interleaved
+source and drain strips, 8 um long, over 10 fingers a side); PA2's extracted input
+costs 0.2 GHz. In PA2 the output to source coupling (outp to s2, 3.8 fF) is
+Miller-doubled, as the source follows the other input. Fix tried: source tracks
+nearest the pair and a vss track between them and the drain tracks (then between
+the two drain tracks too): PA2 5.07 and 5.13 GHz, PA1 3.70 and 3.72 GHz, so no
+gain; the simpler track order stays. The wiring between blocks stays in
+cells/aitrx_rx.spice as estimates, since the core's top level is not drawn. Runs:
+`signoff run signoff/aitrx_pa1.toml`, `signoff run signoff/aitrx_pa2.toml`,
+`signoff sim signoff/aitrx_pa1.toml pa1_ac --schematic`.
+
+**Comparator hysteresis under 60 mV at ss_1v08_85.** Symptom: 57.9 mV extracted
+(limits 60 to 110 mV for now). Cause: not the layout; the schematic gives 57.7 mV
+there (84 mV at tt_27): the present comparator's trip falls at the hot slow
+corner. Fix: the comparator's redesign; the layout takes its new sizes at the top
+of `comp()`. Runs: `signoff run signoff/aitrx_comp.toml`, `signoff sim
+signoff/aitrx_comp.toml comp_trip --schematic`.
+
+**A held comparator picks either state.** Symptom: pa2_ac printed the comparator's
+held swing as -0.55 V at ss_1v08_m20 and +0.53 V elsewhere. Cause: the .nodeset
+only guides the operating point, which converges to either latched state. Fix:
+none needed (the states are mirror images and load PA2 alike); the swing is
+printed as a magnitude, which shows that the comparator is latched. Run:
+`signoff sim signoff/aitrx_pa2.toml pa2_ac --schematic`.
+
+**The fault's patch stops applying.** Symptom: the faults check failed after an
+edit near PA1's pair row. Cause: the patch's context lines had changed. Fix: the
+patch is remade from the script whenever the pair row changes. Run: `signoff run
+signoff/aitrx_pa1.toml`.
