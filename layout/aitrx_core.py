@@ -11,10 +11,10 @@ LIB = "SG13_dev"
 OUT = os.environ.get("AITRX_GDS", "build/gds")
 
 # layer: (number, datatype)
-L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
+L = {"poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
      "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "m3lbl": (30, 25),
      "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
-     "tm1": (126, 0), "nwell": (31, 0), "nsd": (7, 0), "psd": (14, 0)}
+     "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0)}
 
 TW = 0.38       # Metal2 track and Metal3 spine width (under the 0.39 um wide-metal rule)
 TP = 0.80       # track and spine pitch
@@ -52,13 +52,11 @@ class Block:
         h = size / 2
         self.box(key, x - h, y - h, x + h, y + h)
 
-    def pcell(self, kind, params, x, y, mirror=False):
+    def pcell(self, kind, params, x, y):
         cell = self.ly.create_cell(kind, LIB, params)
         if cell is None:
-            raise RuntimeError(f"{kind}: no PCell (KLAYOUT_PATH set?)")
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-        if mirror:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(x + cell.dbbox().right + cell.dbbox().left, y))
+            raise RuntimeError(f"{kind}: no PCell in {LIB} (KLAYOUT_PATH unset?)")
+        trans = db.DTrans(db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell, trans
 
@@ -95,6 +93,7 @@ class Block:
         return stubs, db.DBox(bb.left, gy - 0.40, bb.right, bb.top)
 
     def rppd(self, x, y, w, l, top, bot):
+        """An rppd standing upright: its upper contact bar to top, its lower one to bot."""
         cell, tr = self.pcell("rppd", {"w": w, "l": l, "b": 0}, x, y)
         bars = self.shapes_of(cell, "m1", tr)
         lo, hi = bars[0], bars[-1]
@@ -183,9 +182,6 @@ class Block:
                 self.box("psd", xx - 0.03, yy - 0.03, xx + width + 0.03, yy + 0.33)
         return x0, y0, x1 + width, y1 + width
 
-    def label(self, net, key, x, y):
-        self.top.shapes(self.layer(key)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
     def write(self):
         os.makedirs(OUT, exist_ok=True)
         self.ly.write(os.path.join(OUT, f"{self.name}.gds"))
@@ -244,7 +240,7 @@ def pa1():
     casc = ("12u", "0.13u", 4)
     rl, rs = ("2u", "5.4u"), ("2u", "1u")
     cap = 18.3
-    x0 = 10 * TP                       # left channel: ten spines
+    x0 = 10 * TP                       # left channel: nine spines
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
               nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
     # input pair, common centroid A B B A (the right B A mirrored), dummies at the ends
@@ -319,7 +315,7 @@ def comp():
 def finish(b, left, cap=None):
     """Spines in the left channel, the cap and its two spines to the right, the ring."""
     for i, net in enumerate(left):
-        b.spine(net, snap(0.8 + (i + 1) * TP), label=net if net in PORTS else None)
+        b.spine(net, snap((i + 1) * TP), label=net if net in PORTS else None)
     if cap:
         w, top, bot = cap
         cx = snap(b.xmax + 6.0)
