@@ -104,7 +104,8 @@ class Block:
 
     def row(self, devices, x0=0.0, dn=None, up=None):
         """devices: list of (function, kwargs, gap after). The row is its own cell; a net's
-        stubs end on its track, below the row for 'dn' stubs and above it for 'up' ones."""
+        stubs end on its track, below the row for 'dn' stubs and above it for 'up' ones.
+        dn and up, if given, order the tracks from the devices outwards; None leaves a slot."""
         self.rows += 1
         self.cell = self.ly.create_cell(f"{self.name}_row{self.rows}")
         placed, x = [], x0
@@ -118,8 +119,8 @@ class Block:
         up = up or list(dict.fromkeys(s[3] for s in stubs if s[2] == "up"))
         bottom = min(b.bottom for b in boxes)
         top = max(b.top for b in boxes)
-        ydn = {n: bottom - 0.70 - i * TP for i, n in enumerate(dn)}
-        yup = {n: top + 0.70 + i * TP for i, n in enumerate(up)}
+        ydn = {n: bottom - 0.70 - i * TP for i, n in enumerate(dn) if n}
+        yup = {n: top + 0.70 + i * TP for i, n in enumerate(up) if n}
         low = min(ydn.values()) if ydn else bottom
         shift = snap(self.y - low)
         for sx, sy, side, net in stubs:
@@ -265,7 +266,7 @@ def pa2():
     dum_tail = ("4u", "0.5u", 1)
     rl, rs = ("2u", "9.28u"), ("2u", "1.69u")
     cap = 14.0
-    x0 = 8 * TP
+    x0 = 8 * TP                        # left channel: seven spines
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
               nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
     # input pair interdigitated A B A B, dummies at the ends
@@ -290,7 +291,7 @@ def comp():
     diode = ("4u", "0.13u", 1)
     cross = ("8u", "0.13u", 2)
     dum_p = ("4u", "0.13u", 1)
-    x0 = 9 * TP
+    x0 = 11 * TP                       # left channel: ten slots
     # tails interdigitated, dummies at the ends
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"),
               nmos(*tail, "vbn", "s1", "vss"), nmos(*tail, "vbn", "s2", "vss"),
@@ -301,21 +302,24 @@ def comp():
     place(b, [nmos(*dum_pair, "vss", "vss", "vss"),
               nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
               nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
-              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0)
+              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0, up=APART_UP)
     # PMOS loads in one well, ntap bars at its ends
     r = place(b, [ntap("4u"), pmos(*dum_p, "vdd", "vdd", "vdd"),
                   pmos(*diode, "outn", "outn", "vdd"), pmos(*cross, "outp", "outn", "vdd"),
                   pmos(*cross, "outn", "outp", "vdd"), pmos(*diode, "outp", "outp", "vdd"),
-                  pmos(*dum_p, "vdd", "vdd", "vdd"), ntap("4u")], 0.8, x0=x0)
+                  pmos(*dum_p, "vdd", "vdd", "vdd"), ntap("4u")], 0.8, x0=x0,
+              dn=["outn", None, "vdd", None, "outp"], up=["outn", None, "vdd", None, "outp"])
     b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
-    finish(b, ["vbn", "inp", "inn", "s1", "s2", "outn", "outp", "vdd"])
+    finish(b, ["vbn", "inp", "inn", "s1", "s2", "vdd", None, "outn", None, "outp"])
     return b
 
 
 def finish(b, left, cap=None):
-    """Spines in the left channel, the cap and its two spines to the right, the ring."""
+    """Spines in the left channel (None leaves a slot), the cap and its two spines to the
+    right, the ring."""
     for i, net in enumerate(left):
-        b.spine(net, snap((i + 1) * TP), label=net if net in PORTS else None)
+        if net:
+            b.spine(net, snap((i + 1) * TP), label=net if net in PORTS else None)
     if cap:
         w, top, bot = cap
         cx = snap(b.xmax + 6.0)
@@ -333,6 +337,10 @@ def finish(b, left, cap=None):
         b.via("v1", xv, t[0], 0.19)
     b.draw_tracks()
 
+
+# comparator's pair row: an empty slot either side of each output track (outn to outp
+# coupling counts twice in the differential mode; it slowed the latch most)
+APART_UP = ["vss", "s1", "s2", None, "outn", None, "outp"]
 
 PORTS = ["inp", "inn", "outp", "outn", "vbn", "vdd", "vss"]
 
