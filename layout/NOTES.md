@@ -46,3 +46,36 @@ printed as a magnitude, which shows that the comparator is latched. Run:
 edit near PA1's pair row. Cause: the patch's context lines had changed. Fix: the
 patch is remade from the script whenever the pair row changes. Run: `signoff run
 signoff/aitrx_pa1.toml`.
+
+**The extracted core misses every bit at tt_27.** Symptom: the rx bench with the
+three drawn cells extracted gave 64 bit errors at 1 Gb/s and 50 um (60 mV pulse),
+where the schematic gives 0 errors, 407 ps delay and 94 ps width spread; at 25 um
+(78 mV pulse) 0 errors and 387 ps delay (schematic 298 ps). Cause, one drawn cell at
+a time in the same bench: PA1 and PA2 extracted lower the pulse at the comparator
+from 160/150 to 145/137 mV and the comparator, still flipping, then takes 518 ps
+(width spread 440 ps); the comparator extracted alone misses every bit on the
+schematic chain's 159/153 mV. Its outputs carried about 14 fF of wiring a side,
+3.6 fF of it from outn to outp (adjacent spines and tracks), which counts twice in
+the differential mode. In comp_pulse (comparator and buffer, 150 mV ideal pulses,
+tt_27) the delay was 224 ps on the schematic and 265 ps extracted; removing the
+extracted capacitors by net in a scratch copy gave 200 ps with none, 234 ps without
+outn to outp alone, 239 ps without the outputs' capacitance to the rails. Fix: an
+empty slot either side of each output track in the comparator's pair and PMOS rows,
+vdd between the output tracks, and the output spines apart in the channel:
+outn to outp 1.2 fF, comp_pulse 240 ps. Not enough: the rx bench still gives 64
+errors at 50 um with everything extracted (349 ps at 25 um). The first-cut
+comparator works at its regeneration limit on the schematic, and the drawn
+wiring takes the rest; its redesign must leave margin for about 10 fF a side on
+its outputs and a 10% smaller pulse from the extracted preamplifiers. Runs:
+`signoff sim` of rx at tt_27 with the [[cell]] layout keys added to a scratch
+copy of signoff/aitrx.toml (all three, PA1 and PA2 only, comparator only);
+comp_pulse likewise.
+
+**Finger-by-finger devices after extraction.** Magic extracts each finger of a
+multi-finger MOS as its own device, so that in the extracted netlist each finger
+draws its own dl and dw mismatch (the kit draws them per instance, unscaled by
+area), where the schematic's ng device draws one. Checked on fe_offset, 30
+samples at tt_27: PA1 alone 1.87 mV schematic, 1.86 mV extracted; PA1 and PA2
+2.87 and 2.56 mV, within the estimate's spread of about 13%. Worth a look when
+the offset rows run on extracted cells. Runs: `signoff sim` of fe_offset with a
+scratch sigma row, schematic and PA1 and PA2 extracted.
