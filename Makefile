@@ -59,12 +59,13 @@ generated: setup
 # the drawn core: PA1, PA2 and the comparator from one klayout.db script, then each
 # block's DRC, LVS, C-only extraction and row (signoff/aitrx_{pa1,pa2,comp}.toml)
 BLOCKS   := aitrx_pa1 aitrx_pa2 aitrx_comp
+PEXFLAGS ?=
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout-png
 layout:
 	$(KLAYOUT) -r layout/aitrx_core.py
 pex: layout
-	@status=0; for b in $(BLOCKS); do signoff run signoff/$$b.toml || status=1; done; exit $$status
+	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout
 	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=docs/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
 flow:
