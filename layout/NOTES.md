@@ -63,7 +63,8 @@ outn to outp alone, 239 ps without the outputs' capacitance to the rails. Fix: a
 empty slot either side of each output track in the comparator's pair and PMOS rows,
 vdd between the output tracks, and the output spines apart in the channel:
 outn to outp 1.2 fF, comp_pulse 240 ps. Not enough: the rx bench still gives 64
-errors at 50 um with everything extracted (349 ps at 25 um). The first-cut
+errors at 50 um with everything extracted (349 ps at 25 um), and 64 with the
+comparator alone extracted (322 ps at 25 um). The first-cut
 comparator works at its regeneration limit on the schematic, and the drawn
 wiring takes the rest; its redesign must leave margin for about 10 fF a side on
 its outputs and a 10% smaller pulse from the extracted preamplifiers. Runs:
