@@ -80,3 +80,19 @@ samples at tt_27: PA1 alone 1.87 mV schematic, 1.86 mV extracted; PA1 and PA2
 2.87 and 2.56 mV, within the estimate's spread of about 13%. Worth a look when
 the offset rows run on extracted cells. Runs: `signoff sim` of fe_offset with a
 scratch sigma row, schematic and PA1 and PA2 extracted.
+
+**Main's redesigned cells, drawn in a scratch copy.** The cells of main at
+dc20430 (PA1 boost 44.7 um, PA2 common-mode rppd 4 x 1.3 um and boost 18.3 um,
+comparator tails 16 um x 4 a half, degeneration 1 x 1.0 um and bypass 11.55 um)
+are the size lines of `pa1()`, `pa2()` and `comp()`; with them all three cells
+pass DRC and LVS, PA1's row gives 4.18 GHz and PA2's 4.49 GHz at ss_1v08_85, and
+the comparator's hysteresis at its input 27.7 mV at ss_1v08_85 to 83.9 mV at
+ff_1v32_m20 (schematic 27.6 to 84.4; the deck's common mode is vdd - 0.30 V). The
+rx bench with the three extracted: tt_27 0 errors, 266 ps, width spread 38 ps
+(schematic 231 ps, 26 ps); ss_1v08_85 33 errors (schematic 0 errors, 348 ps,
+120 ps), pulse at the comparator 143/143 mV against 165/153 mV. At ss_1v08_85,
+PA1 and PA2 extracted alone: 0 errors, 397 ps, width spread 204 ps; the comparator
+extracted alone: 22 errors. Its outputs carry 10 to 11 fF of wiring a side
+(4 fF to vdd each, outp 3.4 fF to vss against outn's 1.9 fF). Runs: `signoff
+run` of the three configurations and `signoff sim` of rx with the layout keys, in
+a scratch export of main with this branch's layout files.
