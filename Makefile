@@ -79,11 +79,19 @@ generated: setup
 	$(VENV)/bin/python -m aitrx.coil > benches/link.inc
 	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
 
-# parts of the specification not built yet: each names its row in signoff/pending
+# the drawn core: PA1, PA2 and the comparator from one klayout.db script, then each
+# block's DRC, LVS, C-only extraction and row (signoff/aitrx_{pa1,pa2,comp}.toml)
+BLOCKS   := aitrx_pa1 aitrx_pa2 aitrx_comp
+PEXFLAGS ?=
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout-png
 layout:
-	@echo "make layout: not built yet; see 'layout' in signoff/pending" >&2; exit 1
-pex:
-	@echo "make pex: not built yet; see 'extraction' in signoff/pending" >&2; exit 1
+	$(KLAYOUT) -r layout/aitrx_core.py
+pex: layout
+	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
+layout-png: layout
+	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
+# parts of the specification not built yet: each names its row in signoff/pending
 flow:
 	@echo "make flow: not built yet; see 'flow' in signoff/pending" >&2; exit 1
 model:
