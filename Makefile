@@ -55,7 +55,7 @@ pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # each configuration whole, one log each; fails unless every verdict is PASS or OPEN
-signoff: setup
+signoff: setup layout
 	@[ -n "$(CONFIGS)" ] || { echo "make signoff: no configuration in signoff/" >&2; exit 1; }
 	@rm -rf $(LOGS); mkdir -p $(LOGS); bad=0; \
 	for c in $(CONFIGS); do \

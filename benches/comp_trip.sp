@@ -1,11 +1,11 @@
 comp_trip: the comparator alone, trip points and hysteresis at its own input
 * Slow differential ramp -150 -> +150 -> -150 mV over 2 us each way, common mode
-* vdd - 0.30 V (PA2's output); a trip is where outp - outn crosses zero.
+* vdd - 0.35 V (PA2's output); a trip is where outp - outn crosses zero.
 vdd vdd 0 {vdd}
 * vbn: 50 uA into one diode-connected tail unit
 ib vdd nb 50u
 xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-vcm cm vdd -0.30
+vcm cm vdd -0.35
 evp inp cm vd 0 0.5
 evn inn cm vd 0 -0.5
 vd vd 0 pwl(0 -0.15 0.1u -0.15 2.1u 0.15 2.2u 0.15 4.2u -0.15 4.3u -0.15)

@@ -234,13 +234,13 @@ def place(b, devs, gap, dn=None, up=None, x0=0.0):
 def pa1():
     b = Block("aitrx_pa1")
     # sizes as cells/aitrx_pa1.spice
-    pair = ("40u", "0.26u", 5)        # one half of xm1 or xm2 (80u, ng 10)
-    dum_pair = ("8u", "0.26u", 1)
+    pair = ("60u", "0.3u", 6)         # one half of xm1 or xm2 (120u, ng 12)
+    dum_pair = ("10u", "0.3u", 1)
     tail = ("48u", "0.5u", 12)
     dum_tail = ("4u", "0.5u", 1)
     casc = ("12u", "0.13u", 4)
-    rl, rs = ("2u", "5.4u"), ("2u", "1u")
-    cap = 18.3
+    rl, rs = ("2u", "6.66u"), ("4u", "2.25u")
+    cap = 51.6
     x0 = 10 * TP                       # left channel: nine spines
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
               nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
@@ -260,13 +260,13 @@ def pa1():
 def pa2():
     b = Block("aitrx_pa2")
     # sizes as cells/aitrx_pa2.spice
-    pair = ("12u", "0.18u", 2)        # one half of xm1 or xm2 (24u, ng 4)
-    dum_pair = ("6u", "0.18u", 1)
+    pair = ("16u", "0.22u", 2)        # one half of xm1 or xm2 (32u, ng 4)
+    dum_pair = ("8u", "0.22u", 1)
     tail = ("40u", "0.5u", 10)
     dum_tail = ("4u", "0.5u", 1)
     rl, rs = ("2u", "9.28u"), ("2u", "1.69u")
-    rcm = None                         # common-mode rppd from vdd to the loads' top, if any
-    cap = 14.0
+    rcm = ("4u", "1.3u")               # common-mode rppd from vdd to the loads' top, if any
+    cap = 21.6
     x0 = 9 * TP                        # left channel: eight slots
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
               nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
@@ -288,13 +288,13 @@ def comp():
     # sizes as cells/aitrx_comp.spice
     pair = ("8u", "0.18u", 2)         # one half of xm1 or xm2 (16u, ng 4)
     dum_pair = ("4u", "0.18u", 1)
-    tail = ("12u", "0.5u", 3)         # one half of xt1 or xt2 (24u, ng 6)
+    tail = ("16u", "0.5u", 4)         # one half of xt1 or xt2 (32u, ng 8)
     dum_tail = ("4u", "0.5u", 1)
-    rd = ("1u", "1.4u")
+    rd = ("1.07u", "0.5u")
     diode = ("4u", "0.13u", 1)
-    cross = ("8u", "0.13u", 2)
+    cross = ("10u", "0.13u", 2)
     dum_p = ("4u", "0.13u", 1)
-    cap = None                         # cap_cmim across the degeneration (um square), if any
+    cap = 11.55                        # cap_cmim across the degeneration (um square), if any
     x0 = 11 * TP                       # left channel: ten slots
     # tails interdigitated, dummies at the ends
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"),
