@@ -102,8 +102,8 @@ ss_1v08_85. Cause, read from the comparator's nodes in the chain at both corners
 low output sits at vdd - 0.87 V (the 4 um diode carries 0.3 mA), so the conducting
 pair device and the tails are in triode (Vds 0.03 to 0.08 V); the latch's outputs
 crossed on the pulse and fell back, because the PA1 boost's undershoot (-30 mV at the
-comparator 250 ps after the peak) met the latch halfway. Removing 5 fF of wire from
-the comparator's outputs alone let ss_1v08_m20 flip: no margin. Runs: rx
+comparator 250 ps after the peak) met the latch halfway. Removing 3 fF of wire estimate
+from each PA output and 2 fF from each comparator output let ss_1v08_m20 flip: no margin. Runs: rx
 ss_1v08_m20 (signoff sim); scratch chain at the four corners.
 
 **Comparator attempts that did not serve** (scratch, comparator on the recorded pulse
@@ -152,6 +152,119 @@ degeneration rppd 4 um x 2.25 um, its loads 899 ohm (gain 1.22 times); PA2's pai
 (40 samples), offset_sigma 2.30 mV and hold margin at least 9.2 mV (`signoff sim
 signoff/aitrx.toml mc --corner tt_27 --samples 50`, with the degeneration at 144 ohm;
 the final 183 ohm is in the sign-off run).
+
+## Layout (PA1, PA2, the comparator)
+
+Met while drawing the core with `layout/aitrx_core.py`; the runs name the block
+configurations (`signoff/aitrx_pa1.toml` and the others). The first entries were met on
+the first-cut sizes, before the corners were closed.
+
+**pSD gaps at the guard ring's corners.** Symptom: 2 DRC markers pSD.b (min. pSD
+space 0.31 um) at the ring's lower corners of aitrx_pa1. Cause: the ring is four
+ptap1 bars with the vertical ones held 0.3 um off the horizontal ones; each bar's
+pSD overhangs its Activ by 0.03 um, leaving 0.24 um of pSD gap. Fix: a pSD
+rectangle across each corner gap (Activ stays apart, Metal1 is joined). Run:
+`signoff run signoff/aitrx_pa1.toml`, first run; zero markers after.
+
+**Extracted bandwidth below the schematic's.** Symptom: PA1's -3 dB point with
+PA2 as its load fell from 4.69 GHz (schematic) to 3.70 GHz (extracted) at
+ss_1v08_85, PA2's from 7.12 to 5.18 GHz; both rows (3 GHz) still met. Cause, from
+a scratch copy of the tt_27 run with capacitors removed by net (3.98 GHz as
+extracted): every extracted capacitor removed gives 4.79 GHz (the rest, to 4.97,
+is the drawn junction areas); PA1's own wiring costs 0.59 GHz, of which the
+cascode nodes d1 and d2 take 0.45 GHz (d1 to s1 8.9 fF: the pair's interleaved
+source and drain strips, 8 um long, over 10 fingers a side); PA2's extracted input
+costs 0.2 GHz. In PA2 the output to source coupling (outp to s2, 3.8 fF) is
+Miller-doubled, as the source follows the other input. Fix tried: source tracks
+nearest the pair and a vss track between them and the drain tracks (then between
+the two drain tracks too): PA2 5.07 and 5.13 GHz, PA1 3.70 and 3.72 GHz, so no
+gain; the simpler track order stays. The wiring between blocks stays in
+cells/aitrx_rx.spice as estimates, since the core's top level is not drawn. Runs:
+`signoff run signoff/aitrx_pa1.toml`, `signoff run signoff/aitrx_pa2.toml`,
+`signoff sim signoff/aitrx_pa1.toml pa1_ac --schematic`.
+
+**Comparator hysteresis under 60 mV at ss_1v08_85.** Symptom: 57.9 mV extracted
+(limits 60 to 110 mV for now). Cause: not the layout; the schematic gives 57.7 mV
+there (84 mV at tt_27): the present comparator's trip falls at the hot slow
+corner. Fix: the comparator's redesign; the layout takes its new sizes at the top
+of `comp()`. Runs: `signoff run signoff/aitrx_comp.toml`, `signoff sim
+signoff/aitrx_comp.toml comp_trip --schematic`.
+
+**A held comparator picks either state.** Symptom: pa2_ac printed the comparator's
+held swing as -0.55 V at ss_1v08_m20 and +0.53 V elsewhere. Cause: the .nodeset
+only guides the operating point, which converges to either latched state. Fix:
+none needed (the states are mirror images and load PA2 alike); the swing is
+printed as a magnitude, which shows that the comparator is latched. Run:
+`signoff sim signoff/aitrx_pa2.toml pa2_ac --schematic`.
+
+**The fault's patch stops applying.** Symptom: the faults check failed after an
+edit near PA1's pair row. Cause: the patch's context lines had changed. Fix: the
+patch is remade from the script whenever the pair row changes. Run: `signoff run
+signoff/aitrx_pa1.toml`.
+
+**The extracted core misses every bit at tt_27.** Symptom: the rx bench with the
+three drawn cells extracted gave 64 bit errors at 1 Gb/s and 50 um (60 mV pulse),
+where the schematic gives 0 errors, 407 ps delay and 94 ps width spread; at 25 um
+(78 mV pulse) 0 errors and 387 ps delay (schematic 298 ps). Cause, one drawn cell at
+a time in the same bench: PA1 and PA2 extracted lower the pulse at the comparator
+from 160/150 to 145/137 mV and the comparator, still flipping, then takes 518 ps
+(width spread 440 ps); the comparator extracted alone misses every bit on the
+schematic chain's 159/153 mV. Its outputs carried about 14 fF of wiring a side,
+3.6 fF of it from outn to outp (adjacent spines and tracks), which counts twice in
+the differential mode. In comp_pulse (comparator and buffer, 150 mV ideal pulses,
+tt_27) the delay was 224 ps on the schematic and 265 ps extracted; removing the
+extracted capacitors by net in a scratch copy gave 200 ps with none, 234 ps without
+outn to outp alone, 239 ps without the outputs' capacitance to the rails. Fix: an
+empty slot either side of each output track in the comparator's pair and PMOS rows,
+vdd between the output tracks, and the output spines apart in the channel:
+outn to outp 1.2 fF, comp_pulse 240 ps. Not enough: the rx bench still gives 64
+errors at 50 um with everything extracted (349 ps at 25 um), and 64 with the
+comparator alone extracted (322 ps at 25 um). The first-cut
+comparator works at its regeneration limit on the schematic, and the drawn
+wiring takes the rest; its redesign must leave margin for about 10 fF a side on
+its outputs and a 10% smaller pulse from the extracted preamplifiers. Runs:
+`signoff sim` of rx at tt_27 with the [[cell]] layout keys added to a scratch
+copy of signoff/aitrx.toml (all three, PA1 and PA2 only, comparator only);
+comp_pulse likewise.
+
+**Finger-by-finger devices after extraction.** Magic extracts each finger of a
+multi-finger MOS as its own device, so that in the extracted netlist each finger
+draws its own dl and dw mismatch (the kit draws them per instance, unscaled by
+area), where the schematic's ng device draws one. Checked on fe_offset, 30
+samples at tt_27: PA1 alone 1.87 mV schematic, 1.86 mV extracted; PA1 and PA2
+2.87 and 2.56 mV, within the estimate's spread of about 13%. Worth a look when
+the offset rows run on extracted cells. Runs: `signoff sim` of fe_offset with a
+scratch sigma row, schematic and PA1 and PA2 extracted.
+
+**Main's redesigned cells, drawn in a scratch copy.** The cells of main at
+dc20430 (PA1 boost 44.7 um, PA2 common-mode rppd 4 x 1.3 um and boost 18.3 um,
+comparator tails 16 um x 4 a half, degeneration 1 x 1.0 um and bypass 11.55 um)
+are the size lines of `pa1()`, `pa2()` and `comp()`; with them all three cells
+pass DRC and LVS, PA1's row gives 4.18 GHz and PA2's 4.49 GHz at ss_1v08_85, and
+the comparator's hysteresis at its input 27.7 mV at ss_1v08_85 to 83.9 mV at
+ff_1v32_m20 (schematic 27.6 to 84.4; the deck's common mode is vdd - 0.30 V). The
+rx bench with the three extracted: tt_27 0 errors, 266 ps, width spread 38 ps
+(schematic 231 ps, 26 ps); ss_1v08_85 33 errors (schematic 0 errors, 348 ps,
+120 ps), pulse at the comparator 143/143 mV against 165/153 mV. At ss_1v08_85,
+PA1 and PA2 extracted alone: 0 errors, 397 ps, width spread 204 ps; the comparator
+extracted alone: 22 errors. Its outputs carry 10 to 11 fF of wiring a side
+(4 fF to vdd each, outp 3.4 fF to vss against outn's 1.9 fF). Runs: `signoff
+run` of the three configurations and `signoff sim` of rx with the layout keys, in
+a scratch export of main with this branch's layout files.
+
+**The final core, extracted.** With the final sizes all three blocks pass DRC and LVS.
+rx with the three extracted (C only) gives 0 errors at the four corners; delay 282, 325,
+425 and 223 ps and width spread 37, 57, 87 and 38 ps at tt_27, ss_1v08_m20, ss_1v08_85
+and ff_1v32_m20, against 252, 296, 358, 201 ps and 25, 53, 44, 29 ps on the schematic.
+The loss is at the comparator: its outputs carry 10 to 12 fF of wiring a side, and at
+ss_1v08_85 it crosses 80 ps after PA2's output peaks (43 ps on the schematic). The
+issue's design margins (400 ps, 70 ps) are missed there, the rows' limits (450, 100)
+are met. PA1's own bandwidth row (3 GHz with PA2 as its load) gives 2.76 to 3.14 GHz
+extracted against 3.27 to 3.44 on the schematic: the pair's interleaved source and
+drain strips put 11.5 fF between d1 and s1 (and d2, s2), and the 4 pF boost's bottom
+plate 31 fF on s2. Runs: `make pex`; `signoff sim signoff/aitrx.toml rx hyst --corner
+tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20` with the layout keys; the extracted
+capacitances read from that run's cells.spice.
 
 ## Injector and self-test
 
@@ -225,30 +338,23 @@ Iu / Gm1, and Gm1 = A1 / R_L1 rose. Fix: unit width 0.715 to 0.763 um in xns and
 alike: 2.98 mV. Run: `signoff sim signoff/aitrx.toml inj_lsb --corner tt_27`, before
 (in the sign-off run of the offset redesign) and after.
 
-## Open, noticed and left for the next issue
+## Met in the first cut, answered in this issue
 
-**The comparator's trips move with its input common mode.** comp_hyst at tt_27 with
-the input common mode at vdd - 0.25 V gives +-27.9 mV; in the chain, where PA2's
-output sits at vdd - 0.30 V, the comparator trips near +-43 mV (hysteresis 29.7 mV
-input-referred through a DC gain of 2.88). PA2's output common mode stays within
-vdd - 0.29 to vdd - 0.31 V over the four corners (preamp_ac), which is why the
-hysteresis holds its window, but the dependence is steep (the low output's load
-device leaves saturation as the input rises; the comparator designer saw the
-hysteresis vanish at vdd - 0.15 V). Runs: `signoff sim signoff/aitrx.toml comp_hyst
---corner tt_27`; hyst at the four corners.
+**The comparator's trips moved with its input common mode.** In the first cut,
+comp_hyst at tt_27 gave +-27.9 mV at vdd - 0.25 V against about +-43 mV at vdd - 0.30 V:
+the low output's load device (and the pair under it) left saturation as the input rose.
+Answered in part (see "Corners and mismatch"): PA2's common-mode rppd sets the comparator's
+input at vdd - 0.35 V and alpha 2.5 steadies the trips, so comp_hyst at the chain's
+common mode gives 127, 120, 109 and 136 mV of hysteresis at its input over the four
+corners; 50 mV either side it moves by 8 to 34% (most at ss_1v08_85, 50 mV high). Run:
+`signoff sim signoff/aitrx.toml comp_hyst --corner tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20`.
 
-**Hysteresis collapses at R1's slow, hot, low-rppd cross case.** Symptom: 10.3 mV
-at ss_1v08_85 with res bcs, against 24.8 mV with res wcs. Likely cause, not yet isolated by
-a run: a lower rppd lowers PA2's load drop (0.30 V at tt_27) and so raises the
-comparator's input common mode, where its trips fall steeply (previous note); the
-comparator's degeneration rppd falls too. The locked corners pair slow with wcs and so hide it. Open: the
-comparator's trip must stop depending on its input common mode (a common-mode-
-referenced load, or PA2's output common mode set by a replica). Run: `signoff sim
-design/aitrx_r1.toml hyst --corner ss_1v08_85_resbcs,ff_1v32_m20_reswcs` (the
-configuration then stood in signoff/).
+**Hysteresis collapsed at R1's slow, hot, low-rppd cross case** (10.3 mV at ss_1v08_85
+with res bcs in the first cut, run from the configuration then at signoff/aitrx_r1.toml).
+Now 27.9 mV there with res and cap bcs: see "Crossings of the specification's ranges".
 
-**Offset sigma 2.99 mV against 3 mV.** PA1 + PA2 alone give 2.73 mV (20 samples);
-the comparator adds the rest. Run: `signoff run`, offset_sigma over 50 samples.
+**Offset sigma 2.99 mV against 3 mV** in the first cut: see "Offset sigma 3.6 mV" above;
+now 2.34 mV.
 
 **The self-test bench failed on a clean clone.** Symptom: in the first `.ci/run` on a
 clone under a temporary folder with capitals in its name, the selftest run printed
@@ -264,5 +370,5 @@ signoff/aitrx.toml` alone, while the cross-case configuration sat beside it in
 signoff/ (the review of the first cut, F5). Fix: `make test` runs `signoff run` on
 each configuration in signoff/ but the locked limits, whole, one log each, and CI
 fails unless every one ends SIGNOFF PASS or SIGNOFF OPEN; the cross-case
-configuration, a design-time one, moved to design/aitrx_r1.toml. Run: open, the
-next clean-clone `.ci/run`.
+configuration, a design-time one, moved to design/ (now design/aitrx_cross.toml, with
+the issue's crossings). Run: the clean-clone `.ci/run` of this issue.
