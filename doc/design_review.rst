@@ -16,11 +16,12 @@ Severity: high, a binding row fails or a check passes a circuit that fails;
 medium, margin lost, a test that hides a failure, or a gap in the checks; low,
 cost.
 
-Figures are schematic simulations with wire estimates. A run named by its bench
-and corner was run as ``signoff sim signoff/aitrx.toml BENCH --corner C``;
-"signoff run, 2026-12-20" is the whole sign-off on a clean clone that day.
-``design/aitrx_r1.toml`` stood at ``signoff/aitrx_r1.toml`` when its run was
-made; only its place has changed since.
+A run named by its bench and corner was run as ``signoff sim signoff/aitrx.toml
+BENCH --corner C``. "The first cut's run" is the whole sign-off on a clean clone at the
+end of the first cut, on schematics. "The clean-clone ``.ci/run`` of this issue" is the
+last one named above: PA1, PA2 and the comparator extracted (C only), the other blocks
+schematic. The crossings come from ``design/aitrx_cross.toml``; the first cut's R1
+cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -37,16 +38,16 @@ made; only its place has changed since.
        19 to 24 mV at ss_1v08_m20 and 46 to 49 mV at ss_1v08_85 (the review's
        estimate), and the locked res pairing cancels instead of bracketing.
      - high
-     - Preamp gains set by rppd ratios (PA1 735/163 ohm, PA2 1240/253 ohm);
-       comparator trip set by tail current times a 430 ohm rppd. The trip
-       still follows the comparator's input common mode (F4): open: this
-       issue, Part A (``r1_cross_cases``).
-     - hyst at the four corners: 29.7 (tt_27), 26.1 (ss_1v08_m20), 24.8
-       (ss_1v08_85), 32.1 (ff_1v32_m20) mV; ratio ss_1v08_85 / ss_1v08_m20 =
-       0.95; met, 24.8 mV is 0.8 mV inside the window. Cross cases,
-       ``signoff sim design/aitrx_r1.toml hyst --corner
-       ss_1v08_85_resbcs,ff_1v32_m20_reswcs``: 10.3 mV slow and hot with res
-       bcs (missed), 31.4 mV fast and cold with res wcs.
+     - Preamp gains set by rppd ratios (PA1 899/163 ohm, PA2 1240/253 ohm);
+       comparator trip set by tail current times rppd with a load ratio alpha of
+       2.5; PA2's common-mode rppd holds the comparator's input at vdd - 0.35 V,
+       where its pair and tails keep some Vds (design notes, "Corners and
+       mismatch").
+     - hyst, the clean-clone ``.ci/run`` of this issue: 33.3, 27.5, 33.3, 33.2 mV at tt_27, ss_1v08_m20,
+       ss_1v08_85, ff_1v32_m20. Crossings (design notes, "Crossings"): 35.8 mV
+       (ff, 1.08 V, 85 C), 27.9 mV (ss, 85 C, res and cap bcs; 10.3 mV in the
+       first cut), 29.9 mV (ff, -20 C, res and cap wcs). The trip against common
+       mode is in the row of this issue's item 3.
    * - R2 Width spread counts the rise/fall skew twice; the Tx made the skew
        large
      - Runs of ones measure n·UI + delta and runs of zeros n·UI - delta, so
@@ -54,13 +55,14 @@ made; only its place has changed since.
        split. A Tx coil returned to ground gives peaks 3 to 5 times apart on
        the two edges (the review's estimate).
      - high
-     - Ltx returned to a vdd_tx/2 source (``benches/rx.sp``); budget delta at
-       most 20 ps, ISI at most 30 ps; the buffer's mirror set for rise against
-       fall (design notes, "Rise against fall").
-     - rx tt_27 prints delay_rise_ps, delay_fall_ps, pulse_pos_mv,
-       pulse_neg_mv: 407 / 404 ps, 68.0 / 60.3 mV, width_spread 94 ps. At
-       ss_1v08_m20 and ss_1v08_85 rxd does not flip and the spread is not
-       measured: open: this issue, Part A (``aitrx:spec:width_spread``).
+     - Ltx returned to a vdd_tx/2 source (``benches/rx.sp``); the buffer's mirror
+       set for rise against fall; ISI at ss_1v08_85 cut by the chain's gain and
+       the comparator's alpha (design notes, "Width spread 120 ps at
+       ss_1v08_85").
+     - rx prints delay_rise_ps, delay_fall_ps, pulse_pos_mv, pulse_neg_mv.
+       the clean-clone ``.ci/run`` of this issue: width spread 37, 57, 87, 38 ps at the four corners (delta
+       1 to 12 ps); the issue's 70 ps target is missed at ss_1v08_85
+       (``margin_width_spread``).
    * - R3 The injector could not reach the trip codes
      - 15 fF a side ramped 1.2 V in 1 ns into PA1's 690 ohm load gives 12 mV
        at PA1's output, 1.7 to 3.3 LSB at the input; with trips near code 6 and a reset that
@@ -68,28 +70,25 @@ made; only its place has changed since.
        183 mV against 35 mV.
      - high
      - Array sized by charge, behind a PMOS series switch a side opened by
-       ``test_en``; the LSB sized on the real receiver (design notes,
-       "Narrow-width effect").
-     - inj_lsb tt_27: 2.995 mV a code, code 31 = 89.8 mV, 3.8 fF left on a PA1
-       output with test_en low; rx runs with test_en low. Own row
-       injector_lsb.
+       ``test_en``; the LSB sized on the real receiver, again after PA1's gain
+       change (design notes, "LSB 2.81 mV after PA1's gain change").
+     - injector_lsb, the clean-clone ``.ci/run`` of this issue: 2.97 mV at tt_27; selftest_hysteresis 0.09 LSB
+       (codes 6 / 6 against 33.3 mV).
    * - R4 Preamp gain-bandwidth against the capacitance on its output
      - PA2's input pair, drains, injector and wire put 105 to 195 fF on PA1's
        output; a gain of 2.45 at 3 GHz there needs a gm/Id of 24 to 45, beyond
        the lv NMOS. An exponential Tx pulse keeps 40 to 54% of its peak through
        two 3 GHz poles, so at ss_1v08_85 the trip is barely met.
      - high
-     - Node capacitances in the budget, stage currents from gm = A·2π·f·C,
-       lower gain a stage; a cap_cmim across each preamp's degeneration lifts
-       the pulse gain and leaves the DC gain (design notes, "No flip on the
-       chain's pulse").
-     - preamp_ac prints gain, -3 dB point, common modes and currents with PA2
-       and the injector as PA1's load (the comparator still a 25 fF
-       estimate); own rows preamp_bandwidth_pa1 and preamp_bandwidth_pa2. rx
-       tt_27: 160 / 150 mV at the comparator input (cmp_pulse_pos_mv,
-       cmp_pulse_neg_mv) against trips of about ±43 mV there (14.85 mV
-       input-referred, hyst tt_27, times the DC gain 2.88). Slow corners: see
-       the slow-corner row.
+     - Node capacitances in the budget; a cap_cmim across each preamp's
+       degeneration lifts the pulse gain and leaves the DC gain (4 pF on PA1,
+       0.7 pF on PA2 after the slow corners); rx prints the pulse at the
+       comparator and each stage's arrival.
+     - the clean-clone ``.ci/run`` of this issue: preamp_bandwidth_pa2 5.82 GHz or more (met);
+       preamp_bandwidth_pa1 2.90 GHz at ss_1v08_85 with the core extracted
+       (3.51 on the schematic): missed, pending (``aitrx:spec:preamp_bandwidth_pa1``,
+       ``aitrx_pa1:spec:bandwidth``). The chain's own pulse: 0 bit errors at every
+       corner, the pulse at the comparator 161 mV or more of either sign (rx).
    * - R5 The self-test reset's return ramp pushed every trial
      - The reset's return, 20 times slower, carries 1.55 LSB in the trial's
        direction for one 50 MHz clock: each edge reads 1 to 2 codes early and
@@ -100,8 +99,8 @@ made; only its place has changed since.
        trial, checks that the reset took and repeats it (at most 4 times);
        the injector's return is 51 times slower than its trial ramp (design
        notes, "Return ratio").
-     - tb/ late-trip case (30 ns); selftest tt_27: codes 6 / 6, error
-       1.09 LSB.
+     - tb/ late-trip case (30 ns); selftest, the clean-clone ``.ci/run`` of this issue: codes 6 / 6, error
+       0.09 LSB; injector_return_step 1.91 mV at most.
    * - R6 Ramp read at the source, not at the receiver input
      - A ramp in series with Lrx reaches coilp - coiln through R_term /
        (R_term + R_s), 3 to 6% low: hysteresis reads 3 to 6% high and the
@@ -152,13 +151,11 @@ made; only its place has changed since.
        more than 3 mV flips the comparator out of its reset state before the
        trial, and the search reads wrong codes.
      - medium
-     - Injector return 51 times slower than the trial ramp, 1.6 mV at code 31
-       (inj_lsb tt_27; design notes, "Return ratio"); the controller waits
-       10 clocks.
+     - Injector return 51 times slower than the trial ramp; the controller
+       waits 10 clocks.
      - tb/ case with trips +3 / -29 mV and a 40 times return reads 2 / 10.
-       Own rows selftest_hold3 (the transistor self-test with a 12.4 mV source
-       in series with the coil): 1.09 LSB at tt_27; injector_return_step:
-       1.75 mV at tt_27, 1.84 mV at ss_1v08_85 (signoff run, 2026-12-20).
+       Own rows, the clean-clone ``.ci/run`` of this issue: selftest_hold3 0.09 LSB (codes 2 / 10);
+       injector_return_step 1.43 to 1.91 mV.
    * - Second review, case 2: the transistors never see the 25 um pulse
      - Only the model runs at 25 um, so the largest pulse (overdrive and
        ringing) never reaches the transistors.
@@ -166,9 +163,7 @@ made; only its place has changed since.
      - rx takes ``spacing_um`` (k = k60·M(x) / M(50 um)); own row
        prbs_errors_25um at every corner. The model's delay check at 25 um
        waits for the model.
-     - prbs_errors_25um: 0 bits at tt_27, ss_1v08_m20 and ff_1v32_m20, 64 at
-       ss_1v08_85 (rx at spacing_um = 25, signoff run, 2026-12-20): open:
-       this issue, Part A (``aitrx:spec:prbs_errors_25um``). Model part open
+     - prbs_errors_25um, the clean-clone ``.ci/run`` of this issue: 0 bits at the four corners. Model part open
        (``model``, ``aitrx:spec:model_delay_agreement``).
    * - F1 rxd never moves at the slow corners
      - At ss_1v08_m20 and ss_1v08_85 the comparator's low output sits at
@@ -177,39 +172,42 @@ made; only its place has changed since.
        (the review of the first cut, on rx at ss_1v08_m20 with the comparator
        nodes saved).
      - high
-     - A limited or clamped swing that keeps the pair saturated, judged on
-       the chain's own pulse: open: this issue, Part A
-       (``aitrx:spec:prbs_errors``, ``aitrx:spec:delay``,
-       ``aitrx:spec:width_spread``).
+     - Cause confirmed, and the undershoot of PA1's boost found to meet the latch
+       halfway. Fixed by the pulse and the common mode, not by a clamp: a clamped
+       or limited swing (bleeders, resistors, wider loads) lost the hysteresis or
+       the flip in every attempt (design notes, "Comparator attempts that did not
+       serve"). PA1's boost 4 pF, PA2's 0.7 pF and its common-mode rppd, 8 tail
+       units a side, alpha 2.5. The low output still leaves the pair in triode at
+       the slow corners.
      - As the slow-corner row below.
    * - F2 A block bench hides the failure
      - comp_pulse's double-exponential pulse (no undershoot, 200 ps decay)
        flips the comparator at both slow corners where the chain's pulse
        (150 ps wide, -19 mV undershoot) does not.
      - medium
-     - Block benches take the chain's pulse: open: this issue, Part A (no
-       pending key: comp_pulse is a design-time bench that no row reads).
-     - open: this issue, Part A.
+     - comp_pulse retired; the comparator is judged on the chain's own pulse, in
+       rx (which prints arrival_pa2_ps and arrival_cmp_ps) and, while designing,
+       on PA2's output recorded in an rx run (design notes, "Corners and
+       mismatch").
+     - rx, the clean-clone ``.ci/run`` of this issue: the comparator crosses 174, 187, 255 and 138 ps after the
+       coil pulse's peak at the four corners.
    * - F3 Little margin in delay and width spread
      - Delay 407 ps and width spread 94 ps at tt_27 (rx tt_27) leave 10% and
        6% of margin; with a 70 mV pulse (35 um) they fall to 320 ps and 19 ps
        (the review of the first cut): the latch works near its regeneration
        limit at 60 mV.
      - medium
-     - Stage budget at tt of 100 ps for the preamps, 120 ps for the
-       comparator and 60 ps for the buffer, 400 ps at the slowest corner; rx
-       prints each stage's arrival: open: this issue, Part A (design margins,
-       not rows: no pending key).
-     - open: this issue, Part A.
+     - Stage budget (preamps 100 ps, comparator 120 ps, buffer 60 ps at tt;
+       400 ps at the slowest corner); rx prints each stage's arrival.
+     - rx, the clean-clone ``.ci/run`` of this issue: delay 282 ps at tt_27 (target 300, met) and 425 ps at
+       ss_1v08_85 (target 400: missed, ``margin_delay``; 358 ps on the
+       schematic); width spread 37 and 87 ps. At tt_27 the comparator crosses
+       174 ps after the coil's peak and the buffer takes 108 ps more.
    * - F4 The trip follows the comparator's input common mode
      - 10.3 mV of hysteresis at ss_1v08_85 with res bcs (window 24 to 50 mV).
      - high
-     - Trip set by current times rppd, shown at the chain's common mode and
-       50 mV either side: open: this issue, Part A (``r1_cross_cases``).
-     - Cross case as in R1: 10.3 mV. comp_hyst tt_27 with the input common
-       mode at vdd - 0.25 V: ±27.9 mV, where the chain's trips at vdd - 0.30 V
-       are near ±43 mV (design notes, "The comparator's trips move with its
-       input common mode").
+     - As this issue's item 3 below.
+     - As item 3.
    * - F5 CI ran one configuration of two
      - CI ran ``signoff/aitrx.toml`` only, while ``signoff/aitrx_r1.toml`` also
        sat in ``signoff/``.
@@ -217,52 +215,60 @@ made; only its place has changed since.
      - ``make test`` runs ``signoff run`` whole on each configuration in
        ``signoff/`` but the ``*.limits.toml``, and ``.ci/run`` fails unless
        each one's verdict is SIGNOFF PASS or SIGNOFF OPEN (a missing verdict
-       fails). The design-time configuration moved to
-       ``design/aitrx_r1.toml``.
-     - open: this issue, Part A (a clean-clone ``.ci/run``).
+       fails). Design-time configurations live in ``design/``.
+     - the clean-clone ``.ci/run`` of this issue: four configurations (the receiver and three drawn blocks),
+       each with its verdict.
    * - F6 The specification's check rows were not locked
      - Typical main function, model agreement, logic bench, flow slack and
        violations were not in the lock.
      - medium
-     - Locked now (the lock copied again). The rows not built yet are pending:
+     - Locked now (the lock copied again; the own rows prbs_errors_typical and
+       selftest_bench removed). The rows not built yet are pending:
        ``aitrx:spec:model_delay_agreement``, ``aitrx:spec:flow_violations``,
        ``aitrx:spec:flow_slack_slow``, ``aitrx:spec:flow_slack_fast``.
-     - ``signoff run`` compares the project's limits with the lock: open:
-       this issue, Part A (a clean-clone ``.ci/run``).
+     - The lock check of the clean-clone ``.ci/run`` of this issue; prbs_errors_typical 0 bits and logic_bench
+       0 failed there.
    * - F7 The planted faults were not on the pending list
      - Two circuit faults, one layout fault and one logic fault were asked and
        not listed as pending.
      - medium
-     - Built with their parts, listed until then: open: this issue, Part A
-       (two circuit faults) and Part B (the layout fault); the logic fault is
-       not in this issue. None of the four is on the pending list yet.
-     - open: this issue, Parts A and B.
+     - Built: ``tests/faults/comp_alpha_one.patch`` (the comparator's cross-coupled
+       devices as wide as its diodes) and ``pa1_load_short.patch`` (PA1's loads a
+       third as long), each in netlist and layout script, against the hysteresis
+       row; ``pa1_cc_cross.patch`` (a crossed gate in PA1's common-centroid pair)
+       against LVS. The logic fault is the next issue's (``fault_logic``).
+     - The faults check of the clean-clone ``.ci/run`` of this issue: all three caught.
    * - Slow-corner no-flip (this issue, item 1)
      - As F1: at ss_1v08_m20 and ss_1v08_85 the comparator does not flip on
        the chain's pulse: 64 bit errors at 1 and 2 Gb/s, and at 25 um at
        ss_1v08_85; delay and width spread not measured.
      - high
-     - open: this issue, Part A (``aitrx:spec:prbs_errors``,
-       ``aitrx:spec:delay``, ``aitrx:spec:width_spread``,
-       ``aitrx:spec:prbs_errors_25um``, ``stretch_prbs_errors_2g``).
-     - ``signoff sim signoff/aitrx.toml hyst rx --corner
-       ss_1v08_m20,ss_1v08_85,ff_1v32_m20`` (design notes, "Slow corners do
-       not flip").
+     - As F1 (design notes, "Slow corners do not flip: the cause", "Slow
+       corners: the fix").
+     - the clean-clone ``.ci/run`` of this issue, core extracted: prbs_errors, prbs_errors_25um and
+       prbs_errors_2g 0 bits at the four corners; delay 425 ps and width spread
+       87 ps at worst (ss_1v08_85).
    * - Trip against common mode (this issue, item 3)
      - As F4 and R1's cross case: the comparator's trips follow its input
        common mode, which PA2's rppd load sets; 10.3 mV of hysteresis at
        ss_1v08_85 with res bcs.
      - high
-     - open: this issue, Part A (``r1_cross_cases``).
-     - open: this issue, Part A (comp_hyst at the chain's common mode and
-       50 mV either side, at every corner). Today: the cross case as in R1.
+     - Partly answered: the comparator's input at vdd - 0.35 V (PA2's common-mode
+       rppd) and alpha 2.5; the chain holds its hysteresis at every corner and
+       crossing. 50 mV above the chain's common mode the comparator's own
+       hysteresis still falls (pair towards triode): listed, ``margin_trip_common_mode``.
+     - comp_hyst at the chain's common mode, 50 mV below and above: 127 / 135 /
+       109, 120 / 114 / 111, 109 / 117 / 80, 136 / 140 / 126 mV at tt_27,
+       ss_1v08_m20, ss_1v08_85, ff_1v32_m20 (``signoff sim signoff/aitrx.toml
+       comp_hyst --corner ...``); the crossings' hyst 27.9 to 35.8 mV.
    * - CI skipping a configuration (this issue, item 6)
      - As F5: the R1 cross-case configuration was never run by CI, so its
        missed case could not fail it.
      - medium
-     - As F5. Cross cases that stay rows get a small configuration of their
-       own in ``signoff/``, which CI then runs: open: this issue, Part A.
-     - open: this issue, Part A (a clean-clone ``.ci/run``).
+     - As F5. The crossings now pass and stay a design-time configuration
+       (``design/aitrx_cross.toml``), run once and recorded; none is kept as a row.
+     - As F5.
 
-Not reached by any review and not yet checked here: noise, supply rejection,
-start-up of the vbn filter, and the comparator's and PA2's mismatch at the corners.
+Not reached by any review and not yet checked here: noise, supply rejection, the
+start-up of the vbn filter, mismatch at corners other than tt_27 and ss_1v08_85, and
+the core's own top level (the wiring between blocks stays an estimate).

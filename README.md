@@ -4,9 +4,10 @@ aitrx recovers 1.0 Gb/s NRZ from the pulses that a neighbour chiplet's
 inverter-driven coil induces in a 500 um x 500 um two-turn receive coil, on IHP
 SG13G2 (sg13_lv MOS, rppd, cap_cmim). A self-test injects pulses of either sign
 through a 5-bit capacitor array and finds the comparator's own trip points, for a
-production tester that has no coil. This is the first cut: every block is in
-transistors and works at the typical corner; it is not drawn yet, and the slow
-corners still fail (see "Status").
+production tester that has no coil. Every binding row is met at the four locked
+corners and over mismatch, with PA1, PA2 and the comparator drawn and extracted; the
+Verilog-A model, the controller's OpenROAD flow and the datasheet are not built yet
+(see "Status").
 
 ```
  Tx chiplet (bench only)                  aitrx_rx (analog core)
@@ -20,39 +21,53 @@ corners still fail (see "Status").
                                                         clk, rst_n, st_start -> st_done, code_rise, code_fall
 ```
 
-## Results (first cut, to be replaced by this issue's clean-clone run)
+## Results
 
-From `signoff run signoff/aitrx.toml` as `make test` ran it in `.ci/run` on a clean
-clone, 2026-12-20 (its build/signoff/aitrx/spec/table.md), on schematics with wire
-estimates; nothing is extracted yet. Limits are the specification's; own rows are
-the project's.
+From the clean-clone `.ci/run` of the issue "Corners and mismatch closed, then PA1,
+PA2 and the comparator drawn and extracted", 2026-12-20: `signoff run
+signoff/aitrx.toml` (build/signoff/aitrx/spec/table.md). PA1, PA2 and the comparator
+are extracted by Magic from `layout/aitrx_core.py` (C only); the termination, bias,
+injector and buffer, and the wiring between blocks (marked estimates), are schematic.
+Limits are the specification's; own rows are the project's.
 
-| Row | Limit | Worst over corners | Where | tt_27 | Status |
-|---|---|---|---|---|---|
-| prbs_errors, 127 bits at 1.0 Gb/s, 60 mV pulse | 0 bits | 64 | ss_1v08_m20, ss_1v08_85 | 0 | missed (slow corners) |
-| hysteresis, input-referred | 24 to 50 mV | 24.76 | ss_1v08_85 | 29.71 | met |
-| offset_sigma, 50 mismatch samples | at most 3 mV | 2.99 | tt_27 | 2.99 | met |
-| delay, pulse peak to rxd at vdd/2 | at most 450 ps | not measured | ss corners (no flip) | 407 | missed (slow corners) |
-| width_spread at 1.0 Gb/s | at most 100 ps | not measured | ss corners (no flip) | 94 | missed (slow corners) |
-| supply_current at 1.0 Gb/s | at most 2.2 mA | 1.83 | tt_27 | 1.83 | met |
-| selftest_hysteresis | within 2 LSB | 1.09 | tt_27 | 1.09 | met |
-| prbs_errors_2g (stretch) | 0 bits | 64 | ss_1v08_85 | 0 | missed |
-| energy_2g (stretch) | at most 1 pJ/bit | 1.106 | tt_27 | 1.106 | missed |
-| own: prbs_errors_typical | 0 bits | 0 | tt_27 | 0 | met |
-| own: prbs_errors_25um | 0 bits | 64 | ss_1v08_85 | 0 | missed |
-| own: hold_margin, 50 samples | at least 3 mV | 5.24 | tt_27 sample 16 | | met |
-| own: selftest_hold3 (trips near +3 / -27 mV) | within 2 LSB | 1.09 | tt_27 | 1.09 | met |
-| own: selftest_bench (Icarus) | 0 failed | 0 | | | met |
-| own: preamp_bandwidth_pa1, pa2 | at least 3 GHz | 5.16, 6.75 | ss_1v08_85 | 5.49, 7.59 | met |
-| own: injector_lsb | 2.7 to 3.3 mV | 2.995 | tt_27 | 2.995 | met |
-| own: injector_return_step | at most 2.3 mV | 1.84 | ss_1v08_85 | 1.75 | met |
-| R1 cross case, slow hot with res bcs (not a locked corner, not in that run: `signoff sim design/aitrx_r1.toml hyst`) | 24 to 50 mV | 10.3 | ss_1v08_85_resbcs | | missed |
+| Row | Limit | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | Status |
+|---|---|---|---|---|---|---|
+| prbs_errors, 127 bits at 1.0 Gb/s, 60 mV pulse | 0 bits | 0 | 0 | 0 | 0 | met |
+| hysteresis, input-referred | 24 to 50 mV | 33.3 | 27.5 | 33.3 | 33.2 | met |
+| offset_sigma, 50 mismatch samples | at most 3 mV | 2.18 | | | | met |
+| delay, pulse peak to rxd at vdd/2 | at most 450 ps | 282 | 325 | 425 | 223 | met |
+| width_spread at 1.0 Gb/s | at most 100 ps | 37 | 57 | 87 | 38 | met |
+| supply_current at 1.0 Gb/s | at most 2.2 mA | 2.056 | | | | met |
+| selftest_hysteresis | within 2 LSB | 0.09 | | | | met |
+| prbs_errors_typical | 0 bits | 0 | | | | met |
+| logic_bench (Icarus) | 0 failed | 0 | | | | met |
+| prbs_errors_2g (stretch) | 0 bits | 0 | 0 | 0 | 0 | met |
+| energy_2g (stretch) | at most 1 pJ/bit | 1.244 | | | | missed |
+| model_delay_agreement | at most 15% | | | | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | | | | | not built |
+| own: prbs_errors_25um | 0 bits | 0 | 0 | 0 | 0 | met |
+| own: hold_margin, 50 samples at tt_27 and ss_1v08_85 | at least 3 mV | 9.3 (least of both) | | | | met |
+| own: selftest_hold3 (trips near +3 / -27 mV) | within 2 LSB | 0.09 | | | | met |
+| own: preamp_bandwidth_pa1 | at least 3 GHz | 3.12 | 3.14 | 2.90 | 3.34 | missed |
+| own: preamp_bandwidth_pa2 | at least 3 GHz | 6.69 | 6.30 | 5.82 | 7.60 | met |
+| own: injector_lsb | 2.7 to 3.3 mV | 2.97 | | | | met |
+| own: injector_return_step | at most 2.3 mV | 1.76 | 1.43 | 1.91 | 1.75 | met |
 
-Further figures at tt_27 (rx): pulses 68.0 / 60.3 mV at the coil and 160 / 150 mV at
-the comparator input (cmp_pulse_pos_mv, cmp_pulse_neg_mv); delay rise / fall 407 / 404 ps; k60 = 0.156. Hysteresis over
-corners (hyst): 29.7, 26.1, 24.8, 32.1 mV at tt_27, ss_1v08_m20, ss_1v08_85,
-ff_1v32_m20. Injector (inj_lsb, tt_27): 2.995 mV a code, code 31 = 89.8 mV, return
-step 1.7 mV. Self-test (selftest, tt_27): codes 6 / 6, ramp hysteresis 29.7 mV.
+The drawn blocks, each by its own configuration in the same run (`signoff run
+signoff/aitrx_pa1.toml` and the others): zero DRC errors and an LVS match for all three;
+PA1's bandwidth with PA2 as its load 2.95 / 2.90 / 2.76 / 3.14 GHz (own row, 3 GHz:
+missed); PA2's with the comparator 4.96 / 4.75 / 4.51 / 5.51 GHz (met); the
+comparator's hysteresis at its own input 126.7 / 119.9 / 108.5 / 135.1 mV (own window
+90 to 160 mV, met). Planted faults caught: the comparator's cross-coupled devices drawn
+as its diodes and PA1's loads a third as long (hysteresis row), and a crossed gate in
+PA1's common-centroid pair (LVS).
+
+On the schematic (`signoff run signoff/aitrx.toml` at commit 26ffc3d, the same circuit
+before the layout keys): delay 252 / 296 / 358 / 201 ps and width spread 25 / 53 / 44 /
+29 ps; the extraction's cost is at the comparator's outputs. The crossings of the
+specification's ranges (ff at 1.08 V and 85 C; ss at 85 C with res and cap bcs; ff at
+-20 C with res and cap wcs) were run once from `design/aitrx_cross.toml` and are in the
+design notes: hysteresis 27.9 to 35.8 mV, rx 0 errors at the slow, hot one.
 
 ## Use
 
@@ -74,35 +89,44 @@ SIGNOFF OPEN):
 
 Other commands: `make hyst CORNER=ss_1v08_m20` (trip points and hysteresis),
 `make mc` (50 fixed-seed mismatch samples), `make selftest` (the controller's Icarus
-bench), `make rx ... SPACING=25` (the 25 um spacing). `make layout`, `make pex`,
-`make flow`, `make model` and `make datasheet` fail with the pending row that names
-them.
+bench), `make rx ... SPACING=25` (the 25 um spacing), `make layout` (build/gds/ from
+`layout/aitrx_core.py`), `make pex` (each drawn block's DRC, LVS, extraction and row),
+`make layout-png` (the layout pictures in `doc/`). `make flow`, `make model` and
+`make datasheet` fail with the pending row that names them.
 
 ## Files
 
 `cells/` one SPICE subcircuit a block (aitrx_term, aitrx_bias, aitrx_pa1, aitrx_pa2,
-aitrx_inj, aitrx_comp, aitrx_buf, and the top aitrx_rx) · `rtl/aitrx_selftest.sv` ·
-`tb/` its Icarus bench · `benches/` ngspice decks (rx, hyst, selftest with d_cosim,
-preamp_ac, inj_lsb, and design-time decks) · `python/aitrx/` the link model
-(`coil.py`), PRBS (`prbs.py`) and measurements (`measure.py`) · `tests/` pytest ·
-`signoff/` the sign-off configurations (each run whole by CI), locked limits and the
-pending list · `design/` design-time configurations, run by hand with `signoff sim`
-(`aitrx_r1.toml`: the R1 cross corners) · `doc/` design notes (`design-notes.md`) and
-the review table (`design_review.rst`) · `.ci/run` CI. `benches/link.inc` and
-`benches/prbs7.inc` are generated (`make generated`) and committed with their
-generators.
+aitrx_inj, aitrx_comp, aitrx_buf, and the top aitrx_rx) · `layout/aitrx_core.py` the
+klayout.db script that draws PA1, PA2 and the comparator with the kit's PCells, and
+`layout/png.py` its pictures · `rtl/aitrx_selftest.sv` · `tb/` its Icarus bench ·
+`benches/` ngspice decks (rx, hyst, selftest with d_cosim, preamp_ac, inj_lsb, the
+drawn blocks' pa1_ac, pa2_ac and comp_trip, and the design-time comp_hyst, fe_offset,
+fe_char) · `python/aitrx/` the link model (`coil.py`), PRBS (`prbs.py`) and
+measurements (`measure.py`) · `tests/` pytest and the planted faults (`tests/faults/`,
+patches applied to a copy by signoff) · `signoff/` the sign-off configurations (each
+run whole by CI: `aitrx.toml` for the receiver, one a drawn block), locked limits and
+the pending list · `design/` a design-time configuration run by hand with `signoff sim`
+(`aitrx_cross.toml`: the crossings of the specification's ranges) · `doc/` design notes
+(`design-notes.md`), the review table (`design_review.rst`) and the layout pictures ·
+`.ci/run` CI. `benches/link.inc` and `benches/prbs7.inc` are generated (`make
+generated`) and committed with their generators; `doc/layout_*.png` are made by `make
+layout-png`.
 
 ## Status
 
-First cut (the issue "First cut of the whole aitrx receiver, working at the typical
-corner"). Every binding row is met at tt_27 on schematics. At ss_1v08_m20 and
-ss_1v08_85 the comparator does not flip on the chain's pulse, so bit errors, delay and
-width spread fail there; layout, extraction, the Verilog-A model, the OpenROAD flow
-and the datasheet are not built. `signoff/pending` lists each with its best figure.
+Corners closed and the core drawn (the issue "Corners and mismatch closed, then PA1,
+PA2 and the comparator drawn and extracted"). Every binding row is met at the four
+corners with PA1, PA2 and the comparator extracted; offset and hold margin over 50
+fixed-seed mismatch samples. `signoff/pending` lists what is not met or not built,
+each with its best figure: the project's own 3 GHz bandwidth budget for PA1, missed
+once extracted; the energy stretch row; the issue's design targets missed at
+ss_1v08_85 extracted (delay 425 against 400 ps, width spread 87 against 70 ps) and
+supply (2.056 against 2.0 mA); the comparator's trip against its input common mode;
+and the Verilog-A model, the OpenROAD flow, the logic fault and the datasheet, which
+are the next issue's.
 
 CI (`.ci/run`) runs `make test`: pytest, the controller's Icarus bench (failing on
-any failed case), then `signoff run` on each configuration in `signoff/` but the
-locked `*.limits.toml`, each whole and logged apart. It fails unless every one ends
-SIGNOFF PASS or SIGNOFF OPEN; a configuration with no verdict fails. The R1 cross
-corners are a design-time configuration in `design/`, which CI does not run; their
-missed case stands on the pending list (`r1_cross_cases`).
+any failed case), then `make layout` and `signoff run` on each configuration in
+`signoff/` but the locked `*.limits.toml`, each whole and logged apart. It fails unless
+every one ends SIGNOFF PASS or SIGNOFF OPEN; a configuration with no verdict fails.
