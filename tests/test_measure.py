@@ -53,6 +53,29 @@ def test_clean_prbs_has_no_errors_and_known_delay():
     assert fig["width_spread_ps"] < 2 * DT * 1e12 + 1e-6
 
 
+def comparator_waves(t, vin, rxd, cmp_lag):
+    """A comparator input that is the coil pulse delayed 40 ps, and an output that
+    crosses zero cmp_lag before rxd does."""
+    vci = np.interp(t - 40e-12, t, vin)
+    vco = np.interp(t + cmp_lag, t, rxd) - VDD / 2
+    return vci, vco
+
+
+def test_stage_arrivals_from_the_comparator_nodes():
+    t, vin, rxd, bits = synthetic_rx()
+    vci, vco = comparator_waves(t, vin, rxd, 100e-12)
+    fig = measure.rx_figures(t, vin, rxd, bits, T0, UI, VDD, vcmp_in=vci, vcmp_out=vco)
+    assert abs(fig["arrival_pa2_ps"] - 40) < 2 * DT * 1e12 + 1e-6
+    assert abs(fig["arrival_cmp_ps"] - (fig["delay_ps"] - 100)) < 2 * DT * 1e12 + 1e-6
+
+
+def test_an_output_edge_with_no_comparator_crossing_is_refused():
+    t, vin, rxd, bits = synthetic_rx()
+    vci, _ = comparator_waves(t, vin, rxd, 100e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.rx_figures(t, vin, rxd, bits, T0, UI, VDD, vcmp_in=vci, vcmp_out=np.ones_like(t))
+
+
 def test_prbs_with_three_flipped_bits_counts_three():
     t, vin, rxd, bits = synthetic_rx(flip=(20, 61, 100))
     fig = measure.rx_figures(t, vin, rxd, bits, T0, UI, VDD)
