@@ -265,7 +265,7 @@ def pa2():
     tail = ("40u", "0.5u", 10)
     dum_tail = ("4u", "0.5u", 1)
     rl, rs = ("2u", "9.28u"), ("2u", "1.69u")
-    rcm = ("4u", "1.3u")               # common-mode rppd from vdd to the loads' top, if any
+    rcm = ("4u", "1.3u")               # common-mode rppd from vdd to the loads' top
     cap = 21.6
     x0 = 9 * TP                        # left channel: eight slots
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
@@ -275,10 +275,9 @@ def pa2():
               nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
               nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
               nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0)
-    top = "ptop" if rcm else "vdd"
-    place(b, [res(*rl, top, "outn"), res(*rl, top, "outp"), res(*rs, "s1", "tl"),
-              res(*rs, "s2", "tl")] + ([res(*rcm, "vdd", "ptop")] if rcm else []), GAP_RES, x0=x0)
-    finish(b, ["vbn", "inp", "inn", "tl", "outn", "outp", "ptop" if rcm else None, "vdd"],
+    place(b, [res(*rl, "ptop", "outn"), res(*rl, "ptop", "outp"), res(*rs, "s1", "tl"),
+              res(*rs, "s2", "tl"), res(*rcm, "vdd", "ptop")], GAP_RES, x0=x0)
+    finish(b, ["vbn", "inp", "inn", "tl", "outn", "outp", "ptop", "vdd"],
            cap=(cap, "s1", "s2"))
     return b
 
@@ -294,7 +293,7 @@ def comp():
     diode = ("4u", "0.13u", 1)
     cross = ("10u", "0.13u", 2)
     dum_p = ("4u", "0.13u", 1)
-    cap = 11.55                        # cap_cmim across the degeneration (um square), if any
+    cap = 11.55                        # cap_cmim across the degeneration (um square)
     x0 = 11 * TP                       # left channel: ten slots
     # tails interdigitated, dummies at the ends
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"),
@@ -315,7 +314,7 @@ def comp():
               dn=["outn", None, "vdd", None, "outp"], up=["outn", None, "vdd", None, "outp"])
     b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
     finish(b, ["vbn", "inp", "inn", "s1", "s2", "vdd", None, "outn", None, "outp"],
-           cap=(cap, "s1", "s2") if cap else None)
+           cap=(cap, "s1", "s2"))
     return b
 
 
