@@ -111,12 +111,13 @@ at the four corners, then its trips on a ramp):
 - wider loads at the same current (8/16 um, 16/32 um): slower, no flip even at tt_27;
 - alpha 3 at the same degeneration: trips 50% higher, no flip;
 - PMOS current sources (bleeders) taking half of each side's current: the pair
-  saturates, but the trips fall to 4 to 16 mV; with the degeneration raised to restore
-  them, no flip at any corner;
+  saturates, but the hysteresis at the comparator's input falls to 2 to 32 mV; with the
+  degeneration raised to restore it, no flip at any corner;
 - a resistor across the outputs, or rppd loads with the cross-coupled pair and no
   diodes: no hysteresis (1 to 13 mV);
-- a bypass cap across the degeneration alone (0.1 to 0.8 pF): a few ps; 0.4 pF and more
-  flips back on the undershoot (width spread 230 ps at ss_1v08_85).
+- a bypass cap across the degeneration alone: 0.1 to 0.4 pF did not make the first-cut
+  comparator flip at the slow corners; on the final one 0.4 pF flips back on the
+  undershoot (width spread 230 ps at ss_1v08_85) and 0.8 pF misses pulses.
 
 **Slow corners: the fix.** The pulse at the comparator against its trips, and the
 undershoot: PA1's boost from 0.5 to 4 pF (zero at 120 MHz: the undershoot spreads thin
@@ -124,8 +125,8 @@ over a nanosecond and helps the next pulse, which has the other sign), PA2's fro
 to 0.7 pF; PA2's loads on a common 100 ohm rppd, which sets the comparator's input
 50 mV lower (vdd - 0.35 V) so its tails and pair keep some Vds; the comparator's tails
 from 6 to 8 units a side. Runs: scratch chain, PA1 boost 1, 1.5, 2, 3 pF at ss_1v08_85:
-no flip, 6 misses, 5 misses, 0 misses; rx (signoff sim) at the four corners with 3 pF:
-0 errors everywhere.
+no flip, no flip, 5 misses, 0 misses (the first-cut comparator, 40 bits); rx (signoff
+sim) at the four corners with 3 pF and the changes above: 0 errors everywhere.
 
 **Width spread 120 ps at ss_1v08_85.** Symptom: with the fix above, rx gave 120 ps (limit
 100). Cause: the comparator flipped 60 ps sooner after a one-bit run than after a long
