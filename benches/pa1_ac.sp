@@ -8,7 +8,7 @@ xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * input common mode: 50 uA into a replica of PA1's input device over 4.95 kohm of
 * rppd (aitrx_bias's vcm), so PA1's tail keeps its headroom at every corner
 icm vdd cm 50u
-xrep cm cm xs 0 sg13_lv_nmos w=16u l=0.26u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xrep cm cm xs 0 sg13_lv_nmos w=23u l=0.3u ng=3 ad=5.52p as=5.52p pd=32.11u ps=32.11u
 xrh xs 0 0 rppd w=1e-6 l=18.8e-6 b=0 m=1
 vcm vcm cm 0
 vip inp vcm dc 0 ac 0.5

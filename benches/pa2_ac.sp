@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 * vbn: 50 uA into one diode-connected tail unit
 ib vdd nb 50u
 xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* input common mode: PA1's output, vdd - 0.21 V (0.19 to 0.23 over corners, preamp_ac)
-vcm vcm vdd -0.21
+* input common mode: PA1's output, vdd - 0.24 V (0.22 to 0.26 over corners, preamp_ac)
+vcm vcm vdd -0.24
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac 0.5 180
 xpa2 inp inn p2p p2n nb vdd 0 aitrx_pa2

@@ -55,8 +55,8 @@ Limits are the specification's; own rows are the project's.
 
 The drawn blocks, each by its own configuration in the same run (`signoff run
 signoff/aitrx_pa1.toml` and the others): zero DRC errors and an LVS match for all three;
-PA1's bandwidth with PA2 as its load 2.95 / 2.90 / 2.76 / 3.14 GHz (own row, 3 GHz:
-missed); PA2's with the comparator 4.96 / 4.75 / 4.51 / 5.51 GHz (met); the
+PA1's bandwidth with PA2 as its load 2.92 / 2.90 / 2.73 / 3.12 GHz (own row, 3 GHz:
+missed); PA2's with the comparator 4.91 / 4.69 / 4.44 / 5.46 GHz (met); the
 comparator's hysteresis at its own input 126.7 / 119.9 / 108.5 / 135.1 mV (own window
 90 to 160 mV, met). Planted faults caught: the comparator's cross-coupled devices drawn
 as its diodes and PA1's loads a third as long (hysteresis row), and a crossed gate in

@@ -260,12 +260,14 @@ and ff_1v32_m20, against 252, 296, 358, 201 ps and 25, 53, 44, 29 ps on the sche
 The loss is at the comparator: its outputs carry 10 to 12 fF of wiring a side, and at
 ss_1v08_85 it crosses 80 ps after PA2's output peaks (43 ps on the schematic). The
 issue's design margins (400 ps, 70 ps) are missed there, the rows' limits (450, 100)
-are met. PA1's own bandwidth row (3 GHz with PA2 as its load) gives 2.76 to 3.14 GHz
-extracted against 3.27 to 3.44 on the schematic: the pair's interleaved source and
+are met. PA1's own bandwidth row (3 GHz with PA2 as its load) gives 2.73 to 3.12 GHz
+extracted against 3.23 to 3.59 on the schematic: the pair's interleaved source and
 drain strips put 11.5 fF between d1 and s1 (and d2, s2), and the 4 pF boost's bottom
 plate 31 fF on s2. Runs: `make pex`; `signoff sim signoff/aitrx.toml rx hyst --corner
 tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20` with the layout keys; the extracted
-capacitances read from that run's cells.spice.
+capacitances read from that run's cells.spice; the block decks' common modes follow the
+final bias (PA1's replica, PA1's output at vdd - 0.24 V): `signoff run
+signoff/aitrx_pa1.toml` and `signoff sim signoff/aitrx_pa1.toml pa1_ac --schematic`.
 
 ## Injector and self-test
 
