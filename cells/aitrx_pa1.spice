@@ -1,17 +1,17 @@
 * aitrx_pa1: first preamplifier. NMOS pair, cascode, rppd loads, rppd source
 * degeneration bypassed by a boost cap, tail mirrored from vbn. outp rises with inp.
-* DC gain A1 = RL/(Rs + 1/gm) = 899/(163 + 1/gm): an rppd ratio (R1).
+* DC gain A1 = RL/(Rs + 1/gm) = 899/(163 + 1/gm), 2.0 to 2.3 over corners: an rppd ratio (R1).
 * Pulse gain gm*RL: the boost cap shorts Rs above 120 MHz.
 * Junction areas and perimeters: the kit's per-finger values.
 .subckt aitrx_pa1 inp inn outp outn vbn vdd vss
 * loads: 899 ohm, R = (260*l + 66)/w in um; 0.26 mA x 899 ohm = 0.23 V drop; w 2 um for low capacitance
 xrl1 vdd outn vss rppd w=2e-6 l=6.66e-6 b=0 m=1
 xrl2 vdd outp vss rppd w=2e-6 l=6.66e-6 b=0 m=1
-* cascode, gate at vdd: hides the pair's drain (about 50 fF with Miller); 12 um keeps the
-* pair's Vds above 0.12 V at ss_1v08_m20
+* cascode, gate at vdd: hides the pair's drain (about 50 fF with Miller); 12 um leaves the
+* pair 0.12 V of Vds at ss_1v08_m20
 xc1 outn vdd d1 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 xc2 outp vdd d2 vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-* pair: 120 um x 0.3 um, 12 fingers: area for offset (1.0 mV of the input's), L against the
+* pair: 120 um x 0.3 um, 12 fingers: area for offset (0.9 mV sigma), L against the
 * kit's area-free 2 nm L sigma; its gate loads only the 70 ohm termination
 xm1 d1 inp s1 vss sg13_lv_nmos w=120u l=0.3u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
 xm2 d2 inn s2 vss sg13_lv_nmos w=120u l=0.3u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
