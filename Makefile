@@ -36,13 +36,13 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-rx: setup
+rx: setup layout
 	signoff sim $(CONFIG) rx --corner $(CORNER) --at rate_gbps=$(rate_gbps) --at spacing_um=$(SPACING)
 
-hyst: setup
+hyst: setup layout
 	signoff sim $(CONFIG) hyst --corner $(CORNER)
 
-mc: setup
+mc: setup layout
 	signoff sim $(CONFIG) mc --corner tt_27 --samples $(SAMPLES)
 
 # the bench exits 0 whatever it finds: its closing figure is the verdict

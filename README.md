@@ -73,11 +73,13 @@ design notes: hysteresis 27.9 to 35.8 mV, rx 0 errors at the slow, hot one.
 
 Required tools: `signoff`, the project's sign-off command (only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is listed in
-`signoff/pending`); ngspice 45 with XSPICE d_cosim; Icarus Verilog 13; the IHP
-SG13G2 kit under `$PDK_ROOT`; Python 3 with venv (numpy, scipy and pytest are
-installed into `.venv` by the Makefile).
+`signoff/pending`); ngspice 45 with XSPICE d_cosim; Icarus Verilog 13; KLayout (the
+layout script and the kit's DRC), Magic and Netgen (extraction and LVS, through
+signoff); the IHP SG13G2 kit under `$PDK_ROOT`; Python 3 with venv (numpy, scipy and
+pytest are installed into `.venv` by the Makefile).
 
-Set up and run the main job (a 2^7-1 PRBS through the coil pair at the typical corner):
+Set up and run the main job (a 2^7-1 PRBS through the coil pair at the typical corner,
+with the core drawn and extracted):
 
     make rx CORNER=tt_27 RATE=1G
 
