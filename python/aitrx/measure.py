@@ -208,6 +208,7 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     peaks = []
     delays = {1: [], -1: []}
     cross_of = []
+    peak_at = []
     for k, te, d in judged_edges:
         m = (t >= te) & (t <= te + ui)
         if not np.any(m):
@@ -215,6 +216,7 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
         seg = d * vin[m]
         j = int(np.argmax(seg))
         tp = t[m][j]
+        peak_at.append(tp)
         peaks.append((d, float(seg[j])))
         hit = [x for x, dd in zip(ct, cd) if dd == d and te < x <= te + lat + ui / 2]
         cross_of.append(hit[0] if hit else None)
@@ -237,9 +239,8 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     if vcmp_in is not None and vcmp_out is not None:
         oct_, ocd = crossings(t, vcmp_out, 0.0)
         pa2, cmp_ = [], []
-        for (k, te, d), c in zip(judged_edges, cross_of):
+        for (k, te, d), c, tp in zip(judged_edges, cross_of, peak_at):
             m = (t >= te) & (t <= te + ui)
-            tp = t[m][int(np.argmax(d * vin[m]))]
             pa2.append(t[m][int(np.argmax(d * vcmp_in[m]))] - tp)
             hit = [x for x, dd in zip(oct_, ocd) if dd == d and te < x <= c]
             if not hit:
