@@ -8,24 +8,56 @@
 //   - inj_code and inj_pol never change while inj_fire is high;
 //   - inj_fire rises only with test_en high;
 //   - inj_fire stays low at least 5 clocks (100 ns) after each fall;
-//   - st_done comes (no hang).
+//   - st_done comes (no hang);
+//   - no output is unknown from the first reset on.
+// The reset test (cases "reset: ...") runs first: the power-up reset with the
+// inputs at X, release and a start, a reset in the middle of a search, and rxd
+// at X while idle. Legal inputs, as it takes them:
+//   - rst_n: 0 or 1, never X; falls at any time, rises away from a clock edge;
+//   - st_start: any value, X included, while rst_n is low; 0 or 1 after release;
+//   - rxd: any value, X included, while rst_n is low and while idle before
+//     st_start (not read); 0 or 1 from st_start to st_done;
+//   - clk runs throughout.
 // Closing line: "N passed, N failed". A case that fails stays listed as MISS.
 
 `timescale 1ns / 1ps
 
 module tb_aitrx_selftest;
-  logic clk = 1'b0, rst_n = 1'b0, st_start = 1'b0;
-  logic rxd, test_en, inj_pol, inj_fire, st_done;
+  logic clk = 1'b0, rst_n = 1'b1, st_start = 1'bx;  // power-up: state unknown until the first reset
+  logic rxd, rxd_m, test_en, inj_pol, inj_fire, st_done;
   logic [4:0] inj_code, code_rise, code_fall;
+  logic rxd_ovr = 1'b1, rxd_val = 1'bx;  // rxd_ovr: rxd = rxd_val, not the model's
 
   always #10 clk = ~clk;  // 50 MHz test clock
+
+  assign rxd = rxd_ovr ? rxd_val : rxd_m;
 
   aitrx_selftest dut (
       .clk, .rst_n, .st_start, .rxd, .test_en, .inj_code, .inj_pol, .inj_fire,
       .st_done, .code_rise, .code_fall
   );
 
-  rx_model m (.test_en, .inj_code, .inj_pol, .inj_fire, .rxd);
+  rx_model m (.test_en, .inj_code, .inj_pol, .inj_fire, .rxd(rxd_m));
+
+  // ---- unknown outputs ----
+  wire [18:0] outs = {test_en, inj_code, inj_pol, inj_fire, st_done, code_rise, code_fall};
+  bit  watch_x = 1'b0;  // set once the first reset has acted
+  int  x_errors = 0;
+
+  task automatic note_x(input string where);
+    x_errors++;
+    if (x_errors <= 3)
+      $display("  unknown output %s at %0t: test_en %b inj_code %b inj_pol %b inj_fire %b st_done %b code_rise %b code_fall %b",
+               where, $time, test_en, inj_code, inj_pol, inj_fire, st_done, code_rise, code_fall);
+  endtask
+
+  always @(outs) if (watch_x && $isunknown(outs)) note_x("(change)");
+  always @(negedge clk) if (watch_x && $isunknown(outs)) note_x("(clock)");
+
+  // all outputs known and at their reset values
+  function automatic bit at_reset_values();
+    return !$isunknown(outs) && outs == '0;
+  endfunction
 
   // ---- rule monitors ----
   int  rule_errors = 0;
@@ -34,7 +66,7 @@ module tb_aitrx_selftest;
   bit  verbose = 1'b0;
 
   always @(inj_code or inj_pol)
-    if (inj_fire === 1'b1) begin
+    if (inj_fire === 1'b1 && rst_n === 1'b1) begin  // a reset ends the fire and clears the code at once
       rule_errors++;
       $display("  rule: code or pol changed while inj_fire high at %0t", $time);
     end
@@ -60,26 +92,28 @@ module tb_aitrx_selftest;
   // ---- one case ----
   int passed = 0, failed = 0;
 
-  task automatic run_case(input string name, input real hi, input real lo, input real ratio,
-                          input real late, input bit stuck, input logic q0,
-                          input int exp_rise, input int exp_fall);
-    int  n;
-    bit  ok;
+  task automatic set_model(input real hi, input real lo, input real ratio, input real late,
+                           input bit stuck);
     m.trip_hi   = hi;
     m.trip_lo   = lo;
     m.ret_ratio = ratio;
     m.late_ns   = late;
     m.stuck     = stuck;
+  endtask
+
+  task automatic clear_monitors();
     rule_errors = 0;
     min_gap_ns  = 1.0e9;
     t_fall      = -1.0e9;
     fires       = 0;
-    rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    m.restart(q0);
-    #3 rst_n = 1'b1;
+    x_errors    = 0;
+  endtask
+
+  // st_start for one clock (rxd the model's from then on), then wait for st_done
+  task automatic search(output int n);
     @(posedge clk);
     #3 st_start = 1'b1;
+    rxd_ovr = 1'b0;
     @(posedge clk);
     #3 st_start = 1'b0;
     n = 0;
@@ -88,13 +122,154 @@ module tb_aitrx_selftest;
       n++;
     end
     #1;
-    ok = (st_done === 1'b1) && (code_rise == exp_rise) && (code_fall == exp_fall)
-         && (rule_errors == 0) && (min_gap_ns >= 100.0) && (test_en === 1'b0);
-    $display("%s %-44s trips %+6.1f/%+6.1f mV ret %2.0fx late %2.0f ns: rise %2d (exp %2d) fall %2d (exp %2d), %0d fires, %0d clocks, min low gap %0.0f ns, rule errors %0d",
-             ok ? "PASS" : "MISS", name, hi, lo, ratio, late, code_rise, exp_rise, code_fall,
-             exp_fall, fires, n, min_gap_ns, rule_errors);
+  endtask
+
+  function automatic bit search_ok(input int exp_rise, input int exp_fall);
+    return (st_done === 1'b1) && (code_rise === 5'(exp_rise)) && (code_fall === 5'(exp_fall))
+           && (rule_errors == 0) && (min_gap_ns >= 100.0) && (test_en === 1'b0)
+           && (x_errors == 0);
+  endfunction
+
+  task automatic count(input bit ok);
     if (ok) passed++;
     else failed++;
+  endtask
+
+  task automatic run_case(input string name, input real hi, input real lo, input real ratio,
+                          input real late, input bit stuck, input logic q0,
+                          input int exp_rise, input int exp_fall);
+    int  n;
+    bit  ok;
+    set_model(hi, lo, ratio, late, stuck);
+    clear_monitors();
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    m.restart(q0);
+    #3 rst_n = 1'b1;
+    search(n);
+    ok = search_ok(exp_rise, exp_fall);
+    $display("%s %-44s trips %+6.1f/%+6.1f mV ret %2.0fx late %2.0f ns: rise %2d (exp %2d) fall %2d (exp %2d), %0d fires, %0d clocks, min low gap %0.0f ns, rule errors %0d, unknown outputs %0d",
+             ok ? "PASS" : "MISS", name, hi, lo, ratio, late, code_rise, exp_rise, code_fall,
+             exp_fall, fires, n, min_gap_ns, rule_errors, x_errors);
+    count(ok);
+  endtask
+
+  // ---- the reset test ----
+
+  // rst_n held low for 5 clocks, st_start and rxd at X; outputs at reset values throughout
+  task automatic hold_reset(inout bit ok);
+    st_start = 1'bx;
+    rxd_ovr  = 1'b1;
+    rxd_val  = 1'bx;
+    repeat (5) begin
+      @(posedge clk);
+      #1 ok &= at_reset_values();
+    end
+  endtask
+
+  // power-up: state unknown; rst_n falls between clock edges with the inputs at X
+  task automatic reset_power_up();
+    bit ok_now, ok_held = 1'b1, x_before;
+    set_model(16.0, -16.0, 40.0, 0.0, 0);
+    clear_monitors();
+    st_start = 1'bx;
+    rxd_ovr  = 1'b1;
+    rxd_val  = 1'bx;
+    @(posedge clk);
+    #5 x_before = $isunknown(outs);
+    rst_n = 1'b0;
+    #1 ok_now = at_reset_values();  // no clock edge since the fall: the reset is asynchronous
+    watch_x = 1'b1;
+    hold_reset(ok_held);
+    count(ok_now && ok_held && x_errors == 0);
+    $display("%s %-44s outputs unknown before: %0d; reset values 1 ns after rst_n falls: %0d, over 5 clocks: %0d; unknown outputs %0d",
+             (ok_now && ok_held && x_errors == 0) ? "PASS" : "MISS", "reset: power-up, inputs X",
+             x_before, ok_now, ok_held, x_errors);
+  endtask
+
+  // release with legal inputs, 20 clocks idle, then a search (trips +-16 mV: codes 6 / 6)
+  task automatic reset_release();
+    int n;
+    bit ok_idle, ok;
+    set_model(16.0, -16.0, 40.0, 0.0, 0);
+    clear_monitors();
+    m.restart(1'b0);
+    st_start = 1'b0;
+    rxd_ovr  = 1'b0;
+    @(posedge clk);
+    #3 rst_n = 1'b1;
+    repeat (20) @(posedge clk);
+    #1 ok_idle = at_reset_values();
+    search(n);
+    ok = ok_idle && search_ok(6, 6);
+    count(ok);
+    $display("%s %-44s idle 20 clocks at reset values: %0d; rise %2d (exp  6) fall %2d (exp  6), %0d clocks, rule errors %0d, unknown outputs %0d",
+             ok ? "PASS" : "MISS", "reset: release, idle, a start", ok_idle, code_rise, code_fall,
+             n, rule_errors, x_errors);
+  endtask
+
+  // rst_n falls 5 ns into a trial fire of the falling search (fire 14 of 20), inputs
+  // to X; outputs to reset values at once, inj_fire and test_en low; then a full search
+  task automatic reset_mid_search();
+    int n, n2;
+    bit busy, ok_now, ok_held = 1'b1, ok;
+    set_model(16.0, -16.0, 40.0, 0.0, 0);
+    clear_monitors();
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    m.restart(1'b0);
+    #3 rst_n = 1'b1;
+    @(posedge clk);
+    #3 st_start = 1'b1;
+    @(posedge clk);
+    #3 st_start = 1'b0;
+    n = 0;
+    while (fires < 14 && n < 20000) begin
+      @(posedge clk);
+      n++;
+    end
+    #5 busy = (inj_fire === 1'b1) && (test_en === 1'b1) && (code_rise === 5'd6)
+              && (inj_code !== 5'd0);
+    rst_n    = 1'b0;
+    st_start = 1'bx;
+    rxd_ovr  = 1'b1;
+    rxd_val  = 1'bx;
+    #1 ok_now = at_reset_values();
+    hold_reset(ok_held);
+    m.restart(1'b0);
+    st_start = 1'b0;
+    rxd_ovr  = 1'b0;
+    #2 rst_n = 1'b1;
+    search(n2);
+    ok = busy && ok_now && ok_held && search_ok(6, 6);
+    count(ok);
+    $display("%s %-44s in a trial fire with code_rise 6: %0d; reset values 1 ns after rst_n falls: %0d, over 5 clocks: %0d; then rise %2d (exp  6) fall %2d (exp  6), rule errors %0d, unknown outputs %0d",
+             ok ? "PASS" : "MISS", "reset: in the falling search", busy, ok_now, ok_held,
+             code_rise, code_fall, rule_errors, x_errors);
+  endtask
+
+  // rxd at X from reset through 20 idle clocks; legal again from st_start
+  task automatic reset_rxd_x_idle();
+    int n;
+    bit sync_x, ok_idle, ok;
+    set_model(16.0, -16.0, 40.0, 0.0, 0);
+    clear_monitors();
+    rst_n    = 1'b0;
+    st_start = 1'b0;
+    rxd_ovr  = 1'b1;
+    rxd_val  = 1'bx;
+    repeat (2) @(posedge clk);
+    m.restart(1'b0);
+    #3 rst_n = 1'b1;
+    repeat (20) @(posedge clk);
+    #1 sync_x = $isunknown(dut.rxd_s);  // the X reached the synchroniser, else the case proves nothing
+    ok_idle = at_reset_values();
+    search(n);
+    ok = sync_x && ok_idle && search_ok(6, 6);
+    count(ok);
+    $display("%s %-44s synchroniser at X: %0d; idle at reset values: %0d; rise %2d (exp  6) fall %2d (exp  6), %0d clocks, rule errors %0d, unknown outputs %0d",
+             ok ? "PASS" : "MISS", "reset: rxd X while idle", sync_x, ok_idle, code_rise,
+             code_fall, n, rule_errors, x_errors);
   endtask
 
   initial begin
@@ -102,9 +277,13 @@ module tb_aitrx_selftest;
       $dumpfile("tb_aitrx_selftest.vcd");
       $dumpvars(0, tb_aitrx_selftest);
     end
+    reset_power_up();
+    reset_release();
+    reset_mid_search();
+    reset_rxd_x_idle();
     // name, trip_hi, trip_lo (mV), return ratio, late (ns), stuck, start state, expected rise, fall
     verbose = 1'b1;
-    $display("code sequence of the first case:");
+    $display("code sequence of the centred case:");
     run_case("centred +-16 mV", 16.0, -16.0, 40.0, 0.0, 0, 1'b0, 6, 6);
     verbose = 1'b0;
     run_case("offset +4.5 mV (trips +25/-7)", 25.0, -7.0, 40.0, 0.0, 0, 1'b1, 9, 3);
