@@ -10,7 +10,9 @@ comparator drawn and extracted" (items 1, 3 and 6). Each row gives the failing
 case, a severity, the fix or the reason for none, and the test or run that
 answers it. A row not yet answered reads "open" with its key on the pending list
 (``signoff/pending``). "This issue" is the last one named above; "open: this
-issue, Part A" marks a fix that it builds.
+issue, Part A" marks a fix that it builds. The last row, the controller's reset test,
+answers the issue "Verilog-A model, the controller's reset test and OpenROAD flow, and
+the datasheet", which it names by its title.
 
 Severity: high, a binding row fails or a check passes a circuit that fails;
 medium, margin lost, a test that hides a failure, or a gap in the checks; low,
@@ -236,8 +238,13 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        devices as wide as its diodes) and ``pa1_load_short.patch`` (PA1's loads a
        third as long), each in netlist and layout script, against the hysteresis
        row; ``pa1_cc_cross.patch`` (a crossed gate in PA1's common-centroid pair)
-       against LVS. The logic fault is the next issue's (``fault_logic``).
+       against LVS. The logic part: ``selftest_wrong_half.patch`` (the controller's
+       binary search keeps the wrong half: r takes the trial code when the trial
+       flipped, not when it did not) against logic_bench.
      - The faults check of the clean-clone ``.ci/run`` of this issue: all three caught.
+       The logic fault, not yet run in a faults check: applied with ``patch -p1`` to a
+       copy of the tree, ``make -s -C tb`` there gives tb_failed = 14 of 15 cases
+       (only the power-up reset case, which runs no search, passes).
    * - Slow-corner no-flip (this issue, item 1)
      - As F1: at ss_1v08_m20 and ss_1v08_85 the comparator does not flip on
        the chain's pulse: 64 bit errors at 1 and 2 Gb/s, and at 25 um at
@@ -268,6 +275,24 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
      - As F5. The crossings now pass and stay a design-time configuration
        (``design/aitrx_cross.toml``), run once and recorded; none is kept as a row.
      - As F5.
+   * - Controller reset test (the issue "Verilog-A model, the controller's reset
+       test and OpenROAD flow, and the datasheet")
+     - Every case of the controller's bench started from a reset with known
+       inputs, and no case looked for unknown outputs: a register left out of the
+       asynchronous reset, a reset that waits for a clock, or an output fed from
+       the synchroniser while idle would pass.
+     - medium
+     - Four reset cases in ``tb/tb_aitrx_selftest.sv``: the power-up reset with
+       st_start and rxd at X, release with 20 idle clocks and a start, a reset 5 ns
+       into a trial fire of the falling search, and rxd at X while idle. Outputs are
+       checked at their reset values 1 ns after rst_n falls (no clock edge between)
+       and over 5 clocks of reset, and no output may be unknown from the first reset
+       on, in every case. No RTL bug found.
+     - ``make selftest`` and ``signoff sim signoff/aitrx.toml tb_selftest``:
+       15 passed, 0 failed. Scratch copies of the RTL, each with one change and the
+       bench run by ``make -s -C tb``: code_fall out of the reset, 4 reset cases
+       miss; the reset made synchronous, 2; inj_fire out of the reset, 3; inj_pol
+       taken from the synchroniser while idle, 1 (rxd at X while idle).
 
 Not reached by any review and not yet checked here: noise, supply rejection, the
 start-up of the vbn filter, mismatch at corners other than tt_27 and ss_1v08_85, and
