@@ -6,6 +6,8 @@
 #   make hyst CORNER=ss_1v08_m20                slow ramp: trip points, hysteresis
 #   make mc                                     fixed-seed mismatch of offset and hysteresis
 #   make selftest                               the self-test controller's Icarus bench
+#   make flow                                   the controller through the stock OpenROAD flow:
+#                                               violations, slack at slow and fast Liberty
 #   make test                                   pytest, the Icarus bench, then signoff run
 #                                               on each configuration in signoff/, whole
 #
@@ -91,9 +93,10 @@ pex: layout
 	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout
 	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
-# parts of the specification not built yet: each names its row in signoff/pending
+# the controller through the stock ORFS flow (flow/run.sh; its output in build/signoff/aitrx.sim.flow)
 flow:
-	@echo "make flow: not built yet; see 'flow' in signoff/pending" >&2; exit 1
+	signoff sim $(CONFIG) flow
+# parts of the specification not built yet: each names its row in signoff/pending
 model:
 	@echo "make model: not built yet; see 'model' in signoff/pending" >&2; exit 1
 datasheet:

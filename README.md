@@ -6,8 +6,7 @@ SG13G2 (sg13_lv MOS, rppd, cap_cmim). A self-test injects pulses of either sign
 through a 5-bit capacitor array and finds the comparator's own trip points, for a
 production tester that has no coil. Every binding row is met at the four locked
 corners and over mismatch, with PA1, PA2 and the comparator drawn and extracted; the
-Verilog-A model, the controller's OpenROAD flow and the datasheet are not built yet
-(see "Status").
+Verilog-A model and the datasheet are not built yet (see "Status").
 
 ```
  Tx chiplet (bench only)                  aitrx_rx (analog core)
@@ -44,7 +43,7 @@ Limits are the specification's; own rows are the project's.
 | prbs_errors_2g (stretch) | 0 bits | 0 | 0 | 0 | 0 | met |
 | energy_2g (stretch) | at most 1 pJ/bit | 1.244 | | | | missed |
 | model_delay_agreement | at most 15% | | | | | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | | | | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.246, 0.075 (`make flow`, not yet in a whole run) | | | | met |
 | own: prbs_errors_25um | 0 bits | 0 | 0 | 0 | 0 | met |
 | own: hold_margin, 50 samples at tt_27 and ss_1v08_85 | at least 3 mV | 9.3 (least of both) | | | | met |
 | own: selftest_hold3 (trips near +3 / -27 mV) | within 2 LSB | 0.09 | | | | met |
@@ -93,8 +92,9 @@ Other commands: `make hyst CORNER=ss_1v08_m20` (trip points and hysteresis),
 `make mc` (50 fixed-seed mismatch samples), `make selftest` (the controller's Icarus
 bench), `make rx ... SPACING=25` (the 25 um spacing), `make layout` (build/gds/ from
 `layout/aitrx_core.py`), `make pex` (each drawn block's DRC, LVS, extraction and row),
-`make layout-png` (the layout pictures in `doc/`). `make flow`, `make model` and
-`make datasheet` fail with the pending row that names them.
+`make layout-png` (the layout pictures in `doc/`), `make flow` (the controller through
+the stock OpenROAD flow: violations, and slack at the slow and fast Liberty corners).
+`make model` and `make datasheet` fail with the pending row that names them.
 
 ## Files
 
@@ -102,6 +102,7 @@ bench), `make rx ... SPACING=25` (the 25 um spacing), `make layout` (build/gds/ 
 aitrx_inj, aitrx_comp, aitrx_buf, and the top aitrx_rx) · `layout/aitrx_core.py` the
 klayout.db script that draws PA1, PA2 and the comparator with the kit's PCells, and
 `layout/png.py` its pictures · `rtl/aitrx_selftest.sv` · `tb/` its Icarus bench ·
+`flow/` its OpenROAD flow (`config.mk`, `constraint.sdc`, `run.sh`) ·
 `benches/` ngspice decks (rx, hyst, selftest with d_cosim, preamp_ac, inj_lsb, the
 drawn blocks' pa1_ac, pa2_ac and comp_trip, and the design-time comp_hyst, fe_offset,
 fe_char) · `python/aitrx/` the link model (`coil.py`), PRBS (`prbs.py`) and
@@ -113,7 +114,8 @@ the pending list · `design/` a design-time configuration run by hand with `sign
 (`design-notes.md`), the review table (`design_review.rst`) and the layout pictures ·
 `.ci/run` CI. `benches/link.inc` and `benches/prbs7.inc` are generated (`make
 generated`) and committed with their generators; `doc/layout_*.png` are made by `make
-layout-png`.
+layout-png`, but for `layout_aitrx_selftest.png`, the flow's GDS (design notes,
+"Controller flow").
 
 ## Status
 
@@ -125,8 +127,7 @@ each with its best figure: the project's own 3 GHz bandwidth budget for PA1, mis
 once extracted; the energy stretch row; the issue's design targets missed at
 ss_1v08_85 extracted (delay 425 against 400 ps, width spread 87 against 70 ps) and
 supply (2.056 against 2.0 mA); the comparator's trip against its input common mode;
-and the Verilog-A model, the OpenROAD flow, the logic fault and the datasheet, which
-are the next issue's.
+and the Verilog-A model, the logic fault and the datasheet, which are the next issue's.
 
 CI (`.ci/run`) runs `make test`: pytest, the controller's Icarus bench (failing on
 any failed case), then `make layout` and `signoff run` on each configuration in

@@ -341,6 +341,81 @@ Iu / Gm1, and Gm1 = A1 / R_L1 rose. Fix: unit width 0.715 to 0.763 um in xns and
 alike: 2.98 mV. Run: `signoff sim signoff/aitrx.toml inj_lsb --corner tt_27`, before
 (in the sign-off run of the offset redesign) and after.
 
+## Controller flow
+
+aitrx_selftest through the stock ORFS flow on ihp-sg13g2: `flow/config.mk`,
+`flow/constraint.sdc`, and `flow/run.sh`, which runs the flow in a fresh folder and
+times the routed design. Bench `flow` in the receiver's configuration; `make flow` is
+`signoff sim signoff/aitrx.toml flow` (a no_corners bench runs once, filed under tt_27).
+
+**Settings.**
+
+- Read by slang (`SYNTH_HDL_FRONTEND = slang`): the RTL uses a typedef enum and sized casts.
+- `CORNERS = slow fast` (sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C)
+  so that repair sees both; `HOLD_SLACK_MARGIN` 0.05 ns.
+- Tree: `CTS_CLUSTER_SIZE` 8 (Liberty's fanout limit of 8), `CTS_BUF_DISTANCE` 100 um.
+- Port budgets against the registers' mean clock arrival (`at_mean_arrival` of
+  signoff's sdc.tcl): `SKIP_CTS_REPAIR_TIMING = 1`, and `POST_CTS_TCL` sets
+  `::clock_tree_built`, reads the SDC again (its path under `AITRX_SDC`: ORFS unsets
+  `SDC_FILE` by then), repairs timing and legalises.
+- Tracks 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (`MAKE_TRACKS`); layer
+  adjustment 0.3 (`FASTROUTE_TCL`).
+- `FILL_CELLS` sg13g2_fill_1 and sg13g2_fill_2, no decap. This ORFS places them after
+  detailed routing (step 5_3_fillcell); the DRC deck finds them clean.
+- `CORE_UTILIZATION` 40%, `PLACE_DENSITY` 0.60: it routed with no violation on the first
+  run; denser floorplans were not tried. Die 141.78 um square, the core ring on
+  TopMetal1 and TopMetal2 in the platform's 17.5 um margin.
+- SDC: `clk` 20 ns; uncertainty 0.2 ns setup, 0.05 ns hold; derate 0.95 early and
+  1.05 late on cell and net delays; a sg13g2_buf_4 drives each input, 10 fF loads each
+  output; rst_n and st_start in, and every output out, 4 ns max (20% of the period)
+  and 0 min; rxd, asynchronous into the two-flip-flop synchroniser, a 5 ns
+  `set_max_delay -ignore_clock_latency` and no hold check; fanout at most 8.
+- Figures. `route_violations`: the detailed router's DRC count and antenna nets (its
+  metrics, `detailedroute__route__drc_errors` and
+  `detailedroute__antenna__violating__nets`) plus the items of the flow's KLayout deck
+  (sg13g2_minimal, what `make drc` runs) on the final GDS without its density rules.
+  `slack_slow_ns`, `slack_fast_ns`: openroad on 6_final.odb with the flow's OpenRCX
+  extraction (6_final.spef, the platform's rules, one RC set read at both corners),
+  the SDC read as after the tree; the worst of `worst_slack -max` and `-min` at that
+  corner, so setup, hold, recovery and removal. `check_setup` must print nothing, and
+  a missing file or figure stops the script with its reason.
+- Not run: the flow's `make lvs`, which fails as installed; the kit's full DRC deck;
+  the global density rules (see below); the checks of a signoff block configuration
+  (the controller has none).
+
+**Density rules on a bare block.** Symptom: route_violations = 15 on the first run,
+all from the flow's KLayout deck (then through `make drc`): one item each of AFil.g,
+AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d, each
+the whole die; 0 from detailed routing. Cause: these are the global density rules of
+a chip, and the flow's density fill covers metals only, not Activ or GatPoly. Fix: the
+same deck with `densityRules=false`, run by `flow/run.sh` itself (`make drc` takes no
+switch); density is for the chip's fill. Runs: `sh flow/run.sh` (build/flow), 15 on
+the first, 0 on the second.
+
+**rxd unconstrained.** Symptom: on the first run the script stopped with no slack:
+check_setup gave "1 input port missing set_input_delay: rxd" and "1 unconstrained
+endpoint: rxd_m/D". Cause: a port with no input delay has no arrival in OpenSTA, so
+the max delay from rxd timed nothing. Fix: an input delay of 0 on rxd against the mean clock
+arrival, with the max delay and the hold false path. Run: the first run of `sh
+flow/run.sh`; clean on the second.
+
+**Figures** (`make flow`, 3 cores; the same figures on two earlier runs of `sh
+flow/run.sh` and `signoff sim signoff/aitrx.toml flow`):
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 (0 detailed-routing DRC, 0 antenna nets, 0 KLayout items of 62 rules) |
+| slack_slow_ns | 0.2461: hold, rxd_m to rxd_s; setup 4.289 (the rxd max-delay path) |
+| slack_fast_ns | 0.0751: hold, rxd_m to rxd_s; setup 4.704 |
+| cells, less fill | 282: 54 flip-flops, 169 gates, 15 inverters, 33 buffers (port and fanout), 9 clock buffers, 2 clock inverters; 245 after synthesis |
+| die | 141.78 x 141.78 um; cells 4855 um2, 44.8% of the core |
+| wall time | 2 min 45 s for `make flow` (the flow 155 s, DRC and timing 9 s) |
+
+The flow's own final report gave setup 4.292 ns and hold 0.074 ns, within 3 ps of the
+routed figures above. Repair after the tree and after global routing found no hold
+miss: the flow inserted no hold buffer. `doc/layout_aitrx_selftest.png` is the final
+GDS of this run through `layout/png.py` (size 400).
+
 ## Met in the first cut, answered in this issue
 
 **The comparator's trips moved with its input common mode.** In the first cut,
