@@ -6,6 +6,8 @@
 #   make hyst CORNER=ss_1v08_m20                slow ramp: trip points, hysteresis
 #   make mc                                     fixed-seed mismatch of offset and hysteresis
 #   make selftest                               the self-test controller's Icarus bench
+#   make model CORNER=tt_27                     the Verilog-A model: fit, delay against the
+#                                               transistors, 2^15-1 PRBS over 25 to 50 um
 #   make flow                                   the controller through the stock OpenROAD flow:
 #                                               violations, slack at slow and fast Liberty
 #   make test                                   pytest, the Icarus bench, then signoff run
@@ -96,9 +98,14 @@ layout-png: layout
 # the controller through the stock ORFS flow (flow/run.sh; its output in build/signoff/aitrx.sim.flow)
 flow:
 	signoff sim $(CONFIG) flow
+# the Verilog-A model: compiled here to catch its errors early; the model bench
+# compiles its own copy in its run folder, fits it at the corner and judges it
+build/model/aitrx_rx.osdi: model/aitrx_rx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+model: setup layout build/model/aitrx_rx.osdi
+	signoff sim $(CONFIG) model --corner $(CORNER)
 # parts of the specification not built yet: each names its row in signoff/pending
-model:
-	@echo "make model: not built yet; see 'model' in signoff/pending" >&2; exit 1
 datasheet:
 	@echo "make datasheet: not built yet; see 'datasheet' in signoff/pending" >&2; exit 1
 

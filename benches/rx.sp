@@ -1,10 +1,8 @@
 aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
-* The Tx chiplet (bench only): the kit's sg13g2_inv_16, behind an sg13g2_inv_4
-* for a real edge, on its own supply {vdd_tx}, drives Ltx against a node held at
-* vdd_tx/2 by an ideal source of the Tx chiplet, so the Tx current reverses at
-* every data edge and the Rx coil sees one pulse per transition of either sign
-* (review finding R2). The Tx supply never counts in supply_ma (R9): that is the
-* receiver's vdd source, which also feeds the 50 uA bench current into ibias.
+* The Tx chiplet (bench only) is benches/tx.inc: the Rx coil sees one pulse per
+* transition of either sign (review finding R2). The Tx supply never counts in
+* supply_ma (R9): that is the receiver's vdd source, which also feeds the 50 uA
+* bench current into ibias.
 *
 * k is set at each corner with one scaling step: a probe run over the lead-in
 * measures both pulse signs at v(coilp) - v(coiln) (R6) with the starting k, and the
@@ -29,12 +27,7 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 .csparam kprobec = {kc}
 
 * Tx chiplet
-vddtx vtx 0 {vdd_tx}
-vmid vmidtx 0 {vdd_tx / 2}
-xd1 dinb din vtx 0 sg13g2_inv_4
-xd2 txo dinb vtx 0 sg13g2_inv_16
-ltx txo txl {ltx}
-rtx txl vmidtx {rtx}
+.include $ROOT/benches/tx.inc
 
 * Rx coil, outside the core
 lrx coilp rxl {lrx}

@@ -1,0 +1,71 @@
+* model_prbs15: the receiver's model on a 2^15-1 PRBS, at 25, 31.5, 42 and 50 um at once
+* Run by python/aitrx/model.py (the model bench), which puts a title before this text
+* and, after it, the fitted .model cards, .param k60 (found by the rx bench's own probe
+* on the model) and nbits, and the corner's header.
+* One Tx coil couples to four Rx coils, each with its own model: the Rx coils'
+* currents (0.4 mA against the Tx's 35 mA step, k at most 0.2) change the Tx current
+* by under 0.2% each, and the Tx's four kit MOS would otherwise be four runs' cost.
+* The data come from an XSPICE digital source reading prbs15.txt in the run folder
+* (the rx bench's lead-in, then the PRBS, each edge 15 ps ahead of its bit boundary)
+* through a 30 ps ramp. Only the four rxd are saved.
+.param rate_gbps = 1
+.param ui = {1e-9 / rate_gbps}
+.param k60 = 0.15
+.param t0_ui = 3
+.param nbits = 32775
+.include $ROOT/benches/link.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/model/aitrx_rx_model.spice
+.csparam tstopc = {(t0_ui + nbits + 2) * ui}
+.csparam t0c = {t0_ui * ui}
+.csparam uic = {ui}
+.csparam vddc = {vdd}
+* data: 0 to 1 in 30 ps, then vdd_tx
+adata [dd] dsrc
+.model dsrc d_source(input_file="prbs15.txt")
+adac [dd] [dinu] dacb
+.model dacb dac_bridge(out_low=0 out_high=1 t_rise=30p t_fall=30p)
+edin din 0 dinu 0 {vdd_tx}
+.include $ROOT/benches/tx.inc
+vdd vdd 0 {vdd}
+vlo lo 0 0
+* 25 um
+lrx1 c1p c1a {lrx}
+rrx1 c1a c1n {rrx}
+kx1 ltx lrx1 {k60 * mratio_of(25)}
+ib1 vdd ib1 50u
+x25 c1p c1n rxd_25 ib1 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+cr1 rxd_25 0 20f
+* 31.5 um
+lrx2 c2p c2a {lrx}
+rrx2 c2a c2n {rrx}
+kx2 ltx lrx2 {k60 * mratio_of(31.5)}
+ib2 vdd ib2 50u
+x31p5 c2p c2n rxd_31p5 ib2 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+cr2 rxd_31p5 0 20f
+* 42 um
+lrx3 c3p c3a {lrx}
+rrx3 c3a c3n {rrx}
+kx3 ltx lrx3 {k60 * mratio_of(42)}
+ib3 vdd ib3 50u
+x42 c3p c3n rxd_42 ib3 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+cr3 rxd_42 0 20f
+* 50 um
+lrx4 c4p c4a {lrx}
+rrx4 c4a c4n {rrx}
+kx4 ltx lrx4 {k60 * mratio_of(50)}
+ib4 vdd ib4 50u
+x50 c4p c4n rxd_50 ib4 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+cr4 rxd_50 0 20f
+* every latch starts low, as the rx bench starts the comparator
+.ic v(x25.cp)=0.4 v(x25.cn)={vdd-0.25} v(x31p5.cp)=0.4 v(x31p5.cn)={vdd-0.25}
+.ic v(x42.cp)=0.4 v(x42.cn)={vdd-0.25} v(x50.cp)=0.4 v(x50.cn)={vdd-0.25}
+.control
+set num_threads=1
+save v(rxd_25) v(rxd_31p5) v(rxd_42) v(rxd_50)
+tran 50p $&tstopc 0 250p
+echo "ui=$&uic" > model_prbs15.meta
+echo "t0=$&t0c" >> model_prbs15.meta
+echo "vdd=$&vddc" >> model_prbs15.meta
+write model_prbs15.raw v(rxd_25) v(rxd_31p5) v(rxd_42) v(rxd_50)
+.endc
