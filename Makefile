@@ -8,6 +8,7 @@
 #   make selftest                               the self-test controller's Icarus bench
 #   make test                                   pytest, the Icarus bench, then signoff run
 #                                               on each configuration in signoff/, whole
+#   make plots [PLOT_MODEL=no]                  the datasheet's plots into doc/ (doc/plots.py)
 #
 # Design-time configurations (design/) are run by hand with signoff sim, never by CI.
 
@@ -28,7 +29,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 
-.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet generated clean
+.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet generated plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -91,6 +92,22 @@ pex: layout
 	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout
 	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
+# the datasheet's plots: each bench's runs into its own folder under build/plots
+# (emptied first by signoff sim), then doc/plots.py writes doc/*.png from them.
+# PLOT_MODEL=no leaves out the model's delay plot while the model bench is not built.
+PLOTS      := build/plots
+PLOT_JOBS  ?= 2
+PLOT_MODEL ?= yes
+plots: setup layout
+	signoff sim $(CONFIG) rx --corner tt_27,ss_1v08_85 --at rate_gbps=1 --at spacing_um=50 -j $(PLOT_JOBS) --out $(PLOTS)/rx
+	signoff sim $(CONFIG) hyst --corner tt_27,ss_1v08_85,ff_1v32_m20 -j $(PLOT_JOBS) --out $(PLOTS)/hyst
+ifeq ($(PLOT_MODEL),no)
+	$(VENV)/bin/python doc/plots.py --runs $(PLOTS) --out doc --no-model
+else
+	signoff sim $(CONFIG) model --corner tt_27 -j $(PLOT_JOBS) --out $(PLOTS)/model
+	$(VENV)/bin/python doc/plots.py --runs $(PLOTS) --out doc
+endif
+
 # parts of the specification not built yet: each names its row in signoff/pending
 flow:
 	@echo "make flow: not built yet; see 'flow' in signoff/pending" >&2; exit 1
