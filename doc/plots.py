@@ -63,9 +63,10 @@ def commit():
 
 
 def run_dir(runs, bench, corner, params=()):
-    """The one run folder of BENCH at CORNER; params: suffixes it may carry, in order."""
+    """The one run folder of BENCH at CORNER; params: (name, integer value) that its
+    name may carry, in order, as signoff sim writes them (spacing_um_50 or _50.0)."""
     base = os.path.join(runs, bench, "spec", bench)
-    pat = re.escape(corner) + "".join(f"(_{re.escape(p)})?" for p in params) + "$"
+    pat = re.escape(corner) + "".join(rf"(_{re.escape(n)}_{v}(\.0+)?)?" for n, v in params) + "$"
     hits = [d for d in glob.glob(os.path.join(base, corner + "*"))
             if os.path.isdir(d) and re.match(pat, os.path.basename(d))]
     if len(hits) != 1:
@@ -133,7 +134,7 @@ def plot_rx(runs, out, rev):
     fig, axes = plt.subplots(3, len(RX_CORNERS), figsize=(6.4, 4.4), sharex=True, sharey="row")
     notes = set()
     for col, corner in enumerate(RX_CORNERS):
-        d = run_dir(runs, "rx", corner, ("rate_gbps_1", "spacing_um_50"))
+        d = run_dir(runs, "rx", corner, (("rate_gbps", 1), ("spacing_um", 50)))
         notes.add(netlist_note(d))
         meta = read_meta(os.path.join(d, "rx.meta"))
         if meta.get("rate_gbps") != 1:
