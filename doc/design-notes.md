@@ -375,3 +375,80 @@ each configuration in signoff/ but the locked limits, whole, one log each, and C
 fails unless every one ends SIGNOFF PASS or SIGNOFF OPEN; the cross-case
 configuration, a design-time one, moved to design/ (now design/aitrx_cross.toml, with
 the issue's crossings). Run: the clean-clone `.ci/run` of this issue.
+
+## Noise and the bias filter
+
+Two design-time benches, no row reads them; figures from `signoff sim` with PA1, PA2 and
+the comparator extracted (C only), the other blocks schematic, at commit 30c19f8.
+
+**Front-end noise, an estimate** (benches/fe_noise.sp, post script aitrx.noise). A
+differential source in series with the Rx coil, the termination, PA1 and PA2 with the
+injector (test mode off), the top's wire estimates and 25 fF a side for the comparator;
+output PA2's differential output. Band 10 MHz to 5 GHz: past the chain's -3 dB point
+(3.45 GHz, preamp_ac tt_27) and the coil pulse's spectrum (about 120 ps wide at half
+height, rx tt_27); below 10 MHz noise moves slower than the PRBS-7 pattern repeats and
+acts as offset. Run: `signoff sim signoff/aitrx.toml fe_noise --corner C` for each corner.
+
+| corner | vn_in_rms_uv | vn_trip_rms_uv | vn_in_1g_nv | vn_out_rms_uv | a_dc | PA1 pair | PA1 loads | PA1 rest | PA2 | term | coil |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 292 | 284 | 3.12 | 1047 | 3.69 | 47.4% | 21.8% | 8.4% | 18.4% | 3.0% | 1.0% |
+| ss_1v08_m20 | 245 | 262 | 2.70 | 1113 | 4.24 | 51.0% | 20.8% | 8.7% | 15.4% | 3.0% | 1.1% |
+| ss_1v08_85 | 363 | 335 | 3.93 | 1084 | 3.24 | 44.6% | 22.9% | 8.7% | 21.0% | 2.0% | 0.8% |
+| ff_1v32_m20 | 253 | 254 | 2.69 | 987 | 3.88 | 48.6% | 20.9% | 8.5% | 16.9% | 3.9% | 1.1% |
+
+vn_in is ngspice's input-referred noise over the band; vn_trip is the output noise over
+the slow gain a_dc, where the trip points sit. The shares are of the output noise power
+in the band. The band holds 88% of the output noise power of 1 MHz to 30 GHz
+(vn_out_wide_rms_uv 1114 at tt_27, 1150 at ss_1v08_85). At most 0.36 mV rms
+(ss_1v08_85), the noise is an eighth of the 3 mV offset sigma the specification allows,
+and the 3 mV left between half the least hysteresis (12 of 24 mV) and three offset
+sigmas (9 mV) is still 8 noise sigmas: noise does not set the hold margin. rppd makes
+its thermal noise: rppd_noise_ratio = 1.000 at every corner (a 70 ohm rppd against a
+plain 70 ohm resistor, each fed by its own current source, in the same deck).
+
+**The noise shares added to 106%.** Symptom: the devices' own integrated totals in
+ngspice's noise summary added to 1.166e-6 V2 against an onoise_total of 1.096e-6 V2
+(fe_noise tt_27). Cause: for the kit's OSDI devices (PSP, r3_cmc) each device's own line
+reads 4 to 10% above the sum of its noise terms; the terms add up to the total exactly.
+Fix: aitrx.noise sums each device's terms and refuses groups that miss ngspice's total by
+more than 2%. Run: fe_noise tt_27, the first post script.
+
+**vbn and vcm at start-up, and the kicks** (benches/vbn_settle.sp, post script
+aitrx.settle). The whole aitrx_rx: the 50 uA bench current switched on from 0 in 1 ns;
+then a rising and a falling data edge at the Tx at 25 um (the largest pulse, 88 and
+79 mV at tt_27), flipping the comparator each way; then test_en, and after 100 ns a
+code-31 fire. The tolerance after a kick is 1% of the tails' current, 0.01 / (gm/Id) of
+a bias unit (gm/Id 9.1 /V at tt_27: 1.1 mV); at start-up 1% of the settled value. Run:
+`signoff sim signoff/aitrx.toml vbn_settle --corner tt_27,ss_1v08_85 -j 2`.
+
+| corner | vbn_settle_startup_ns | vcm_settle_startup_ns | vbn_kick_mv | vbn_settle_kick_ns | vbn_kick_ten_mv | vbn_settle_ten_ns | vbn_kick_fire_mv | vbn_settle_fire_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 44.7 | 64.9 | 0.73 | 0 | 3.62 | 22.6 | 2.07 | 15.1 |
+| ss_1v08_85 | 54.3 | 78.0 | 1.93 | 0.29 | 3.04 | 22.8 | 1.99 | 5.5 |
+
+ss_1v08_85 is the slowest start-up of the four corners (ss_1v08_m20: 47.4 and 72.3 ns;
+ff_1v32_m20: 37.5 and 54.1 ns; these two from an earlier run of the same deck, its run
+folders read again by the committed aitrx.settle). The data pulse's kick, the receiver's
+only one in use, is back within 1% of the tails' current 0.3 ns after the coil's peak, so
+vbn carries nothing from one bit to the next; the 1 kohm, 0.5 pF filter's 0.5 ns is what
+it sees. Test mode's kicks last longer, 6 to 23 ns, through the injector's 10 kohm,
+0.6 pF filter on vbi; the controller waits 200 ns after test_en and after each fire.
+
+**Start-up is 45 ns, not a few of the filter's 0.5 ns.** Symptom: vbn still 1.5% low
+40 ns after the bench current came on (vbn_settle tt_27, first timeline, data edges at
+40 ns). Cause: at start-up the 50 uA charges every gate on vbn, the filter cap and the
+injector's 0.6 pF, and vcm (1 pF from a 50 uA mirror) comes up last, lifting PA1's
+tail out of triode. Not a fault: no row bounds start-up. Fix in the bench: the first
+data edge at 200 ns, and the post script refuses a vbn that drifts by more than a tenth
+of its band over the 10 ns before it.
+
+**test_en's kick outlasted a 20 ns window.** Symptom: aitrx.settle refused, vbn still
+1.37 mV off 20 ns after test_en (tt_27; 1.06 to 1.57 mV at the other corners). Cause:
+the kick decays through the injector's vbi filter, about 14 ns. Fix: the fire 100 ns
+after test_en. Run: `signoff sim signoff/aitrx.toml vbn_settle --corner
+tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20 -j 2`, second timeline.
+
+The datasheet's plots (doc/plots.py, `make plots PLOT_MODEL=no`): hyst_loop.png from the
+hyst bench at tt_27, ss_1v08_85 and ff_1v32_m20, rx_waves.png from rx at tt_27 and
+ss_1v08_85 (1.0 Gb/s, 50 um), both at commit 30c19f8. The model's delay plot is left out
+until the model bench exists.
