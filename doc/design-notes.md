@@ -398,7 +398,7 @@ acts as offset. Run: `signoff sim signoff/aitrx.toml fe_noise --corner C` for ea
 
 vn_in is ngspice's input-referred noise over the band; vn_trip is the output noise over
 the slow gain a_dc, where the trip points sit. The shares are of the output noise power
-in the band. The band holds 88% of the output noise power of 1 MHz to 30 GHz
+in the band; PA1 rest is its degeneration, cascode and tail. The band holds 88% of the output noise power of 1 MHz to 30 GHz
 (vn_out_wide_rms_uv 1114 at tt_27, 1150 at ss_1v08_85). At most 0.36 mV rms
 (ss_1v08_85), the noise is an eighth of the 3 mV offset sigma the specification allows,
 and the 3 mV left between half the least hysteresis (12 of 24 mV) and three offset
@@ -430,21 +430,26 @@ ss_1v08_85 is the slowest start-up of the four corners (ss_1v08_m20: 47.4 and 72
 ff_1v32_m20: 37.5 and 54.1 ns; these two from an earlier run of the same deck, its run
 folders read again by the committed aitrx.settle). The data pulse's kick, the receiver's
 only one in use, is back within 1% of the tails' current 0.3 ns after the coil's peak, so
-vbn carries nothing from one bit to the next; the 1 kohm, 0.5 pF filter's 0.5 ns is what
-it sees. Test mode's kicks last longer, 6 to 23 ns, through the injector's 10 kohm,
-0.6 pF filter on vbi; the controller waits 200 ns after test_en and after each fire.
+vbn carries less than 1% of the tails' current from one bit to the next, as the 1 kohm,
+0.5 pF filter's 0.5 ns promises. Test mode's kicks last longer, 6 to 23 ns; there vbn
+also carries the injector's vbi filter (10 kohm, 0.6 pF), and which part sets the decay
+was not separated by a run. The controller waits 200 ns after test_en and after each
+fire.
 
 **Start-up is 45 ns, not a few of the filter's 0.5 ns.** Symptom: vbn still 1.5% low
-40 ns after the bench current came on (vbn_settle tt_27, first timeline, data edges at
-40 ns). Cause: at start-up the 50 uA charges every gate on vbn, the filter cap and the
-injector's 0.6 pF, and vcm (1 pF from a 50 uA mirror) comes up last, lifting PA1's
-tail out of triode. Not a fault: no row bounds start-up. Fix in the bench: the first
-data edge at 200 ns, and the post script refuses a vbn that drifts by more than a tenth
-of its band over the 10 ns before it.
+40 ns after the bench current came on, where the first draft of the bench put its first
+data edge (scratch copy of the vbn_settle run folder at tt_27, 600 ns with no edges:
+0.4606 V at 40 ns, 0.4675 V from 150 ns on). Cause, as far as seen: the 50 uA charges
+every gate on vbn, the filter cap and the injector's 0.6 pF, and vbn's last percent
+follows vcm (1 pF from a 50 uA mirror; 10% low at 40 ns), which sets PA1's input common
+mode and so its tail's Vds; not separated by a run. Not a fault: no row bounds
+start-up. Fix in the bench: the first data edge at 200 ns, and the post script refuses
+a vbn that drifts by more than a tenth of its band over the 10 ns before it.
 
 **test_en's kick outlasted a 20 ns window.** Symptom: aitrx.settle refused, vbn still
 1.37 mV off 20 ns after test_en (tt_27; 1.06 to 1.57 mV at the other corners). Cause:
-the kick decays through the injector's vbi filter, about 14 ns. Fix: the fire 100 ns
+the kick decays with about 15 ns (3.6 mV at 5.5 ns, 1.37 mV at 20 ns), slower than
+either filter alone (0.5 ns on vbn, 6 ns on vbi). Fix in the bench: the fire 100 ns
 after test_en. Run: `signoff sim signoff/aitrx.toml vbn_settle --corner
 tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20 -j 2`, second timeline.
 
