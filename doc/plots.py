@@ -181,12 +181,14 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_figures(d):
-    """name = number lines of a run's own log and its post script's; a name printed
-    with two different values is refused."""
+    """name = number lines of a run's logs: command.log (a command bench's output),
+    run.log (a deck's) and post.log (a post script's); a name printed with two
+    different values is refused."""
     found = {}
-    logs = [p for p in (os.path.join(d, "run.log"), os.path.join(d, "post.log")) if os.path.exists(p)]
+    logs = [os.path.join(d, n) for n in ("command.log", "run.log", "post.log")
+            if os.path.exists(os.path.join(d, n))]
     if not logs:
-        raise PlotError(f"{d}: no run.log or post.log")
+        raise PlotError(f"{d}: no command.log, run.log or post.log")
     for p in logs:
         with open(p, errors="replace") as f:
             for line in f:

@@ -159,7 +159,8 @@ def load_plots():
 def model_run(tmp_path, lines):
     d = tmp_path / "model" / "spec" / "model" / "tt_27"
     d.mkdir(parents=True)
-    (d / "run.log").write_text("\n".join(lines) + "\n")
+    # a command bench's output, as signoff sim leaves it
+    (d / "command.log").write_text("\n".join(lines) + "\n")
     return str(tmp_path)
 
 
