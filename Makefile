@@ -12,6 +12,7 @@
 #                                               violations, slack at slow and fast Liberty
 #   make test                                   pytest, the Icarus bench, then signoff run
 #                                               on each configuration in signoff/, whole
+#   make plots                                  the datasheet's plots into doc/ (doc/plots.py)
 #
 # Design-time configurations (design/) are run by hand with signoff sim, never by CI.
 
@@ -32,7 +33,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 
-.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet generated clean
+.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet generated plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -95,6 +96,15 @@ pex: layout
 	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout
 	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
+# the datasheet's plots: each bench's runs into its own folder under build/plots
+# (emptied first by signoff sim), then doc/plots.py writes doc/*.png from them
+PLOTS      := build/plots
+PLOT_JOBS  ?= 2
+plots: setup layout
+	signoff sim $(CONFIG) rx --corner tt_27,ss_1v08_85 --at rate_gbps=1 --at spacing_um=50 -j $(PLOT_JOBS) --out $(PLOTS)/rx
+	signoff sim $(CONFIG) hyst --corner tt_27,ss_1v08_85,ff_1v32_m20 -j $(PLOT_JOBS) --out $(PLOTS)/hyst
+	signoff sim $(CONFIG) model --corner tt_27 -j $(PLOT_JOBS) --out $(PLOTS)/model
+	$(VENV)/bin/python doc/plots.py --runs $(PLOTS) --out doc
 # the controller through the stock ORFS flow (flow/run.sh; its output in build/signoff/aitrx.sim.flow)
 flow:
 	signoff sim $(CONFIG) flow
