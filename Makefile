@@ -13,6 +13,8 @@
 #   make test                                   pytest, the Icarus bench, then signoff run
 #                                               on each configuration in signoff/, whole
 #   make plots                                  the datasheet's plots into doc/ (doc/plots.py)
+#   make datasheet RUN="..."                    its results table and plots from the last
+#                                               whole sign-off in build/signoff
 #
 # Design-time configurations (design/) are run by hand with signoff sim, never by CI.
 
@@ -115,9 +117,12 @@ build/model/aitrx_rx.osdi: model/aitrx_rx.va
 	openvaf $< -o $@
 model: setup layout build/model/aitrx_rx.osdi
 	signoff sim $(CONFIG) model --corner $(CORNER)
-# parts of the specification not built yet: each names its row in signoff/pending
-datasheet:
-	@echo "make datasheet: not built yet; see 'datasheet' in signoff/pending" >&2; exit 1
+# the datasheet's results table (also the README's) and its plots, from the last whole
+# sign-off in build/signoff (make test or make signoff); RUN names that run
+datasheet: setup
+	@[ -n "$(RUN)" ] || { echo 'make datasheet: set RUN, e.g. RUN="make signoff at commit 1234abc, 2026-12-21"' >&2; exit 1; }
+	$(VENV)/bin/python doc/results.py --run "$(RUN)" doc/datasheet.md README.md
+	$(VENV)/bin/python doc/plots.py --signoff build/signoff/aitrx --out doc
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * model_cmp: the model's comparator alone on PA2's differential output
-* Run by python/aitrx/model.py to fit the latch's time constant. After this text
+* Run by python/aitrx/model.py to fit the latch's and the buffer's time constants. After this text
 * come the aitrx_cmp card, the PWL source vd (PA2's output from the transistor rx
 * run, lead-in), .param vcm2, .csparam tstopc and the corner's header.
 .param vcm2 = 0.85
@@ -11,7 +11,7 @@ crxd rxd 0 20f
 .ic v(cp)=0.4 v(cn)={vdd-0.25}
 .control
 set num_threads=1
-save v(rxd)
+save v(rxd) v(cp) v(cn)
 tran 1p $&tstopc 0 2p
-write model_cmp.raw v(rxd)
+write model_cmp.raw v(rxd) v(cp) v(cn)
 .endc

@@ -1,12 +1,13 @@
 """The datasheet's plots, from the raw files and logs that `signoff sim` leaves.
 
-    python3 doc/plots.py [--runs build/plots] [--out doc] [--no-model]
+    python3 doc/plots.py [--runs build/plots | --signoff build/signoff/aitrx] [--out doc] [--no-model]
 
 RUNS holds one `signoff sim --out` folder a bench (`make plots` makes them):
   RUNS/hyst   hyst at tt_27, ss_1v08_85, ff_1v32_m20   -> OUT/hyst_loop.png
   RUNS/rx     rx at tt_27 and ss_1v08_85, 1 Gb/s, 50 um -> OUT/rx_waves.png
   RUNS/model  model at tt_27                             -> OUT/model_delay.png
-Each run's files are in RUNS/BENCH/spec/BENCH/CORNER[_PARAMETERS]/. Every plot's
+Each run's files are in RUNS/BENCH/spec/BENCH/CORNER[_PARAMETERS]/; with --signoff,
+the same benches from one `signoff run` (DIR/spec/BENCH/CORNER...). Every plot's
 title names its bench, corners and the commit read from git. A missing or
 unreadable run is an error; --no-model leaves the model plot out, and says so.
 """
@@ -32,7 +33,8 @@ from aitrx.measure import MeasureError, hyst_figures, read_meta, read_raw, signa
 
 HYST_CORNERS = ["tt_27", "ss_1v08_85", "ff_1v32_m20"]
 RX_CORNERS = ["tt_27", "ss_1v08_85"]
-MODEL_CORNER = "tt_27"
+MODEL_CORNERS = ["tt_27"]
+RUN = "signoff sim"                      # the run that made the plots, for the captions
 SPACINGS = [("25", 25.0), ("31p5", 31.5), ("42", 42.0), ("50", 50.0)]
 TR_SPACINGS = [("25", 25.0), ("50", 50.0)]
 # 600 x 400 px
@@ -65,13 +67,15 @@ def commit():
 def run_dir(runs, bench, corner, params=()):
     """The one run folder of BENCH at CORNER; params: (name, integer value) that its
     name may carry, in order, as signoff sim writes them (spacing_um_50 or _50.0)."""
-    base = os.path.join(runs, bench, "spec", bench)
+    if isinstance(runs, tuple):            # ("signoff", DIR): one signoff run's folder
+        base = os.path.join(runs[1], "spec", bench)
+    else:
+        base = os.path.join(runs, bench, "spec", bench)
     pat = re.escape(corner) + "".join(rf"(_{re.escape(n)}_{v}(\.0+)?)?" for n, v in params) + "$"
     hits = [d for d in glob.glob(os.path.join(base, corner + "*"))
             if os.path.isdir(d) and re.match(pat, os.path.basename(d))]
     if len(hits) != 1:
-        raise PlotError(f"{base}: {len(hits)} run folders for {corner}; "
-                        f"run `make plots` (or signoff sim ... --out {os.path.join(runs, bench)})")
+        raise PlotError(f"{base}: {len(hits)} run folders for {corner}")
     return hits[0]
 
 
@@ -122,7 +126,7 @@ def plot_hyst(runs, out, rev):
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6.5, loc="center left", title="trips (aitrx.measure)", title_fontsize=6.5)
     ax.set_title("Hysteresis loop: slow ramp, both directions", fontsize=10)
-    caption(fig, f"hyst bench, signoff sim at {', '.join(HYST_CORNERS)}; {', '.join(sorted(notes))}; "
+    caption(fig, f"hyst bench, {RUN} at {', '.join(HYST_CORNERS)}; {', '.join(sorted(notes))}; "
                  f"commit {rev}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, os.path.join(out, "hyst_loop.png"))
@@ -168,7 +172,7 @@ def plot_rx(runs, out, rev):
     for ax in axes.flat:
         ax.grid(alpha=0.3)
         ax.tick_params(labelsize=7)
-    caption(fig, f"rx bench at 1.0 Gb/s and 50 um, signoff sim at {', '.join(RX_CORNERS)}; "
+    caption(fig, f"rx bench at 1.0 Gb/s and 50 um, {RUN} at {', '.join(RX_CORNERS)}; "
                  f"{', '.join(sorted(notes))}; commit {rev}.\n"
                  f"Tx data drawn at its own time (scaled to vdd); rxd follows it by the receiver's delay.")
     fig.tight_layout(rect=(0, 0.05, 1, 1), h_pad=0.3, w_pad=0.5)
@@ -206,7 +210,7 @@ def read_figures(d):
     return found
 
 
-def model_delays(runs, corner=MODEL_CORNER):
+def model_delays(runs, corner):
     """{'model': [(spacing_um, ps)], 'tr': [(spacing_um, ps)]} from the model bench's logs."""
     d = run_dir(runs, "model", corner)
     fig = read_figures(d)
@@ -232,18 +236,21 @@ def model_delays(runs, corner=MODEL_CORNER):
 
 
 def plot_model(runs, out, rev):
-    md = model_delays(runs)
     fig, ax = plt.subplots(figsize=SIZE)
-    xs, ys = zip(*md["model"])
-    ax.plot(xs, ys, "o-", color="C0", label="Verilog-A model")
-    xt, yt = zip(*md["tr"])
-    ax.plot(xt, yt, "s", color="C3", ms=7, mfc="none", mew=1.5, label="transistors")
+    for i, corner in enumerate(MODEL_CORNERS):
+        md = model_delays(runs, corner)
+        xs, ys = zip(*md["model"])
+        ax.plot(xs, ys, "o-", color=f"C{i}", label=f"model, {corner}")
+        xt, yt = zip(*md["tr"])
+        ax.plot(xt, yt, "s", color=f"C{i}", ms=7, mfc="none", mew=1.5,
+                label=f"transistors, {corner}")
     ax.set_xlabel("coil spacing [um]")
     ax.set_ylabel("delay, pulse peak to rxd at vdd/2 [ps]")
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    ax.set_title(f"Delay against spacing, {MODEL_CORNER}", fontsize=10)
-    caption(fig, f"model bench, signoff sim at {MODEL_CORNER}; commit {rev}")
+    ax.legend(fontsize=6.5, ncol=2)
+    ax.set_title("Delay against spacing: the Verilog-A model and the transistors", fontsize=10)
+    caption(fig, f"model bench, {RUN} at {', '.join(MODEL_CORNERS)}; 48 PRBS-7 bits; "
+                 f"commit {rev}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, os.path.join(out, "model_delay.png"))
 
@@ -251,18 +258,25 @@ def plot_model(runs, out, rev):
 def main(argv):
     ap = argparse.ArgumentParser(description="The datasheet's plots from signoff sim runs.")
     ap.add_argument("--runs", default=os.path.join(ROOT, "build", "plots"))
+    ap.add_argument("--signoff", metavar="DIR",
+                    help="read every bench from one signoff run's folder (build/signoff/aitrx)")
     ap.add_argument("--out", default=os.path.join(ROOT, "doc"))
     ap.add_argument("--no-model", action="store_true",
                     help="leave out the model's delay plot (the model bench is not built yet)")
     a = ap.parse_args(argv[1:])
+    global RUN, MODEL_CORNERS
+    runs = a.runs
+    if a.signoff:
+        runs, RUN = ("signoff", a.signoff), "signoff run"
+        MODEL_CORNERS = ["tt_27", "ss_1v08_m20", "ss_1v08_85", "ff_1v32_m20"]
     try:
         rev = commit()
-        plot_hyst(a.runs, a.out, rev)
-        plot_rx(a.runs, a.out, rev)
+        plot_hyst(runs, a.out, rev)
+        plot_rx(runs, a.out, rev)
         if a.no_model:
             print("plots: model_delay.png left out (--no-model)")
         else:
-            plot_model(a.runs, a.out, rev)
+            plot_model(runs, a.out, rev)
     except (PlotError, MeasureError, KeyError) as e:
         print(f"plots: {e}", file=sys.stderr)
         return 1

@@ -73,6 +73,7 @@ endmodule
 module aitrx_cmp_va(inp, inn, rxd, cp, cn, vdd, vss);
   inout inp, inn, rxd, cp, cn, vdd, vss;
   electrical inp, inn, rxd, cp, cn, vdd, vss;
+  electrical y1, y2;
 
   // trip points at the comparator's input (PA2's output), differential
   parameter real vhi = 0.1;                    // V, low to high
@@ -80,11 +81,13 @@ module aitrx_cmp_va(inp, inn, rxd, cp, cn, vdd, vss);
   // latch: loop gain beta (cross-coupled over diode loads), time constant tl
   parameter real beta = 2.5 from (1:inf);
   parameter real tl = 50p from (0:inf);        // s
+  // buffer: two equal poles tb (its two stages)
+  parameter real tb = 50p from (0:inf);        // s
   // its outputs: q = v(cp, cn) / vsw about vcmo, as the transistors' swing
   parameter real vsw = 0.6 from (0:inf);       // V
   parameter real vcmo = 0.7;                   // V
   parameter real r0 = 1k from (0:inf);         // ohm: scales the state equation to a current
-  parameter real rout = 100 from (0:inf);      // ohm: the buffer's inverter, stiff
+  parameter real rout = 100 from (0:inf);      // ohm: stiff; the poles carry the edge
 
   real s, ut, g, u, q;
 
@@ -101,7 +104,9 @@ module aitrx_cmp_va(inp, inn, rxd, cp, cn, vdd, vss);
     I(cp, vss) <+ (V(cp, vss) + V(cn, vss) - 2 * vcmo) / r0;
     I(cn, vss) <+ (V(cp, vss) + V(cn, vss) - 2 * vcmo) / r0;
 
-    // buffer: rxd = vdd when q > 0, 0 when q < 0
-    I(rxd, vss) <+ (V(rxd, vss) - V(vdd, vss) * (1 + tanh(8 * q)) / 2) / rout;
+    // buffer: y1 + tb y1' = (1 + tanh 8q)/2, y2 + tb y2' = y1, rxd = vdd y2
+    I(y1) <+ V(y1) + ddt(tb * V(y1)) - (1 + tanh(8 * q)) / 2;
+    I(y2) <+ V(y2) + ddt(tb * V(y2)) - V(y1);
+    I(rxd, vss) <+ (V(rxd, vss) - V(vdd, vss) * V(y2)) / rout;
   end
 endmodule

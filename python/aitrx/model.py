@@ -10,9 +10,10 @@ Each step is an ngspice run in SIGNOFF_DIR on the corner's header and cells:
   2. hyst, ramps of 500 ns: the trip points at the input; times a1 a2, at the
      comparator's input.
   3. rx, 8 + 40 bits at 50 um: the transistors' delay, k60, PA2's output.
-  4. the latch's tl: the model comparator on PA2's output of step 3 over the
-     lead-in's two edges, bisected to the transistors' comparator-and-buffer delay
-     there (peak of PA2's output to rxd at vdd/2).
+  4. the latch's tl and the buffer's tb: the model comparator on PA2's output of
+     step 3 over the lead-in's two edges, bisected to the transistors' delays there
+     from PA2's peak: tl to the comparator's output crossing zero, then tb to rxd at
+     vdd/2.
   5. rx, 8 + 40 bits at 25 um, on the transistors.
   6. the rx bench itself with the model in place of the transistors (k60 found as
      the bench finds it: the same 60 mV pulse), on the bits of 3 at 50, 42, 31.5
@@ -36,7 +37,7 @@ SPACINGS = (25, 31.5, 42, 50)
 SHORT_JUDGED = 40                 # judged bits of the short rx runs (R10: cost)
 HYST_TRAMP = "500n"               # 0.32 mV/ns: under 0.2 mV of trip error at 0.5 ns
 PRBS15_OPTIONS = ".option reltol=1e-3"   # bit errors only: halves the run (R10)
-TL_RANGE = (2e-12, 2e-9)          # bisection bounds of the latch time constant
+TL_RANGE = (2e-12, 2e-9)          # bisection bounds of the latch's and buffer's time constants
 
 OSDI_KIT = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -147,8 +148,6 @@ def fit_limit(x, y, a):
 
 def fit_ac(runner):
     log = runner.run("ac", "benches/model_ac.sp")
-    if abs(echoed(log, "cmp_state_v")) < 0.3:
-        raise BenchError("model_ac: the comparator did not latch at the operating point")
     d = np.loadtxt(runner.path("model_ac.txt"), skiprows=1)
     f = d[:, 0]
     h1, h2, y = d[:, 1] + 1j * d[:, 2], d[:, 3] + 1j * d[:, 4], d[:, 5] + 1j * d[:, 6]
@@ -196,7 +195,9 @@ def tr_rx(runner, spacing):
     rxd = measure.signal(raw, "v(rxd)")
     fig = measure.rx_figures(t, vin, rxd, short_bits(), meta["t0"], meta["ui"], meta["vdd"],
                              judged=SHORT_JUDGED)
-    return fig, echoed(log, "k60"), (t, vc, rxd, meta)
+    vco = measure.signal(raw, "v(xdut.cp)") - measure.signal(raw, "v(xdut.cn)")
+    fig["cmp_swing_v"] = float(np.max(np.abs(vco)))
+    return fig, echoed(log, "k60"), (t, vc, vco, rxd, meta)
 
 
 # ---------------------------------------------------------------- models and the latch fit
@@ -207,62 +208,93 @@ def model_cards(fe, cmp):
     return [f".model aitrx_fe aitrx_fe_va {fel}", f".model aitrx_cmp aitrx_cmp_va {cml}"]
 
 
-def lead_edges(t, vc, rxd, meta, bits):
-    """Lead-in edges: PA2's output peak to rxd at vdd/2, one delay an edge."""
+def first_after(ct, cd, d, t_from, t_to):
+    hit = [x for x, dd in zip(ct, cd) if dd == d and t_from < x < t_to]
+    return hit[0] if hit else None
+
+
+def lead_edges(t, vc, vco, rxd, meta, bits, notes):
+    """Lead-in edges (te, tp, d_cmp, d_rxd, sign): from PA2's output peak tp to the
+    comparator's output crossing zero and to rxd at vdd/2, each the first of the
+    edge's sign after the data edge te (before tp too, for a comparator that flips
+    early). An edge with no such crossings is left out, with a note; none at all is
+    an error."""
     ui, t0, vdd = meta["ui"], meta["t0"], meta["vdd"]
-    ct, cd = measure.crossings(t, rxd, vdd / 2)
+    rt, rd = measure.crossings(t, rxd, vdd / 2)
+    ot, od = measure.crossings(t, vco, 0.0)
     out = []
     for k, te, d in measure.data_edges(bits, t0, ui):
         if k >= prbs.LEAD_IN:
             break
         m = (t >= te) & (t <= te + ui)
         tp = t[m][int(np.argmax(d * vc[m]))]
-        hit = [x for x, dd in zip(ct, cd) if dd == d and tp < x < tp + 2 * ui]
-        if not hit:
-            raise BenchError(f"lead-in edge of bit {k}: no rxd crossing after PA2's peak")
-        out.append((tp, hit[0] - tp, d))
+        tr = first_after(rt, rd, d, te, tp + 2 * ui)
+        to = first_after(ot, od, d, te, tp + 2 * ui)
+        if tr is not None and to is not None:
+            out.append((te, tp, to - tp, tr - tp, d))
+        else:
+            notes.append(f"lead-in edge of bit {k}: no comparator or rxd crossing of its "
+                         "sign on the transistors; the latch is fitted on the other edges")
+    if not out:
+        raise BenchError("no lead-in edge crossed on the transistors: no latch fit")
     return out
 
 
-def cmp_delays(runner, tl, cmp, vcm2, t, vc, tend, edges, vdd):
-    """The model comparator alone on PA2's differential output vc up to tend."""
+def cmp_delays(runner, cmp, vcm2, t, vc, tend, edges, vdd):
+    """The model comparator alone on PA2's differential output vc up to tend: the
+    mean delays (to q = 0, to rxd at vdd/2) over the edges, as lead_edges measures
+    them, or None if one is missed."""
     m = t <= tend
     pts = " ".join(f"{a:.6e} {b:.6e}" for a, b in zip(t[m], vc[m]))
-    pars = dict(cmp, tl=tl)
-    log = runner.run("latch", "benches/model_cmp.sp", [
-        model_cards({}, pars)[1],
+    runner.run("latch", "benches/model_cmp.sp", [
+        model_cards({}, cmp)[1],
         f"vd dp 0 pwl({pts})",
         f".param vcm2 = {vcm2:.6g}",
         f".csparam tstopc = {tend:.6e}",
     ])
     raw = measure.read_raw(runner.path("model_cmp.raw"))
     tt = measure.signal(raw, "time")
-    ct, cd = measure.crossings(tt, measure.signal(raw, "v(rxd)"), vdd / 2)
-    got = []
-    for tp, _, d in edges:
-        hit = [x for x, dd in zip(ct, cd) if dd == d and x > tp - 0.5e-9]
-        if not hit:
+    rt, rd = measure.crossings(tt, measure.signal(raw, "v(rxd)"), vdd / 2)
+    ot, od = measure.crossings(tt, measure.signal(raw, "v(cp)") - measure.signal(raw, "v(cn)"), 0.0)
+    dq, dr = [], []
+    for te, tp, _, _, d in edges:
+        to = first_after(ot, od, d, te, tend)
+        tr = first_after(rt, rd, d, te, tend)
+        if to is None or tr is None:
             return None
-        got.append(hit[0] - tp)
-    del log
-    return float(np.mean(got))
+        dq.append(to - tp)
+        dr.append(tr - tp)
+    return float(np.mean(dq)), float(np.mean(dr))
 
 
-def fit_tl(runner, cmp, vcm2, wave, bits):
-    t, vc, rxd, meta = wave
-    edges = lead_edges(t, vc, rxd, meta, bits)
-    target = float(np.mean([e[1] for e in edges]))
-    tend = meta["t0"] + prbs.LEAD_IN * meta["ui"]
-    lo, hi = np.log(TL_RANGE[0]), np.log(TL_RANGE[1])
-    for _ in range(14):               # to 1.3% of tl
-        mid = 0.5 * (lo + hi)
-        d = cmp_delays(runner, float(np.exp(mid)), cmp, vcm2, t, vc, tend, edges, meta["vdd"])
-        if d is None or d > target:
-            hi = mid
+def bisect_log(lo, hi, too_slow, steps=10):
+    """Bisection in log: too_slow(x) is True when x overshoots the target."""
+    a, b = np.log(lo), np.log(hi)
+    for _ in range(steps):                 # 10 steps over 2 ps to 2 ns: to 0.7%
+        mid = 0.5 * (a + b)
+        if too_slow(float(np.exp(mid))):
+            b = mid
         else:
-            lo = mid
-    tl = float(np.exp(0.5 * (lo + hi)))
-    return tl, target
+            a = mid
+    return float(np.exp(0.5 * (a + b)))
+
+
+def fit_latch(runner, cmp, vcm2, wave, bits, notes):
+    """tl to the transistors' comparator delay (PA2's peak to cp - cn = 0), then tb to
+    their rxd delay (PA2's peak to rxd at vdd/2), both means over the lead-in edges."""
+    t, vc, vco, rxd, meta = wave
+    edges = lead_edges(t, vc, vco, rxd, meta, bits, notes)
+    want_q = float(np.mean([e[2] for e in edges]))
+    want_r = float(np.mean([e[3] for e in edges]))
+    tend = meta["t0"] + prbs.LEAD_IN * meta["ui"]
+
+    def run(tl, tb):
+        return cmp_delays(runner, dict(cmp, tl=tl, tb=tb), vcm2, t, vc, tend, edges, meta["vdd"])
+
+    tb0 = TL_RANGE[0]
+    tl = bisect_log(*TL_RANGE, lambda x: (run(x, tb0) or (np.inf, np.inf))[0] > want_q)
+    tb = bisect_log(*TL_RANGE, lambda x: (run(tl, x) or (np.inf, np.inf))[1] > want_r)
+    return tl, tb, want_q, want_r
 
 
 def model_rx(runner, tag, fe, cmp, spacing, nbits):
@@ -308,7 +340,7 @@ def bit_errors(t, rxd, bits, t0, ui, vdd, lead):
 def delay_or_note(fig, what, notes):
     """The run's delay, or None with a note when its measure refused it."""
     if "_refused" in fig:
-        notes.append(f"{what}: {fig['_refused']}")
+        notes.append(f"{what}: {fig['_refused']}; its delay figures are not printed")
         return None
     return fig["delay_ps"]
 
@@ -329,15 +361,19 @@ def main():
         fig.update(errs)
         tr = trips(runner)
         gain = fe["a1"] * fe["a2"]
+        if abs(cmp_op["cmp_state_v"]) < 0.3:
+            notes.append(f"model_ac: the comparator sat at {cmp_op['cmp_state_v']:.3f} V, not "
+                         "latched, at the operating point: PA2 is fitted on it as it is")
         cmp = {"vhi": tr["trip_hi_mv"] * 1e-3 * gain, "vlo": tr["trip_lo_mv"] * 1e-3 * gain,
-               "vsw": abs(cmp_op["cmp_state_v"]), "vcmo": cmp_op["cmp_cm_v"]}
+               "vcmo": cmp_op["cmp_cm_v"]}
         fig["trip_hi_mv"], fig["trip_lo_mv"] = tr["trip_hi_mv"], tr["trip_lo_mv"]
         # 3, 4: transistors at 50 um, and the latch's time constant on their PA2 output
         bits = short_bits()
         tr50, k60, wave = tr_rx(runner, 50)
-        cmp["tl"], fig["cmp_delay_lead_ps"] = fit_tl(runner, cmp, fe["vcm2"], wave, bits)
-        fig["cmp_delay_lead_ps"] *= 1e12
-        fig["tl_ps"] = cmp["tl"] * 1e12
+        cmp["vsw"] = tr50["cmp_swing_v"]         # the latch's output swing, as the pulses drive it
+        cmp["tl"], cmp["tb"], dq, dr = fit_latch(runner, cmp, fe["vcm2"], wave, bits, notes)
+        fig["cmp_delay_lead_ps"], fig["rxd_delay_lead_ps"] = dq * 1e12, dr * 1e12
+        fig["tl_ps"], fig["tb_ps"] = cmp["tl"] * 1e12, cmp["tb"] * 1e12
         # 5: transistors at 25 um
         tr25, _, _ = tr_rx(runner, 25)
         fig["bit_errors_tr_50um"], fig["bit_errors_tr_25um"] = tr50["bit_errors"], tr25["bit_errors"]
@@ -388,10 +424,12 @@ def main():
         print(f"model: failed: {e}", file=sys.stderr)
         return 1
     finally:
+        ct = os.times()
+        fig["cpu_s"] = ct.user + ct.system + ct.children_user + ct.children_system
         for k, v in sorted(fe.items()):
             print(f"fit_{k} = {v:.6g}")
         for n in notes:
-            print(f"note: model: {n}; its delay figures are not printed")
+            print(f"note: model: {n}")
         measure.print_figures(fig)
     return 0
 

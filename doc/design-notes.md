@@ -416,6 +416,88 @@ routed figures above. Repair after the tree and after global routing found no ho
 miss: the flow inserted no hold buffer. `doc/layout_aitrx_selftest.png` is the final
 GDS of this run through `layout/png.py` (size 400).
 
+## Model
+
+`model/aitrx_rx.va` holds two modules, wired by `model/aitrx_rx_model.spice` as the
+transistor top wires its blocks and under the top's own name and ports, so that the
+rx bench runs it unchanged:
+
+- `aitrx_fe_va`: the coil's load (rin, cin, centred on vcm), then each preamplifier as
+  gain a, boost zero fz and pole fb, output limit vl tanh(a x / vl), poles fp and fq
+  and a right-half-plane zero fr.
+- `aitrx_cmp_va`: the latch, a state q = v(cp, cn) / vsw with
+  tl q' = tanh(beta q + u) - q. For beta > 1 it has two stable states, and the low
+  one ends where u = ut = beta s - atanh(s), s = sqrt(1 - 1/beta). The input enters
+  as u = 2 ut (v - (vhi + vlo)/2) / (vhi - vlo), so the two states end at vhi and
+  vlo. beta is 2.5, the comparator's cross-coupled to diode ratio. The delay comes from
+  the regeneration itself, so a larger overdrive flips it sooner. The buffer is
+  rxd = vdd (1 + tanh 8q) / 2.
+
+The bench `model` (`python/aitrx/model.py`) fits the model at each corner from the
+blocks, in its own run folder:
+
+- gain, boost, poles and zeros from the AC response of the whole receiver
+  (`benches/model_ac.sp`), each stage fitted on its own complex response up to 10 GHz;
+- the limits from that deck's DC sweep;
+- the trips from the hyst deck with 500 ns ramps, scaled to the comparator's input by
+  a1 a2;
+- tl by bisection: the model comparator alone (`benches/model_cmp.sp`) on PA2's output
+  from a short transistor rx (8 + 40 bits), matched to the transistors' mean delay from
+  PA2's peak to rxd over the two lead-in edges.
+
+It then judges the model:
+
+- the rx bench with the model in place of the transistors, on the same 48 bits, at 50
+  and 25 um (k found by the bench's own probe: the same 60 mV pulse);
+- a 2^15-1 PRBS (`benches/model_prbs15.sp`) at the four spacings in one run.
+
+**The comparator's load was an estimate.** Symptom: with the AC of PA1 and PA2 on the
+25 fF estimate (preamp_ac's load), the model's PA2 peak on the first lead-in pulse was
+252 mV against the transistors' 214 mV. Cause: the latched comparator loads PA2 more
+than 25 fF. The same transistor chain on the estimate, driven by the rx run's own input
+pulse, also gave 250 mV; with the real comparator it gave 206 mV. Fix: the AC runs on
+the whole receiver, the comparator latched by a .nodeset. Runs: the model bench's
+steps by hand at tt_27, on the cells of the last sign-off run.
+
+**Two real poles missed PA1's phase.** Symptom: PA1's fit left 12% rms error up to
+10 GHz, and on the full PRBS-7 at tt_27 the model's delay was 256.5 ps against the
+transistors' 281.7 ps. Cause: PA1's 120 um pair feeds its Cgd forward. The response
+keeps falling in phase (-184 degrees at 10 GHz) while its magnitude falls slowly. Fix:
+a right-half-plane zero in each stage: PA1 0.9% rms, PA2 1.2%, and 269.7 ps with the
+model at the transistors' k. The model's input pulse was then 7% larger than the
+transistors' at the same k (141 ohm and 165 fF miss PA1's Miller load at the pulse's
+higher frequencies). Fix: the rx bench's own probe sets k on the model too, so that
+both see the 60 mV pulse: 275.2 ps on the 48 bits. Runs: by hand, tt_27.
+
+**PA2 compresses on the pulse.** The transistor chain gave 8% less at PA2's output
+for the 68 mV pulse than for a 0.7 mV copy (250 against 271 mV, scaled). Fix: the tanh
+limit, vl fitted from the DC sweep (0.64 and 0.67 V at tt_27).
+
+**A ddt of a ddt stalled Newton.** Symptom: 2000 PRBS bits took 38 s, at 8
+iterations a time point. Cause: the right-half-plane zero was written
+v - ddt(v)/wr, and PA2's boost takes a ddt of that. Fix: v' = wq (g - v) from the
+pole's own equation, so the zero is algebraic: 11.6 s, 3 iterations a point. Run:
+one deck of the model bench by hand, 2000 bits.
+
+**An all-ones lead-in broke the k probe.** The first PRBS-15 run started from the
+LFSR's seed (15 ones), so the rx bench's probe found no falling edge in bits 7 and
+8, and set k from nothing. Fix: the rx bench's own 8 lead-in bits, then the PRBS.
+
+**PRBS-15 cost (R10).** One spacing a run took 330 to 350 s at tt_27. Each of the
+four runs simulates the Tx's four kit MOS: they took 80% of the load time, and the
+model with an ideal Tx ran 2000 bits in 3.3 s. A d_source in place of the PWL changed
+nothing (327 s against 342 s). Fix: one Tx coil coupled to four Rx coils, each with
+its own model, at reltol 1e-3 (bit errors only): 2000 bits in 16.6 s. An Rx coil's
+current (a 60 mV pulse across 141 ohm) is about 0.4 mA against the Tx's step of about
+35 mA, so the four barely load the Tx.
+
+**Figures at tt_27** (`make model CORNER=tt_27`): trips +16.94 / -16.93 mV, tl 243 ps,
+the transistors' comparator-and-buffer delay on the lead-in 122 ps. Delay: model
+275.2 ps against the transistors' 281.7 ps at 50 um (2.3%), and 252.6 against 259.5 ps
+at 25 um (2.6%). PRBS-15: 0 errors at 25, 31.5, 42 and 50 um. The bench took 8.2
+minutes on one core: the two transistor rx runs about 2 minutes each, the PRBS-15 run
+4.7 minutes.
+
 ## Met in the first cut, answered in this issue
 
 **The comparator's trips moved with its input common mode.** In the first cut,

@@ -1,0 +1,178 @@
+# aitrx datasheet
+
+aitrx is the receiver of an inductively coupled wireless bus between chiplets, on IHP
+SG13G2. It recovers 1.0 Gb/s NRZ from the pulses that a neighbour chiplet's
+inverter-driven coil induces in a 500 um x 500 um two-turn receive coil. A test mode
+injects pulses of either sign and finds the comparator's own trip points, for a
+production tester that has no coil. The core uses sg13_lv MOS, rppd and cap_cmim only.
+
+```
+ Tx chiplet (bench only)                  aitrx_rx (analog core)
+ PRBS -> inv_4 -> inv_16 -> Ltx ===k=== Lrx -> coilp/coiln -+- TERM (rppd, centre tap = vcm)
+         ({vdd_tx})   to vdd_tx/2                           |
+                                                            +-> PA1 -> p1p/p1n -> PA2 -> CMP -> BUF -> rxd
+                                                                 ^        ^                         |
+                                             ibias -> BIAS (vbn, vcm)     INJ <- inj_code[4:0],     |
+                                                                          inj_pol, inj_fire, test_en|
+                                                        aitrx_selftest (SystemVerilog) <-------------+
+                                                        clk, rst_n, st_start -> st_done, code_rise, code_fall
+```
+
+- TERM: 140 ohm rppd across the coil; its centre tap sets the input common mode.
+- PA1, PA2: resistively loaded, degenerated pairs. A cap_cmim across each one's
+  degeneration lifts the pulse gain and leaves the DC gain, and so the hysteresis, set
+  by rppd ratios.
+- CMP: a pair with diode and cross-coupled PMOS loads (ratio 2.5). Its trips are set
+  by the tail current and an rppd.
+- BUF: differential to CMOS.
+- BIAS: vbn for every tail, mirrored from the 50 uA bench current, and vcm.
+- INJ: a 5-bit differential cap_cmim array on PA1's outputs.
+- aitrx_selftest: the controller; it runs the test mode.
+
+No block has a feedback amplifier, and no block is self-biased. Every current is
+mirrored from the bench current into ibias; there is no op-amp loop and no
+common-mode feedback. The only feedback is the comparator's own cross-coupled load,
+which is its hysteresis.
+
+## Pins
+
+aitrx_rx (`cells/aitrx_rx.spice`):
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| coilp, coiln | in | analog, vdd | the receive coil's two ends; the termination sits across them |
+| rxd | out | CMOS, vdd | recovered NRZ data; designed for 20 fF |
+| ibias | in | analog, vdd | 50 uA bench current, into the bias diode |
+| inj_code4 .. inj_code0 | in | CMOS, vdd | injector code; change only while inj_fire is low |
+| inj_pol | in | CMOS, vdd | 1: positive differential step (drives rxd high); 0: negative |
+| inj_fire | in | CMOS, vdd | high: the step ramps in over 2 ns; low: it returns 51 times slower |
+| test_en | in | CMOS, vdd | 1: injector connected to PA1's outputs; 0: isolated, its bias off |
+| vdd, vss | supply | | 1.08 to 1.32 V |
+
+aitrx_selftest (`rtl/aitrx_selftest.sv`), in the vdd domain:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | test clock, 50 MHz |
+| rst_n | in | asynchronous reset, active low; every output to 0 |
+| st_start | in | one clock high starts a self-test |
+| rxd | in | from aitrx_rx, through a two-flip-flop synchroniser |
+| test_en, inj_code[4:0], inj_pol, inj_fire | out | to aitrx_rx |
+| st_done | out | high from the end of a self-test to the next start |
+| code_rise[4:0], code_fall[4:0] | out | trip codes; 0: that edge could not be measured |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V, no trim |
+| Temperature | -20 to 85 C |
+| Bias current into ibias | 50 uA |
+| Data | 1.0 Gb/s NRZ; one pulse per transition, either sign |
+| Input pulse | at least 60 mV peak differential (the Tx coil 1.2 mm x 500 um at 50 um spacing) |
+| Spacing | 25 to 50 um |
+| Receive coil | 5.58 nH, 7.0 ohm (Q = 5 at 1 GHz), outside the core |
+| rxd load | 20 fF |
+| Test clock | 50 MHz |
+
+Corners signed off: tt_27 (tt, 1.2 V, 27 C), ss_1v08_m20 (ss, 1.08 V, -20 C, res, cap
+and hbt wcs), ss_1v08_85 (ss, 1.08 V, 85 C, wcs) and ff_1v32_m20 (ff, 1.32 V, -20 C).
+The Tx chiplet's supply follows vdd at each corner.
+
+## Test mode
+
+The controller runs this sequence, in clocks of 20 ns:
+
+1. On st_start it sets test_en, then waits 10 clocks.
+2. For each edge, rising first (code_rise), then falling (code_fall), it searches 5
+   bits from the MSB down. Each trial has two parts:
+   - Reset: code 31 of the other sign, inj_fire high for 4 clocks. After 10 clocks
+     low it reads rxd, which must show the reset state. If not, it fires the reset
+     again, up to 4 times, and then gives the edge up (code 0).
+   - Trial: the trial code of the edge's sign, inj_fire high for 4 clocks. At the
+     fire's end it takes rxd through the synchroniser (rxd as it was about 40 ns
+     after the ramp began), then waits 10 clocks low. The trial code is the largest
+     code known not to flip, with the bit under test set.
+3. It reports each edge's code as the smallest code that flips rxd, clears test_en
+   and sets st_done.
+
+A whole self-test takes 352 clocks (7.0 us) in the controller's Icarus bench.
+
+Code map:
+
+- Code c injects an equivalent input step of c LSB. The LSB is 2.97 mV at tt_27
+  (`injector_lsb`, inj_lsb bench on the receiver) against a 3 mV design.
+- The step ramps in over about 2 ns and returns 51 times slower. A full-scale reset
+  leaves a return step of at most 1.91 mV at the input (`injector_return_step`).
+- code_rise = c gives trip_hi at (c - 1/2) LSB; code_fall likewise gives -trip_lo.
+- Hysteresis = (code_rise + code_fall - 1) LSB.
+
+The injector sits on PA1's outputs, so PA1's input offset cancels in the hysteresis.
+The trip points reported by the codes do not include PA1's offset. Code 0 for an edge
+means that code 31 did not flip it, or that its reset did not hold.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+## The Verilog-A model
+
+`model/aitrx_rx.va` (OpenVAF) models the receiver. `model/aitrx_rx_model.spice` wires
+it under the top's own name and ports, so that a bench runs it unchanged (test mode is
+not modelled). It has two modules:
+
+- aitrx_fe_va, the front end: the coil's load (rin, cin), then each preamplifier as
+  gain, boost zero and pole, a tanh output limit, two poles and a right-half-plane zero.
+- aitrx_cmp_va, the comparator: a latch state held in a ddt node,
+  tl q' = tanh(beta q + u) - q, whose two states end at the trip points. Its delay
+  comes from regeneration, so it falls with overdrive.
+
+The model bench fits every parameter at each corner from the blocks' own simulations,
+then runs the rx bench on the model. See the design notes, section "Model".
+
+MODEL_TABLE
+
+## Noise, an estimate
+
+The front end's input-referred noise comes from `.noise`: coil, termination, PA1 and
+PA2 with the comparator's input as a 25 fF estimate, over 10 MHz to 5 GHz. It is an
+estimate, not a row. Run: `signoff sim signoff/aitrx.toml fe_noise --corner C`, core
+extracted, commit 30c19f8 (the circuit signed off here).
+
+| Corner | Input-referred rms, uV | At 1 GHz, nV/sqrt(Hz) | PA1's pair, share of the power |
+|---|---|---|---|
+| tt_27 | 292 | 3.12 | 47% |
+| ss_1v08_m20 | 245 | 2.70 | 51% |
+| ss_1v08_85 | 363 | 3.93 | 45% |
+| ff_1v32_m20 | 253 | 2.69 | 49% |
+
+At most 0.36 mV rms, the noise is an eighth of the 3 mV offset sigma that the
+specification allows, and it does not set the hold margin.
+
+## Bias settling
+
+Run: `signoff sim signoff/aitrx.toml vbn_settle --corner tt_27,ss_1v08_85` (the whole
+receiver). vbn's filter (1 kohm, 0.5 pF: tau 0.5 ns, 320 MHz) settles as follows.
+
+| Event | tt_27 | ss_1v08_85 (the slowest corner) |
+|---|---|---|
+| start-up, 50 uA switched on: vbn within 1% | 44.7 ns | 54.3 ns |
+| start-up: vcm within 1% | 64.9 ns | 78.0 ns |
+| a data pulse at 25 um: vbn's kick | 0.73 mV | 1.93 mV |
+| the same: back within 1% of the tails' current, after the coil's peak | 0 ns | 0.29 ns |
+| test_en rising: kick, then back within band | 3.62 mV, 22.6 ns | 3.04 mV, 22.8 ns |
+| a code-31 fire: kick, then back within band | 2.07 mV, 15.1 ns | 1.99 mV, 5.5 ns |
+
+A data pulse's kick is gone within the bit. The controller waits 200 ns after test_en
+and after each fire. Start-up takes 45 to 55 ns, not a few filter time constants,
+because the 50 uA also charges vcm's 1 pF and every gate on vbn.
+
+## Plots
+
+Each plot is made by `doc/plots.py` (`make plots`) from one run, which its caption
+names.
+
+PLOTS
+
+## Not met, and what is not built
+
+PENDING
