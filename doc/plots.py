@@ -210,7 +210,7 @@ def read_figures(d):
     return found
 
 
-def model_delays(runs, corner):
+def model_delays(runs, corner="tt_27"):
     """{'model': [(spacing_um, ps)], 'tr': [(spacing_um, ps)]} from the model bench's logs."""
     d = run_dir(runs, "model", corner)
     fig = read_figures(d)
