@@ -260,8 +260,8 @@ def pa1():
 def pa2():
     b = Block("aitrx_pa2")
     # sizes as cells/aitrx_pa2.spice
-    pair = ("16u", "0.22u", 2)        # one half of xm1 or xm2 (32u, ng 4)
-    dum_pair = ("8u", "0.22u", 1)
+    pair = ("12u", "0.22u", 2)        # one half of xm1 or xm2 (24u, ng 4)
+    dum_pair = ("6u", "0.22u", 1)
     tail = ("40u", "0.5u", 10)
     dum_tail = ("4u", "0.5u", 1)
     rl, rs = ("2u", "9.28u"), ("2u", "1.69u")

@@ -416,6 +416,33 @@ routed figures above. Repair after the tree and after global routing found no ho
 miss: the flow inserted no hold buffer. `doc/layout_aitrx_selftest.png` is the final
 GDS of this run through `layout/png.py` (size 400).
 
+## PA1's bandwidth, closed
+
+**PA1 below its 3 GHz budget, extracted.** Symptom: the own rows
+preamp_bandwidth_pa1 and aitrx_pa1's bandwidth gave 2.90 and 2.73 GHz at ss_1v08_85
+with the core extracted (3.51 and 3.23 on the schematic). A 16 um cascode gave nothing,
+and neither did a new track order in PA1's layout (both in the sections above).
+Cause: PA1's 899 ohm loads drive PA2's input pair, whose gates and Miller capacitance
+are most of PA1's output load.
+
+Two attempts were run on the schematic with preamp_ac at ss_1v08_85, with PA1's
+bandwidth 3.51 GHz before:
+- PA1's loads shortened to 800 ohm: 3.98 GHz, but a1 fell from 1.95 to 1.74, which
+  costs offset and hysteresis;
+- PA2's pair at 24 um in place of 32 um: 4.38 GHz, with a1 unchanged and a2 from 1.74 to
+  1.67.
+
+Fix: PA2's pair is 24 um x 0.22 um, ng 4, in the netlist and the layout script. Runs,
+with the core extracted, in a scratch copy of the tree:
+- preamp_ac: PA1 3.75 / 3.83 / 3.52 / 4.00 GHz at tt_27 / ss_1v08_m20 / ss_1v08_85 /
+  ff_1v32_m20;
+- `signoff run signoff/aitrx_pa2.toml`: PASS, PA2's bandwidth 4.51 GHz or more;
+- rx at ss_1v08_85: 0 errors, delay 413 ps (425 before), width spread 79 ps (87
+  before);
+- hyst: 34.6 / 28.7 / 34.4 / 34.7 mV;
+- mc, 50 samples at tt_27: offset sigma 2.16 mV (2.18 before), hold margin 9.8 mV or
+  more.
+
 ## Model
 
 `model/aitrx_rx.va` holds two modules, wired by `model/aitrx_rx_model.spice` as the
@@ -430,8 +457,8 @@ rx bench runs it unchanged:
   one ends where u = ut = beta s - atanh(s), s = sqrt(1 - 1/beta). The input enters
   as u = 2 ut (v - (vhi + vlo)/2) / (vhi - vlo), so the two states end at vhi and
   vlo. beta is 2.5, the comparator's cross-coupled to diode ratio. The delay comes from
-  the regeneration itself, so a larger overdrive flips it sooner. The buffer is
-  rxd = vdd (1 + tanh 8q) / 2.
+  the regeneration itself, so a larger overdrive flips it sooner. The buffer is two
+  equal poles tb on (1 + tanh 8q) / 2, times vdd.
 
 The bench `model` (`python/aitrx/model.py`) fits the model at each corner from the
 blocks, in its own run folder:
@@ -441,9 +468,10 @@ blocks, in its own run folder:
 - the limits from that deck's DC sweep;
 - the trips from the hyst deck with 500 ns ramps, scaled to the comparator's input by
   a1 a2;
-- tl by bisection: the model comparator alone (`benches/model_cmp.sp`) on PA2's output
-  from a short transistor rx (8 + 40 bits), matched to the transistors' mean delay from
-  PA2's peak to rxd over the two lead-in edges.
+- tl and tb by bisection: the model comparator alone (`benches/model_cmp.sp`) on PA2's
+  output from a short transistor rx (8 + 40 bits). Over the two lead-in edges, tl is
+  matched to the transistors' mean delay from PA2's peak to the comparator's output
+  crossing zero, then tb to their mean delay to rxd at vdd/2.
 
 It then judges the model:
 
@@ -491,7 +519,17 @@ its own model, at reltol 1e-3 (bit errors only): 2000 bits in 16.6 s. An Rx coil
 current (a 60 mV pulse across 141 ohm) is about 0.4 mA against the Tx's step of about
 35 mA, so the four barely load the Tx.
 
-**Figures at tt_27** (`make model CORNER=tt_27`): trips +16.94 / -16.93 mV, tl 243 ps,
+**One time constant for latch and buffer.** Symptom: at ss_1v08_85 the model's delay
+was 300 ps against the transistors' 425 ps (29%, model_delay_agreement missed), with
+the latch alone fitted to the comparator-and-buffer delay on the lead-in (254 ps from
+PA2's peak). Cause: the transistor comparator crosses 80 ps after PA2's peak and the
+buffer takes 170 ps more. A latch slow enough for 254 ps no longer committed within
+the 150 ps pulse, so the bisection stopped where the model began to miss flips.
+Fix: the latch's tl fitted to the comparator's own output crossing and two buffer
+poles tb to rxd's: 423 against 425 ps at 50 um, 400 against 364 ps at 25 um (9.7%).
+Runs: `make model CORNER=ss_1v08_85`, then the new fit by hand on that run's folder.
+
+**Figures at tt_27, first fit** (`make model CORNER=tt_27`, latch alone): trips +16.94 / -16.93 mV, tl 243 ps,
 the transistors' comparator-and-buffer delay on the lead-in 122 ps. Delay: model
 275.2 ps against the transistors' 281.7 ps at 50 um (2.3%), and 252.6 against 259.5 ps
 at 25 um (2.6%). PRBS-15: 0 errors at 25, 31.5, 42 and 50 um. The bench took 8.2
