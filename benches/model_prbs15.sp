@@ -2,9 +2,9 @@
 * Run by python/aitrx/model.py (the model bench), which puts a title before this text
 * and, after it, the fitted .model cards, .param k60 (found by the rx bench's own probe
 * on the model) and nbits, and the corner's header.
-* One Tx coil couples to four Rx coils, each with its own model: the Rx coils'
-* currents (0.4 mA against the Tx's 35 mA step, k at most 0.2) change the Tx current
-* by under 0.2% each, and the Tx's four kit MOS would otherwise be four runs' cost.
+* One Tx coil couples to four Rx coils, each with its own model: the Tx's four kit MOS
+* would otherwise be four runs' cost. Together the coils make the 50 um pulse 1.3 to 1.5%
+* larger than its coil alone does (61.1 against 60.3 mV for the smaller sign, tt_27).
 * The data come from an XSPICE digital source reading prbs15.txt in the run folder
 * (the rx bench's lead-in, then the PRBS, each edge 15 ps ahead of its bit boundary)
 * through a 30 ps ramp. Only the four rxd are saved.

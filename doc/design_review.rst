@@ -145,8 +145,11 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
      - low
      - Delays compared on the transistor PRBS-7 at the same corner; the
        PRBS-15 spacing sweep runs on the model alone.
-     - open (``model``, ``aitrx:spec:model_delay_agreement``): the model is
-       not built.
+     - The model bench (``python/aitrx/model.py``) in the whole sign-off at commit
+       0dbcc12: 10.4 to 10.8 minutes of CPU a corner (its ``cpu_s``), of which two
+       short transistor rx runs (8 + 40 bits) take about 2 minutes each and the
+       PRBS-15 at four spacings in one run about 5. model_delay_agreement 0.03 to
+       3.5%, model_prbs15 0 bits at the four corners.
    * - Second review, case 1: the reset's return flips a comparator with a
        3 mV hold margin
      - With trips near +3 and -27 mV (a 3 mV hold margin), a return step of
@@ -163,10 +166,13 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        ringing) never reaches the transistors.
      - medium
      - rx takes ``spacing_um`` (k = k60·M(x) / M(50 um)); own row
-       prbs_errors_25um at every corner. The model's delay check at 25 um
-       waits for the model.
-     - prbs_errors_25um, the clean-clone ``.ci/run`` of this issue: 0 bits at the four corners. Model part open
-       (``model``, ``aitrx:spec:model_delay_agreement``).
+       prbs_errors_25um at every corner. The model's delay at 25 um, fitted at
+       50 um and not refitted, against a short transistor rx at 25 um: own row
+       model_delay_agreement_25um (at most 15%).
+     - prbs_errors_25um, the clean-clone ``.ci/run`` of the issue "Corners and mismatch
+       closed, then PA1, PA2 and the comparator drawn and extracted": 0 bits at the
+       four corners. model_delay_agreement_25um in the whole sign-off at commit
+       0dbcc12: 0.8 to 10.2% (10.2% at ss_1v08_85).
    * - F1 rxd never moves at the slow corners
      - At ss_1v08_m20 and ss_1v08_85 the comparator's low output sits at
        0.22 V, so its pair and tail are in triode, and a 178 mV pulse (four
@@ -225,11 +231,14 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        violations were not in the lock.
      - medium
      - Locked now (the lock copied again; the own rows prbs_errors_typical and
-       selftest_bench removed). The rows not built yet are pending:
-       ``aitrx:spec:model_delay_agreement``, ``aitrx:spec:flow_violations``,
-       ``aitrx:spec:flow_slack_slow``, ``aitrx:spec:flow_slack_fast``.
+       selftest_bench removed). Built in the issue "Verilog-A model, the
+       controller's reset test and OpenROAD flow, and the datasheet": the model
+       bench (model_delay_agreement), the reset test (logic_bench) and the flow
+       bench (flow_violations, flow_slack_slow, flow_slack_fast).
      - The lock check of the clean-clone ``.ci/run`` of this issue; prbs_errors_typical 0 bits and logic_bench
-       0 failed there.
+       0 failed there. In the whole sign-off at commit 0dbcc12: model_delay_agreement
+       0.03 to 3.5%; logic_bench 0 of 15 cases failed; flow_violations 0,
+       flow_slack_slow 0.246 ns, flow_slack_fast 0.075 ns.
    * - F7 The planted faults were not on the pending list
      - Two circuit faults, one layout fault and one logic fault were asked and
        not listed as pending.
@@ -240,11 +249,16 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        row; ``pa1_cc_cross.patch`` (a crossed gate in PA1's common-centroid pair)
        against LVS. The logic part: ``selftest_wrong_half.patch`` (the controller's
        binary search keeps the wrong half: r takes the trial code when the trial
-       flipped, not when it did not) against logic_bench.
+       flipped, not when it did not) against logic_bench. The model's:
+       ``comp_alpha_one.patch`` again, through the model bench's fit, against
+       model_prbs15 (``model_comp_alpha_one``).
      - The faults check of the clean-clone ``.ci/run`` of this issue: all three caught.
-       The logic fault, not yet run in a faults check: applied with ``patch -p1`` to a
-       copy of the tree, ``make -s -C tb`` there gives tb_failed = 14 of 15 cases
-       (only the power-up reset case, which runs no search, passes).
+       The faults check of the whole sign-off at commit 0dbcc12: comp_alpha_one
+       (hysteresis 0.07 to 0.26 mV), pa1_load_short (80 to 103 mV), selftest_wrong_half
+       (logic_bench 14 of 15 cases failed; only the power-up reset case, which runs no
+       search, passes) caught; model_comp_alpha_one gave 114688 PRBS-15 errors at tt_27 and
+       ss_1v08_m20 before that run was stopped (design notes, "Model"); pa1_cc_cross in
+       ``signoff run signoff/aitrx_pa1.toml``.
    * - Slow-corner no-flip (this issue, item 1)
      - As F1: at ss_1v08_m20 and ss_1v08_85 the comparator does not flip on
        the chain's pulse: 64 bit errors at 1 and 2 Gb/s, and at 25 um at

@@ -44,11 +44,12 @@ def test_bit_errors_refuses_a_short_run():
         model.bit_errors(t[: len(t) // 2], rxd[: len(t) // 2], bits, T0, UI, VDD, prbs.LEAD_IN)
 
 
-def test_bit_errors_refuses_a_dead_output():
+def test_bit_errors_counts_a_dead_output():
     bits = model.prbs15(prbs.LEAD_IN + 100)
     t, _ = rxd_of(bits)
-    with pytest.raises(model.BenchError):
-        model.bit_errors(t, np.zeros_like(t), bits, T0, UI, VDD, prbs.LEAD_IN)
+    notes = []
+    n = model.bit_errors(t, np.zeros_like(t), bits, T0, UI, VDD, prbs.LEAD_IN, notes)
+    assert n == sum(bits[prbs.LEAD_IN:]) and notes
 
 
 def test_stage_fit_recovers_its_parameters():

@@ -5,8 +5,8 @@
 
 Each step is an ngspice run in SIGNOFF_DIR on the corner's header and cells:
   1. model_ac: the receiver's AC -> each preamplifier's gain, boost zero and pole,
-     two poles and right-half-plane zero; its DC sweep -> each one's output limit; the input admittance ->
-     rin, cin; the common modes.
+     two poles and right-half-plane zero; its DC sweep -> each one's output limit;
+     the input admittance -> rin, cin; the common modes.
   2. hyst, ramps of 500 ns: the trip points at the input; times a1 a2, at the
      comparator's input.
   3. rx, 8 + 40 bits at 50 um: the transistors' delay, k60, PA2's output.
@@ -21,7 +21,9 @@ Each step is an ngspice run in SIGNOFF_DIR on the corner's header and cells:
      (delay_error_25um_pct, no refit).
   7. model_prbs15: the model on a 2^15-1 PRBS at the four spacings in one run, with
      the k60 that the rx bench's probe found on it: bit errors.
-Figures are printed as "name = value"; any failed run or measurement exits 1.
+Figures are printed as "name = value". A failed run, fit or trip measurement exits 1;
+a delay that aitrx.measure refuses (a pulse with no output crossing) is left out,
+with a note, so that its row reads as not measured.
 """
 import os
 import re
@@ -37,7 +39,7 @@ SPACINGS = (25, 31.5, 42, 50)
 SHORT_JUDGED = 40                 # judged bits of the short rx runs (R10: cost)
 HYST_TRAMP = "500n"               # 0.32 mV/ns: under 0.2 mV of trip error at 0.5 ns
 PRBS15_OPTIONS = ".option reltol=1e-3"   # bit errors only: halves the run (R10)
-TL_RANGE = (2e-12, 2e-9)          # bisection bounds of the latch's and buffer's time constants
+TL_RANGE = (10e-12, 2e-9)         # bisection bounds of tl and tb: nothing here is faster than 10 ps
 
 OSDI_KIT = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -143,6 +145,8 @@ def fit_limit(x, y, a):
         vl = np.exp(lv[0])
         return vl * np.tanh(a * x / vl) - y
     r = least_squares(res, [np.log(np.max(np.abs(y)))])
+    if not r.success:
+        raise BenchError("the limit fit did not converge")
     return float(np.exp(r.x[0]))
 
 
@@ -270,7 +274,7 @@ def cmp_delays(runner, cmp, vcm2, t, vc, tend, edges, vdd):
 def bisect_log(lo, hi, too_slow, steps=10):
     """Bisection in log: too_slow(x) is True when x overshoots the target."""
     a, b = np.log(lo), np.log(hi)
-    for _ in range(steps):                 # 10 steps over 2 ps to 2 ns: to 0.7%
+    for _ in range(steps):                 # 10 steps over 10 ps to 2 ns: to 0.5%
         mid = 0.5 * (a + b)
         if too_slow(float(np.exp(mid))):
             b = mid
@@ -317,16 +321,21 @@ def prbs15(n):
     return out
 
 
-def bit_errors(t, rxd, bits, t0, ui, vdd, lead):
-    """Bit errors at the bit centres after the lead-in's latency (vectorised for 2^15 bits)."""
+def bit_errors(t, rxd, bits, t0, ui, vdd, lead, notes=None):
+    """Bit errors at the bit centres after the lead-in's latency (vectorised for 2^15
+    bits). With no output crossing in the lead-in the latency is taken as ui/2, with a
+    note, as aitrx.measure does."""
     ct, cd = measure.crossings(t, rxd, vdd / 2)
     te = t0                             # the first lead-in edge: bit 0 rises after idle low
     if bits[0] != 1:
         raise BenchError("the lead-in must start with a one")
     up = [x for x, d in zip(ct, cd) if d > 0 and te < x < te + 3 * ui]
-    if not up:
-        raise BenchError("no output crossing in the lead-in")
-    lat = up[0] - te
+    if up:
+        lat = up[0] - te
+    else:
+        lat = 0.5 * ui
+        if notes is not None:
+            notes.append("no output crossing in the lead-in: latency taken as ui/2")
     k = np.arange(lead, len(bits))
     ts = t0 + (k + 0.5) * ui + lat
     if ts[-1] > t[-1]:
@@ -334,8 +343,6 @@ def bit_errors(t, rxd, bits, t0, ui, vdd, lead):
     got = (np.interp(ts, t, rxd) > vdd / 2).astype(int)
     return int(np.sum(got != np.asarray(bits)[lead:]))
 
-
-# ---------------------------------------------------------------- the bench
 
 def delay_or_note(fig, what, notes):
     """The run's delay, or None with a note when its measure refused it."""
@@ -416,7 +423,7 @@ def main():
         for sp in SPACINGS:
             tag = f"{sp:g}um".replace(".", "p")
             n = bit_errors(t, measure.signal(raw, f"v(rxd_{tag[:-2]})"), bits15, meta["t0"],
-                           meta["ui"], meta["vdd"], prbs.LEAD_IN)
+                           meta["ui"], meta["vdd"], prbs.LEAD_IN, notes)
             fig[f"prbs15_errors_{tag}"] = n
             total += n
         fig["prbs15_errors"] = total

@@ -96,15 +96,17 @@ layout-png`, but for `layout_aitrx_selftest.png`, the flow's GDS (design notes,
 
 ## Status
 
-Corners closed and the core drawn (the issue "Corners and mismatch closed, then PA1,
-PA2 and the comparator drawn and extracted"). Every binding row is met at the four
-corners with PA1, PA2 and the comparator extracted; offset and hold margin over 50
-fixed-seed mismatch samples. `signoff/pending` lists what is not met or not built,
-each with its best figure: the project's own 3 GHz bandwidth budget for PA1, missed
-once extracted; the energy stretch row; the issue's design targets missed at
-ss_1v08_85 extracted (delay 425 against 400 ps, width spread 87 against 70 ps) and
-supply (2.056 against 2.0 mA); the comparator's trip against its input common mode;
-and the Verilog-A model, the logic fault and the datasheet, which are the next issue's.
+The whole specification is built: the receiver, with PA1, PA2 and the comparator
+drawn and extracted; the self-test controller with its Icarus bench and reset test,
+and its stock OpenROAD flow; the Verilog-A model; the planted faults; and the datasheet.
+Every binding row is met at the four corners; offset and hold margin are met over 50
+fixed-seed mismatch samples. `signoff/pending` lists what is not met, each item with
+its best figure:
+- the energy stretch row;
+- the design margins set by the issue "Corners and mismatch closed, then PA1, PA2 and
+  the comparator drawn and extracted", which are not rows: delay and width spread at
+  ss_1v08_85, and supply at tt_27;
+- the comparator's trip against its input common mode.
 
 CI (`.ci/run`) runs `make test`: pytest, the controller's Icarus bench (failing on
 any failed case), then `make layout` and `signoff run` on each configuration in

@@ -127,23 +127,31 @@ not modelled). It has two modules:
   comes from regeneration, so it falls with overdrive.
 
 The model bench fits every parameter at each corner from the blocks' own simulations,
-then runs the rx bench on the model. See the design notes, section "Model".
+then runs the rx bench on the model. See the design notes, section "Model". The table
+below comes from the same sign-off run as the results table: model_delay_agreement is
+the delay error at 50 um, and its own rows are the error at 25 um (no refit) and the
+PRBS-15 errors.
 
-MODEL_TABLE
+At ff_1v32_m20, model_ac's operating point left the comparator at balance, not latched,
+so PA2 was fitted with the comparator's load at balance (a note in that bench's log).
+The delay there still agrees within 3.5%.
+
+<!-- model: begin -->
+<!-- model: end -->
 
 ## Noise, an estimate
 
 The front end's input-referred noise comes from `.noise`: coil, termination, PA1 and
 PA2 with the comparator's input as a 25 fF estimate, over 10 MHz to 5 GHz. It is an
 estimate, not a row. Run: `signoff sim signoff/aitrx.toml fe_noise --corner C`, core
-extracted, commit 30c19f8 (the circuit signed off here).
+extracted, at commit 0dbcc12.
 
 | Corner | Input-referred rms, uV | At 1 GHz, nV/sqrt(Hz) | PA1's pair, share of the power |
 |---|---|---|---|
-| tt_27 | 292 | 3.12 | 47% |
-| ss_1v08_m20 | 245 | 2.70 | 51% |
-| ss_1v08_85 | 363 | 3.93 | 45% |
-| ff_1v32_m20 | 253 | 2.69 | 49% |
+| tt_27 | 290 | 3.14 | 47% |
+| ss_1v08_m20 | 243 | 2.71 | 50% |
+| ss_1v08_85 | 361 | 3.96 | 44% |
+| ff_1v32_m20 | 252 | 2.71 | 48% |
 
 At most 0.36 mV rms, the noise is an eighth of the 3 mV offset sigma that the
 specification allows, and it does not set the hold margin.
@@ -151,16 +159,16 @@ specification allows, and it does not set the hold margin.
 ## Bias settling
 
 Run: `signoff sim signoff/aitrx.toml vbn_settle --corner tt_27,ss_1v08_85` (the whole
-receiver). vbn's filter (1 kohm, 0.5 pF: tau 0.5 ns, 320 MHz) settles as follows.
+receiver), at commit 0dbcc12. vbn's filter (1 kohm, 0.5 pF: tau 0.5 ns, 320 MHz) settles as follows.
 
 | Event | tt_27 | ss_1v08_85 (the slowest corner) |
 |---|---|---|
 | start-up, 50 uA switched on: vbn within 1% | 44.7 ns | 54.3 ns |
 | start-up: vcm within 1% | 64.9 ns | 78.0 ns |
-| a data pulse at 25 um: vbn's kick | 0.73 mV | 1.93 mV |
+| a data pulse at 25 um: vbn's kick | 0.75 mV | 2.02 mV |
 | the same: back within 1% of the tails' current, after the coil's peak | 0 ns | 0.29 ns |
 | test_en rising: kick, then back within band | 3.62 mV, 22.6 ns | 3.04 mV, 22.8 ns |
-| a code-31 fire: kick, then back within band | 2.07 mV, 15.1 ns | 1.99 mV, 5.5 ns |
+| a code-31 fire: kick, then back within band | 2.01 mV, 15.1 ns | 1.94 mV, 5.4 ns |
 
 A data pulse's kick is gone within the bit. The controller waits 200 ns after test_en
 and after each fire. Start-up takes 45 to 55 ns, not a few filter time constants,
@@ -168,11 +176,41 @@ because the 50 uA also charges vcm's 1 pF and every gate on vbn.
 
 ## Plots
 
-Each plot is made by `doc/plots.py` (`make plots`) from one run, which its caption
-names.
+`doc/plots.py` makes each plot from the whole sign-off's run folders
+(`make datasheet`). Each caption names the run and the commit.
 
-PLOTS
+![Hysteresis loop at three corners](hyst_loop.png)
 
-## Not met, and what is not built
+![rx waveforms at tt_27 and ss_1v08_85](rx_waves.png)
 
-PENDING
+![Model delay against spacing, beside the transistors'](model_delay.png)
+
+Layouts of the drawn blocks (`make layout-png`, from `layout/aitrx_core.py`):
+
+![PA1](layout_aitrx_pa1.png) ![PA2](layout_aitrx_pa2.png) ![Comparator](layout_aitrx_comp.png)
+
+The controller after the stock OpenROAD flow (`make flow`; design notes, "Controller
+flow"):
+
+![aitrx_selftest](layout_aitrx_selftest.png)
+
+## Not met
+
+Every binding row is met at every corner. `signoff/pending` holds the rest, each item
+with its best figure:
+
+- energy_2g (stretch): 1.24 pJ/bit at 2 Gb/s against 1 pJ/bit. The receiver draws
+  2.07 mA at 2 Gb/s; 1 pJ/bit needs 1.67 mA.
+- Design margins set by an earlier issue, which are not rows:
+  - delay: 400 ps aimed at every corner; 413 ps at ss_1v08_85 (row limit 450 ps);
+  - width spread: 70 ps aimed; 79 ps at ss_1v08_85 (row limit 100 ps);
+  - supply: 2.0 mA aimed; 2.052 mA at tt_27 (row limit 2.2 mA).
+- The comparator's hysteresis at its own input moves by up to 34% when its input common
+  mode is 50 mV off the chain's. In the chain, where the common mode is set by PA2's
+  loads, the hysteresis stays at 28.7 to 34.7 mV over the corners.
+
+What was not run: the flow's own `make lvs` (it fails as installed), the kit's full DRC
+deck on the controller (the flow's deck less its chip-level density rules was run),
+and mismatch at corners other than tt_27 and ss_1v08_85. The core's top level is not
+drawn: the wiring between PA1, PA2, the comparator and the schematic blocks is in
+`cells/aitrx_rx.spice` as marked estimates.

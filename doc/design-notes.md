@@ -515,9 +515,10 @@ LFSR's seed (15 ones), so the rx bench's probe found no falling edge in bits 7 a
 four runs simulates the Tx's four kit MOS: they took 80% of the load time, and the
 model with an ideal Tx ran 2000 bits in 3.3 s. A d_source in place of the PWL changed
 nothing (327 s against 342 s). Fix: one Tx coil coupled to four Rx coils, each with
-its own model, at reltol 1e-3 (bit errors only): 2000 bits in 16.6 s. An Rx coil's
-current (a 60 mV pulse across 141 ohm) is about 0.4 mA against the Tx's step of about
-35 mA, so the four barely load the Tx.
+its own model, at reltol 1e-3 (bit errors only): 2000 bits in 16.6 s. The four coils
+together make the 50 um pulse 1.3 to 1.5% larger than its coil alone (61.1 against 60.3 mV
+for the smaller sign, 67.6 against 68.6 mV for the larger): a scratch copy of the tt_27
+run's PRBS-15 deck, 100 bits, with and without the other three receivers.
 
 **One time constant for latch and buffer.** Symptom: at ss_1v08_85 the model's delay
 was 300 ps against the transistors' 425 ps (29%, model_delay_agreement missed), with
@@ -535,6 +536,37 @@ the transistors' comparator-and-buffer delay on the lead-in 122 ps. Delay: model
 at 25 um (2.6%). PRBS-15: 0 errors at 25, 31.5, 42 and 50 um. The bench took 8.2
 minutes on one core: the two transistor rx runs about 2 minutes each, the PRBS-15 run
 4.7 minutes.
+
+**Figures of the whole sign-off** (`make signoff` at commit 0dbcc12, the model bench at
+tt_27 / ss_1v08_m20 / ss_1v08_85 / ff_1v32_m20, with PA2's 24 um pair):
+- model_delay_agreement: 0.13 / 1.7 / 0.03 / 3.5%;
+- at 25 um, no refit: 2.1 / 0.8 / 10.2 / 1.1%;
+- PRBS-15: 0 errors at every spacing and corner;
+- CPU time: 10.4 to 10.8 minutes a corner.
+
+The datasheet's model table has the fitted parameters.
+
+**The model fault ran for 40 minutes at one corner.** Symptom: in the whole sign-off at
+commit 0dbcc12, model_comp_alpha_one (the comparator with alpha 1, through the model
+bench) took 811 to 922 s of CPU at tt_27 and ss_1v08_m20, each with 114688 PRBS-15
+errors. At ss_1v08_85 its PRBS-15 run had taken 21 minutes and was still going when
+the run was stopped. At ff_1v32_m20 the bench refused "no output crossing in the
+lead-in": the faulted trips, -0.07 and -0.26 mV, leave rxd high at idle. Causes: with
+no hysteresis, the transistor comparator crosses before PA2's peak. The latch's
+bisection then went to its 2 ps bound, and a 2 ps latch is stiff over 32,000 bits.
+The error count also needed a lead-in edge. Fixes: tl and tb are bounded below by
+10 ps, since no time constant in this receiver is faster. With no lead-in crossing,
+the latency is taken as ui/2, with a note, as aitrx.measure does. The normal fits
+(tl 94 to 172 ps, tb 49 to 100 ps in that run) are far from the bound.
+
+**The comparator at balance in model_ac, at ff_1v32_m20.** Symptom: the bench noted
+"the comparator sat at 0.000 V, not latched" at ff_1v32_m20. Cause: there the
+operating point lands on the latch's symmetric solution, which the .nodeset does not
+move. A 2 uA current into one output did not move it either, and neither did a
+.nodeset of the latched levels with the sources (scratch op runs on that corner's run
+folder). Left as it is: PA2 is fitted there with the comparator's load at balance, and
+the delay still agrees within 3.5%. Forcing a latched state would need an input offset
+or a kick that the fit would then carry.
 
 ## Met in the first cut, answered in this issue
 
@@ -574,7 +606,9 @@ the issue's crossings). Run: the clean-clone `.ci/run` of this issue.
 ## Noise and the bias filter
 
 Two design-time benches, no row reads them; figures from `signoff sim` with PA1, PA2 and
-the comparator extracted (C only), the other blocks schematic, at commit 30c19f8.
+the comparator extracted (C only), the other blocks schematic, at commit 0dbcc12 (PA2's
+pair 24 um; the first runs, at commit 30c19f8 with the 32 um pair, gave figures within
+5%).
 
 **Front-end noise, an estimate** (benches/fe_noise.sp, post script aitrx.noise). A
 differential source in series with the Rx coil, the termination, PA1 and PA2 with the
@@ -586,15 +620,15 @@ acts as offset. Run: `signoff sim signoff/aitrx.toml fe_noise --corner C` for ea
 
 | corner | vn_in_rms_uv | vn_trip_rms_uv | vn_in_1g_nv | vn_out_rms_uv | a_dc | PA1 pair | PA1 loads | PA1 rest | PA2 | term | coil |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 292 | 284 | 3.12 | 1047 | 3.69 | 47.4% | 21.8% | 8.4% | 18.4% | 3.0% | 1.0% |
-| ss_1v08_m20 | 245 | 262 | 2.70 | 1113 | 4.24 | 51.0% | 20.8% | 8.7% | 15.4% | 3.0% | 1.1% |
-| ss_1v08_85 | 363 | 335 | 3.93 | 1084 | 3.24 | 44.6% | 22.9% | 8.7% | 21.0% | 2.0% | 0.8% |
-| ff_1v32_m20 | 253 | 254 | 2.69 | 987 | 3.88 | 48.6% | 20.9% | 8.5% | 16.9% | 3.9% | 1.1% |
+| tt_27 | 290 | 306 | 3.14 | 1079 | 3.52 | 46.8% | 21.5% | 8.4% | 19.1% | 3.3% | 1.0% |
+| ss_1v08_m20 | 243 | 283 | 2.71 | 1144 | 4.04 | 50.4% | 20.5% | 8.7% | 16.0% | 3.4% | 1.1% |
+| ss_1v08_85 | 361 | 360 | 3.96 | 1112 | 3.09 | 43.8% | 22.5% | 8.8% | 22.0% | 2.2% | 0.7% |
+| ff_1v32_m20 | 252 | 274 | 2.71 | 1018 | 3.71 | 48.1% | 20.7% | 8.4% | 17.4% | 4.3% | 1.1% |
 
 vn_in is ngspice's input-referred noise over the band; vn_trip is the output noise over
 the slow gain a_dc, where the trip points sit. The shares are of the output noise power
-in the band; PA1 rest is its degeneration, cascode and tail. The band holds 88% of the output noise power of 1 MHz to 30 GHz
-(vn_out_wide_rms_uv 1114 at tt_27, 1150 at ss_1v08_85). At most 0.36 mV rms
+in the band; PA1 rest is its degeneration, cascode and tail. The band holds 87 to 88% of the output noise power of 1 MHz to 30 GHz
+(vn_out_wide_rms_uv 1154 at tt_27, 1186 at ss_1v08_85). At most 0.36 mV rms
 (ss_1v08_85), the noise is an eighth of the 3 mV offset sigma the specification allows,
 and the 3 mV left between half the least hysteresis (12 of 24 mV) and three offset
 sigmas (9 mV) is still 8 noise sigmas: noise does not set the hold margin. rppd makes
@@ -614,12 +648,12 @@ then a rising and a falling data edge at the Tx at 25 um (the largest pulse, 88 
 79 mV at tt_27), flipping the comparator each way; then test_en, and after 100 ns a
 code-31 fire. The tolerance after a kick is 1% of the tails' current, 0.01 / (gm/Id) of
 a bias unit (gm/Id 9.1 /V at tt_27: 1.1 mV); at start-up 1% of the settled value. Run:
-`signoff sim signoff/aitrx.toml vbn_settle --corner tt_27,ss_1v08_85 -j 2`.
+`signoff sim signoff/aitrx.toml vbn_settle --corner tt_27,ss_1v08_85 -j 2` at commit 0dbcc12.
 
 | corner | vbn_settle_startup_ns | vcm_settle_startup_ns | vbn_kick_mv | vbn_settle_kick_ns | vbn_kick_ten_mv | vbn_settle_ten_ns | vbn_kick_fire_mv | vbn_settle_fire_ns |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 44.7 | 64.9 | 0.73 | 0 | 3.62 | 22.6 | 2.07 | 15.1 |
-| ss_1v08_85 | 54.3 | 78.0 | 1.93 | 0.29 | 3.04 | 22.8 | 1.99 | 5.5 |
+| tt_27 | 44.7 | 64.9 | 0.75 | 0 | 3.62 | 22.6 | 2.01 | 15.1 |
+| ss_1v08_85 | 54.3 | 78.0 | 2.02 | 0.29 | 3.04 | 22.8 | 1.94 | 5.4 |
 
 ss_1v08_85 is the slowest start-up of the four corners (ss_1v08_m20: 47.4 and 72.3 ns;
 ff_1v32_m20: 37.5 and 54.1 ns; these two from an earlier run of the same deck, its run
