@@ -90,7 +90,9 @@ generated: setup
 # block's DRC, LVS, C-only extraction and row (signoff/aitrx_{pa1,pa2,comp}.toml)
 BLOCKS   := aitrx_pa1 aitrx_pa2 aitrx_comp
 PEXFLAGS ?=
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# each klayout gets its own TMPDIR: the kit's PCell library writes fixed-name files there,
+# and signoff builds the planted faults' layouts at once
+KLAYOUT  := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout-png
 layout:
 	$(KLAYOUT) -r layout/aitrx_core.py
