@@ -253,11 +253,15 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        ``comp_alpha_one.patch`` again, through the model bench's fit, against
        model_prbs15 (``model_comp_alpha_one``).
      - The faults check of the clean-clone ``.ci/run`` of this issue: all three caught.
-       The faults check of the whole sign-off at commit 0dbcc12: comp_alpha_one
-       (hysteresis 0.07 to 0.26 mV), pa1_load_short (80 to 103 mV), selftest_wrong_half
-       (logic_bench 14 of 15 cases failed; only the power-up reset case, which runs no
-       search, passes) caught; model_comp_alpha_one gave 114688 PRBS-15 errors at tt_27 and
-       ss_1v08_m20 before that run was stopped (design notes, "Model"); pa1_cc_cross in
+       The faults check of the clean-clone ``.ci/run`` at commit 66bc68a: pa1_load_short,
+       selftest_wrong_half (logic_bench 14 of 15 cases failed; only the power-up reset
+       case, which runs no search, passes) and model_comp_alpha_one (model_prbs15
+       114688 to 122876 bits) caught; comp_alpha_one's build failed, as two faults'
+       layout builds raced on the kit's PCell temp file (design notes, "Model"). After
+       the fix, ``signoff run signoff/aitrx.toml --only faults`` on a clean clone at
+       commit f7f02e2: the three layout builds ran clean, and comp_alpha_one (hysteresis
+       0.07 to 0.26 mV), pa1_load_short and selftest_wrong_half were caught;
+       model_comp_alpha_one is in the issue note. pa1_cc_cross caught in that ``.ci/run``'s
        ``signoff run signoff/aitrx_pa1.toml``.
    * - Slow-corner no-flip (this issue, item 1)
      - As F1: at ss_1v08_m20 and ss_1v08_85 the comparator does not flip on

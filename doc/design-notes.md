@@ -559,6 +559,15 @@ The error count also needed a lead-in edge. Fixes: tl and tb are bounded below b
 the latency is taken as ui/2, with a note, as aitrx.measure does. The normal fits
 (tl 94 to 172 ps, tb 49 to 100 ps in that run) are far from the bound.
 
+**Two faults' layout builds raced.** Symptom: the clean-clone `.ci/run` at commit
+66bc68a failed its faults check. comp_alpha_one's build stopped with "No such file or
+directory: '/tmp/bondpad_code_pre.py'" from the kit's PCell library; the other three
+faults were caught. Cause: signoff builds the planted faults' copies at once. Two of
+them (comp_alpha_one and model_comp_alpha_one) run `make layout`, and the kit's
+library writes and deletes a fixed-name file in the temp folder. Fix: every klayout of
+the Makefile gets its own TMPDIR. Run: `signoff run signoff/aitrx.toml --only faults`
+on a clean clone at commit f7f02e2 (see the review table, F7).
+
 **The comparator at balance in model_ac, at ff_1v32_m20.** Symptom: the bench noted
 "the comparator sat at 0.000 V, not latched" at ff_1v32_m20. Cause: there the
 operating point lands on the latch's symmetric solution, which the .nodeset does not
