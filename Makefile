@@ -92,14 +92,15 @@ BLOCKS   := aitrx_pa1 aitrx_pa2 aitrx_comp
 PEXFLAGS ?=
 # each klayout gets its own TMPDIR: the kit's PCell library writes fixed-name files there,
 # and signoff builds the planted faults' layouts at once
-KLAYOUT  := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT  := TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KTMP     := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT
 .PHONY: layout-png
 layout:
-	$(KLAYOUT) -r layout/aitrx_core.py
+	$(KTMP) && $(KLAYOUT) -r layout/aitrx_core.py
 pex: layout
 	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout
-	for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
+	$(KTMP) && for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
 # the datasheet's plots: each bench's runs into its own folder under build/plots
 # (emptied first by signoff sim), then doc/plots.py writes doc/*.png from them
 PLOTS      := build/plots

@@ -2,8 +2,9 @@
 * Run by python/aitrx/model.py (the model bench), which puts a title and the cells
 * before this text and the corner's header after it, and replaces $ROOT.
 * The whole receiver, test mode off, with a source across its input as the coil
-* would be; the comparator latched (.nodeset; either state), as a pulse finds it,
-* so that its input pair loads PA2 as in the rx bench.
+* would be; a .nodeset latches the comparator (either state), as a pulse finds it,
+* so that its input pair loads PA2 as in the rx bench. Where the operating point
+* still lands at balance (ff_1v32_m20), the bench prints a note.
 * model_ac.txt: f, re/im of PA1's gain v(p1)/v(in), of PA2's v(p2)/v(p1), and of
 * the input admittance. model_dc.txt: v(in), v(p1), v(p2) over +-300 mV.
 .include $ROOT/cells/aitrx_rx.spice

@@ -29,26 +29,30 @@ def rxd_of(bits, flip=(), latency=0.4e-9, dt=10e-12):
     return t, rxd
 
 
-def test_bit_errors_counts_flipped_bits():
-    bits = model.prbs15(prbs.LEAD_IN + 500)
+def bits15(n):
+    return prbs.bench_bits()[:prbs.LEAD_IN] + model.prbs15(n)
+
+
+def test_prbs15_errors_counts_flipped_bits():
+    bits = bits15(500)
     t, rxd = rxd_of(bits, flip=(20, 21, 300))
-    assert model.bit_errors(t, rxd, bits, T0, UI, VDD, prbs.LEAD_IN) == 3
+    assert model.prbs15_errors(t, rxd, bits, T0, UI, VDD, []) == 3
     t, rxd = rxd_of(bits)
-    assert model.bit_errors(t, rxd, bits, T0, UI, VDD, prbs.LEAD_IN) == 0
+    assert model.prbs15_errors(t, rxd, bits, T0, UI, VDD, []) == 0
 
 
-def test_bit_errors_refuses_a_short_run():
-    bits = model.prbs15(prbs.LEAD_IN + 100)
+def test_prbs15_errors_refuses_a_short_run():
+    bits = bits15(100)
     t, rxd = rxd_of(bits)
     with pytest.raises(model.BenchError):
-        model.bit_errors(t[: len(t) // 2], rxd[: len(t) // 2], bits, T0, UI, VDD, prbs.LEAD_IN)
+        model.prbs15_errors(t[: len(t) // 2], rxd[: len(t) // 2], bits, T0, UI, VDD, [])
 
 
-def test_bit_errors_counts_a_dead_output():
-    bits = model.prbs15(prbs.LEAD_IN + 100)
+def test_prbs15_errors_counts_a_dead_output():
+    bits = bits15(100)
     t, _ = rxd_of(bits)
     notes = []
-    n = model.bit_errors(t, np.zeros_like(t), bits, T0, UI, VDD, prbs.LEAD_IN, notes)
+    n = model.prbs15_errors(t, np.zeros_like(t), bits, T0, UI, VDD, notes)
     assert n == sum(bits[prbs.LEAD_IN:]) and notes
 
 

@@ -156,6 +156,31 @@ def data_edges(bits, t0, ui, idle=0):
     return edges
 
 
+def latency(ct, cd, edges, ui, lead):
+    """Data edge to the first rxd crossing of its sign, the median over the lead-in's
+    edges; ui/2, with a note, when none crossed."""
+    lats = []
+    for k, te, d in edges:
+        if k >= lead:
+            break
+        nxt = [x for x, dd in zip(ct, cd) if x > te and dd == d and x < te + 3 * ui]
+        if nxt:
+            lats.append(nxt[0] - te)
+    if lats:
+        return float(np.median(lats)), []
+    return 0.5 * ui, ["no output crossing in the lead-in: latency taken as ui/2"]
+
+
+def bit_errors(t, rxd, bits, t0, ui, th, lat, first, last):
+    """rxd at the centres of bits first to last - 1, delayed by the latency, against
+    the bits: (errors, bits compared); bits past the run's end are not compared."""
+    k = np.arange(first, last)
+    ts = t0 + (k + 0.5) * ui + lat
+    k, ts = k[ts <= t[-1]], ts[ts <= t[-1]]
+    got = (np.interp(ts, t, rxd) > th).astype(int)
+    return int(np.sum(got != np.asarray(bits)[k])), len(k)
+
+
 def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JUDGED,
                ivdd=None, rate_gbps=None, vcmp_in=None, vcmp_out=None):
     """Figures of one rx run. bits: lead-in then judged bits; rxd should follow them.
@@ -166,30 +191,8 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     th = vdd / 2
     ct, cd = crossings(t, rxd, th)
     edges = data_edges(bits, t0, ui)
-    # latency from the clean lead-in edges: data edge to the first rxd crossing of its sign
-    lats = []
-    for k, te, d in edges:
-        if k >= lead:
-            break
-        nxt = [x for x, dd in zip(ct, cd) if x > te and dd == d and x < te + 3 * ui]
-        if nxt:
-            lats.append(nxt[0] - te)
-    notes = []
-    if lats:
-        lat = float(np.median(lats))
-    else:
-        lat = 0.5 * ui
-        notes.append("no output crossing in the lead-in: latency taken as ui/2")
-    # bit errors: rxd at each judged bit's centre, delayed by the latency
-    errors = 0
-    compared = 0
-    for k in range(lead, lead + judged):
-        ts = t0 + (k + 0.5) * ui + lat
-        if ts > t[-1]:
-            break
-        got = 1 if interp(t, rxd, ts) > th else 0
-        errors += int(got != bits[k])
-        compared += 1
+    lat, notes = latency(ct, cd, edges, ui, lead)
+    errors, compared = bit_errors(t, rxd, bits, t0, ui, th, lat, lead, lead + judged)
     if compared < judged:
         raise MeasureError(f"only {compared} of {judged} bits could be compared")
     fig = {"bit_errors": errors, "latency_ps": lat * 1e12}

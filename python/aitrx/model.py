@@ -321,27 +321,18 @@ def prbs15(n):
     return out
 
 
-def bit_errors(t, rxd, bits, t0, ui, vdd, lead, notes=None):
-    """Bit errors at the bit centres after the lead-in's latency (vectorised for 2^15
-    bits). With no output crossing in the lead-in the latency is taken as ui/2, with a
-    note, as aitrx.measure does."""
+def prbs15_errors(t, rxd, bits, t0, ui, vdd, notes):
+    """Bit errors over the judged bits, as aitrx.measure counts them for the rx bench."""
     ct, cd = measure.crossings(t, rxd, vdd / 2)
-    te = t0                             # the first lead-in edge: bit 0 rises after idle low
-    if bits[0] != 1:
-        raise BenchError("the lead-in must start with a one")
-    up = [x for x, d in zip(ct, cd) if d > 0 and te < x < te + 3 * ui]
-    if up:
-        lat = up[0] - te
-    else:
-        lat = 0.5 * ui
-        if notes is not None:
-            notes.append("no output crossing in the lead-in: latency taken as ui/2")
-    k = np.arange(lead, len(bits))
-    ts = t0 + (k + 0.5) * ui + lat
-    if ts[-1] > t[-1]:
-        raise BenchError("the run ends before the last bit")
-    got = (np.interp(ts, t, rxd) > vdd / 2).astype(int)
-    return int(np.sum(got != np.asarray(bits)[lead:]))
+    lat, lat_notes = measure.latency(ct, cd, measure.data_edges(bits[:prbs.LEAD_IN], t0, ui),
+                                     ui, prbs.LEAD_IN)
+    notes += lat_notes
+    n = len(bits) - prbs.LEAD_IN
+    errors, compared = measure.bit_errors(t, rxd, bits, t0, ui, vdd / 2, lat, prbs.LEAD_IN,
+                                          len(bits))
+    if compared < n:
+        raise BenchError(f"only {compared} of {n} bits could be compared")
+    return errors
 
 
 def delay_or_note(fig, what, notes):
@@ -422,8 +413,8 @@ def main():
         total = 0
         for sp in SPACINGS:
             tag = f"{sp:g}um".replace(".", "p")
-            n = bit_errors(t, measure.signal(raw, f"v(rxd_{tag[:-2]})"), bits15, meta["t0"],
-                           meta["ui"], meta["vdd"], prbs.LEAD_IN, notes)
+            n = prbs15_errors(t, measure.signal(raw, f"v(rxd_{tag[:-2]})"), bits15, meta["t0"],
+                              meta["ui"], meta["vdd"], notes)
             fig[f"prbs15_errors_{tag}"] = n
             total += n
         fig["prbs15_errors"] = total

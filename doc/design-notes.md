@@ -555,8 +555,10 @@ lead-in": the faulted trips, -0.07 and -0.26 mV, leave rxd high at idle. Causes:
 no hysteresis, the transistor comparator crosses before PA2's peak. The latch's
 bisection then went to its 2 ps bound, and a 2 ps latch is stiff over 32,000 bits.
 The error count also needed a lead-in edge. Fixes: tl and tb are bounded below by
-10 ps, since no time constant in this receiver is faster. With no lead-in crossing,
-the latency is taken as ui/2, with a note, as aitrx.measure does. The normal fits
+10 ps, since no time constant in this receiver is faster. The PRBS-15 errors are
+counted by aitrx.measure's own latency and bit count, the rx bench's, which take ui/2
+with a note when no lead-in edge crossed (a later commit: its figures on the rx runs of
+the sign-off at 0dbcc12 and on that run's PRBS-15 are unchanged). The normal fits
 (tl 94 to 172 ps, tb 49 to 100 ps in that run) are far from the bound.
 
 **Two faults' layout builds raced.** Symptom: the clean-clone `.ci/run` at commit
