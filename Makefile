@@ -4,7 +4,9 @@
 #
 #   make rx CORNER=tt_27 RATE=1G [SPACING=50]   PRBS-7 through the coil pair
 #   make hyst CORNER=ss_1v08_m20                slow ramp: trip points, hysteresis
-#   make mc                                     fixed-seed mismatch of offset and hysteresis
+#   make mc                                     fixed-seed mismatch of offset and hysteresis on the
+#                                               schematics, the offset row's view (MC_CONFIG=
+#                                               signoff/aitrx.toml: the core extracted)
 #   make selftest                               the self-test controller's Icarus bench
 #   make model CORNER=tt_27                     the Verilog-A model: fit, delay against the
 #                                               transistors, 2^15-1 PRBS over 25 to 50 um
@@ -15,6 +17,7 @@
 #   make plots                                  the datasheet's plots into doc/ (doc/plots.py)
 #   make datasheet RUN="..."                    its results table and plots from the last
 #                                               whole sign-off in build/signoff
+#   make cost                                   each bench's CPU time in that sign-off
 #
 # Design-time configurations (design/) are run by hand with signoff sim, never by CI.
 
@@ -27,6 +30,7 @@ CORNER   ?= tt_27
 RATE     ?= 1G
 SPACING  ?= 50
 SAMPLES  ?= 50
+MC_CONFIG ?= signoff/aitrx_schematic.toml
 VENV     := .venv
 PYTHON   ?= python3
 
@@ -35,7 +39,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 
-.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet generated plots clean
+.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet cost generated plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -50,7 +54,7 @@ hyst: setup layout
 	signoff sim $(CONFIG) hyst --corner $(CORNER)
 
 mc: setup layout
-	signoff sim $(CONFIG) mc --corner tt_27 --samples $(SAMPLES)
+	signoff sim $(MC_CONFIG) mc --corner tt_27 --samples $(SAMPLES)
 
 # the bench exits 0 whatever it finds: its closing figure is the verdict
 selftest:
@@ -126,6 +130,10 @@ datasheet: setup
 	@[ -n "$(RUN)" ] || { echo 'make datasheet: set RUN, e.g. RUN="make signoff at commit 1234abc, 2026-12-21"' >&2; exit 1; }
 	$(VENV)/bin/python doc/results.py --run "$(RUN)" doc/datasheet.md README.md
 	$(VENV)/bin/python doc/plots.py --signoff build/signoff/aitrx --out doc
+
+# each bench's CPU time at each corner, from the last whole sign-off's run folders
+cost: setup
+	$(VENV)/bin/python doc/cost.py --runs build/signoff
 
 clean:
 	rm -rf build

@@ -19,6 +19,7 @@ fe_noise: input-referred noise ESTIMATE of the front end (coil, termination, PA1
 * (aitrx.noise) gives each group's share of the output noise power in the band.
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
+cib ibias 0 50f
 xb ibias vbn vcm vdd 0 aitrx_bias
 lrx coilp a {lrx}
 rrx a b {rrx}

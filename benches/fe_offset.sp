@@ -5,6 +5,7 @@ vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vddb vddb 0 {vdd}
 ib vddb ibias 50u
+cib ibias 0 50f
 xb ibias vbn vcm vddb 0 aitrx_bias
 vip inp vcm dc 0
 vin inn vcm dc 0

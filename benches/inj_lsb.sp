@@ -22,6 +22,7 @@
 
 vdd  vdd  0 {vdd}
 ib   vdd ibias 50u
+cib  ibias 0 50f
 
 * the receiver, coil attached; vcal steps the input by 10 mV from 40 to 120 ns so
 * that the same run measures PA1's DC gain A1 at PA1's outputs

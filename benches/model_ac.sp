@@ -10,6 +10,7 @@
 .include $ROOT/cells/aitrx_rx.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
+cib ibias 0 50f
 vlo lo 0 0
 vs inp inn dc 0 ac 1
 xdut inp inn rxd ibias lo lo lo lo lo lo lo lo vdd 0 aitrx_rx

@@ -1,32 +1,25 @@
 * model_prbs15: the receiver's model on a 2^15-1 PRBS, at 25, 31.5, 42 and 50 um at once
 * Run by python/aitrx/model.py (the model bench), which puts a title before this text
-* and, after it, the fitted .model cards, .param k60 (found by the rx bench's own probe
-* on the model) and nbits, and the corner's header.
-* One Tx coil couples to four Rx coils, each with its own model: the Tx's four kit MOS
-* would otherwise be four runs' cost. Together the coils make the 50 um pulse 1.3 to 1.5%
+* and, after it, the fitted .model cards of the receiver and the Tx, .param k60 (found by
+* the rx bench's own probe on the model) and nbits, and the corner's parameters.
+* One Tx coil couples to four Rx coils, each with its own model, in one run. Together the
+* coils make the 50 um pulse 1.3 to 1.5%
 * larger than its coil alone does (61.1 against 60.3 mV for the smaller sign, tt_27).
-* The data come from an XSPICE digital source reading prbs15.txt in the run folder
-* (the rx bench's lead-in, then the PRBS, each edge 15 ps ahead of its bit boundary)
-* through a 30 ps ramp. Only the four rxd are saved.
+* The Tx is the model fitted to the transistor Tx in the same bench (tx_model.inc), its data
+* an XSPICE digital source reading tx_bits.txt in the run folder (the rx bench's lead-in, then
+* the PRBS). Only the four rxd are saved.
 .param rate_gbps = 1
 .param ui = {1e-9 / rate_gbps}
 .param k60 = 0.15
 .param t0_ui = 3
 .param nbits = 32775
 .include $ROOT/benches/link.inc
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/model/aitrx_rx_model.spice
 .csparam tstopc = {(t0_ui + nbits + 2) * ui}
 .csparam t0c = {t0_ui * ui}
 .csparam uic = {ui}
 .csparam vddc = {vdd}
-* data: 0 to 1 in 30 ps, then vdd_tx
-adata [dd] dsrc
-.model dsrc d_source(input_file="prbs15.txt")
-adac [dd] [dinu] dacb
-.model dacb dac_bridge(out_low=0 out_high=1 t_rise=30p t_fall=30p)
-edin din 0 dinu 0 {vdd_tx}
-.include $ROOT/benches/tx.inc
+.include $ROOT/benches/tx_model.inc
 vdd vdd 0 {vdd}
 vlo lo 0 0
 * 25 um

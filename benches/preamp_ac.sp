@@ -1,9 +1,10 @@
 preamp_ac: PA1 -> PA2 with their real loads, biased by aitrx_bias
 * Gains at 10 MHz, each stage's -3 dB frequency, output common modes and each
 * stage's supply current. Stage loads:
-*   PA1 output: PA2's input pair, PA1's wire estimate (in the cell), and the
+*   PA1 output: PA2's input pair, the top's wire estimate (11 fF a side), and the
 *   injector with test_en low (its open series switches, R3).
-*   PA2 output: the comparator's input pair, 25 fF a side: an ESTIMATE, since the
+*   PA2 output: the top's wire estimate (9 fF a side) and the comparator's input
+*   pair, 25 fF a side: an ESTIMATE, since the
 *   comparator's operating point at zero input is its metastable point, which an
 *   AC analysis cannot use; the rx bench carries the real comparator.
 * The gains are the DC (ratio-set) ones; the boost caps across PA1's and PA2's
@@ -13,6 +14,7 @@ vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vddb vddb 0 {vdd}
 ib vddb ibias 50u
+cib ibias 0 50f
 xb ibias vbn vcm vddb 0 aitrx_bias
 * differential input around vcm (the terminated coil's centre tap)
 vip inp vcm dc 0 ac 0.5
@@ -21,6 +23,11 @@ xpa1 inp inn p1p p1n vbn vdd1 0 aitrx_pa1
 * the injector, test mode off
 xinj p1p p1n 0 0 0 0 0 0 0 0 vbn vdd1 0 aitrx_inj
 xpa2 p1p p1n p2p p2n vbn vdd2 0 aitrx_pa2
+* wire estimates, as in the top (cells/aitrx_rx.spice)
+cw1p p1p 0 11f
+cw1n p1n 0 11f
+cw2p p2p 0 9f
+cw2n p2n 0 9f
 * comparator input pair: ESTIMATE, 25 fF a side (see above)
 cc1 p2p 0 25f
 cc2 p2n 0 25f

@@ -7,11 +7,13 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 * k is set at each corner with one scaling step: a probe run over the lead-in
 * measures both pulse signs at v(coilp) - v(coiln) (R6) with the starting k, and the
 * full run uses k60 * M(spacing) / M(50 um), where k60 makes the smaller sign
-* 60 mV at 50 um. Figures come from aitrx.measure (post script).
+* 60 mV at 50 um. A k60 given as a parameter (the model bench's second spacing, on
+* the same corner and cells) skips the probe. Figures come from aitrx.measure.
 
 .param rate_gbps = 1
 .param ui = {1e-9 / rate_gbps}
 .param kc = 0.05
+.param k60_given = 0
 
 .include $ROOT/benches/link.inc
 .include $ROOT/benches/prbs7.inc
@@ -25,6 +27,7 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 .csparam ratec = {rate_gbps}
 .csparam mratioc = {mratio}
 .csparam kprobec = {kc}
+.csparam k60c = {k60_given}
 
 * Tx chiplet
 .include $ROOT/benches/tx.inc
@@ -36,7 +39,9 @@ kx ltx lrx {kc}
 
 * receiver, test mode off
 vdd vdd 0 {vdd}
+* bias current, and its line from the generator: about 200 um of wire and a drain
 ib vdd ibias 50u
+cib ibias 0 50f
 vlo lo 0 0
 xdut coilp coiln rxd ibias lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
@@ -52,16 +57,20 @@ if mratioc < 0
 end
 save v(coilp) v(coiln) v(rxd) i(vdd) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
 * probe: the lead-in's first rising edge (after idle) and first falling edge (after 7 ones)
-let tprobe = t0c + 8 * uic
-tran 2p $&tprobe
-let vd = v(coilp) - v(coiln)
-let ta = t0c
-let tb = t0c + uic
-meas tran ppos max vd from=$&ta to=$&tb
-let ta = t0c + 7 * uic
-let tb = t0c + 8 * uic
-meas tran pneg min vd from=$&ta to=$&tb
-let k60 = kprobec * 0.06 / min(ppos, -pneg)
+if k60c > 0
+  let k60 = k60c
+else
+  let tprobe = t0c + 8 * uic
+  tran 2p $&tprobe
+  let vd = v(coilp) - v(coiln)
+  let ta = t0c
+  let tb = t0c + uic
+  meas tran ppos max vd from=$&ta to=$&tb
+  let ta = t0c + 7 * uic
+  let tb = t0c + 8 * uic
+  meas tran pneg min vd from=$&ta to=$&tb
+  let k60 = kprobec * 0.06 / min(ppos, -pneg)
+end
 let kuse = k60 * mratioc
 echo "k60 = $&k60"
 alterparam kc = $&kuse

@@ -9,8 +9,8 @@
 * v(rpp) - v(rpn) (review finding R6).
 * Figures: hyst_selftest_mv = (code_rise + code_fall - 1) x 3 mV (the nominal LSB),
 * hyst_ramp_mv, hyst_error_lsb = |hyst_selftest_mv - hyst_ramp_mv| / 3 mV.
-* vos_mv: a DC source in series with both coils, for the hold-margin case of the
-* second review (trips near +3 / -27 mV with vos_mv = 11.8 at tt_27).
+* vos_mv: a DC source in series with both coils, for the self-test's hold-margin case
+* (trips near +3 / -27 mV with vos_mv = 11.8 at tt_27).
 
 .include @ROOT@/benches/link.inc
 .include @ROOT@/cells/aitrx_rx.spice
@@ -24,6 +24,7 @@ vlo  lo 0 0
 
 * copy 1: the receiver under self-test
 ib1  vdd ib1 50u
+cib1 ib1 0 50f
 l1   stp s1a {lrx}
 r1   s1a s1b {rrx}
 vos1 s1b stn {vos_mv * 1m}
@@ -32,6 +33,7 @@ crx1 rxd1 0 20f
 
 * copy 2: the ramp
 ib2  vdd ib2 50u
+cib2 ib2 0 50f
 l2   rpp s2a {lrx}
 r2   s2a s2b {rrx}
 vos2 s2b s2c {vos_mv * 1m}

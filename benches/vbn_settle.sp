@@ -39,6 +39,7 @@ kx ltx lrx {kc}
 
 vdd vdd 0 {vdd}
 ib vdd ibias pwl(0 0 1n 50u)
+cib ibias 0 50f
 * test controls, 100 ps edges: code 31 set at 320 ns
 vten ten 0 pwl(0 0 230n 0 230.1n {vdd})
 vcod code 0 pwl(0 0 320n 0 320.1n {vdd})

@@ -1,18 +1,14 @@
 Design review table
 ===================
 
-The findings of the design review of the plan ("Design review of the aitrx plan",
-R1 to R10), of the second review of the plan (the issue "Cases from a second
-review of the plan", cases 1 and 2), of the review of the first cut ("Design
-review of the aitrx plan", section "Review of the first cut", F1 to F7), and
-three cases of the issue "Corners and mismatch closed, then PA1, PA2 and the
-comparator drawn and extracted" (items 1, 3 and 6). Each row gives the failing
-case, a severity, the fix or the reason for none, and the test or run that
-answers it. A row not yet answered reads "open" with its key on the pending list
-(``signoff/pending``). "This issue" is the last one named above; "open: this
-issue, Part A" marks a fix that it builds. The last row, the controller's reset test,
-answers the issue "Verilog-A model, the controller's reset test and OpenROAD flow, and
-the datasheet", which it names by its title.
+The findings of the reviews of the aitrx design: the review of the plan (R1 to R10),
+two cases read from the plan afterwards (the reset's return against a 3 mV hold margin,
+and the 25 um pulse on the transistors), the review of the first cut (F1 to F7), three
+cases met while closing the corners (the corner closure), the controller's reset test,
+the review of the drawn core (D1 to D11) and the review of the plan beyond the
+specification (P1 to P5). Each row gives the failing case, a severity, the fix or the
+reason for none, and the test or run that answers it. A row not yet answered reads
+"open" with its key on the pending list (``signoff/pending``).
 
 Severity: high, a binding row fails or a check passes a circuit that fails;
 medium, margin lost, a test that hides a failure, or a gap in the checks; low,
@@ -20,10 +16,14 @@ cost.
 
 A run named by its bench and corner was run as ``signoff sim signoff/aitrx.toml
 BENCH --corner C``. "The first cut's run" is the whole sign-off on a clean clone at the
-end of the first cut, on schematics. "The clean-clone ``.ci/run`` of this issue" is the
-last one named above: PA1, PA2 and the comparator extracted (C only), the other blocks
-schematic. The crossings come from ``design/aitrx_cross.toml``; the first cut's R1
-cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
+end of the first cut, on schematics. "The corner closure's run" is the clean-clone
+``.ci/run`` after the corners were closed and PA1, PA2 and the comparator drawn: those
+three extracted (C only), the other blocks schematic. "The model's run" is the
+clean-clone ``.ci/run`` at commit 66bc68a, once the model, the controller's reset test
+and flow, and the datasheet were built. "The budgeted run" is the clean-clone
+``.ci/run`` at commit @BUDGET_COMMIT@, after the findings D1 to D4 and D9 to D11 were
+answered, on the same views. The crossings come from ``design/aitrx_cross.toml``; the
+first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +45,11 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        2.5; PA2's common-mode rppd holds the comparator's input at vdd - 0.35 V,
        where its pair and tails keep some Vds (design notes, "Corners and
        mismatch").
-     - hyst, the clean-clone ``.ci/run`` of this issue: 33.3, 27.5, 33.3, 33.2 mV at tt_27, ss_1v08_m20,
+     - hyst, the corner closure's run: 33.3, 27.5, 33.3, 33.2 mV at tt_27, ss_1v08_m20,
        ss_1v08_85, ff_1v32_m20. Crossings (design notes, "Crossings"): 35.8 mV
        (ff, 1.08 V, 85 C), 27.9 mV (ss, 85 C, res and cap bcs; 10.3 mV in the
        first cut), 29.9 mV (ff, -20 C, res and cap wcs). The trip against common
-       mode is in the row of this issue's item 3.
+       mode is in the row "Trip against common mode".
    * - R2 Width spread counts the rise/fall skew twice; the Tx made the skew
        large
      - Runs of ones measure n·UI + delta and runs of zeros n·UI - delta, so
@@ -62,8 +62,8 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        the comparator's alpha (design notes, "Width spread 120 ps at
        ss_1v08_85").
      - rx prints delay_rise_ps, delay_fall_ps, pulse_pos_mv, pulse_neg_mv.
-       the clean-clone ``.ci/run`` of this issue: width spread 37, 57, 87, 38 ps at the four corners (delta
-       1 to 12 ps); the issue's 70 ps target is missed at ss_1v08_85
+       the corner closure's run: width spread 37, 57, 87, 38 ps at the four corners (delta
+       1 to 12 ps); the corner closure's 70 ps target is missed at ss_1v08_85
        (``margin_width_spread``).
    * - R3 The injector could not reach the trip codes
      - 15 fF a side ramped 1.2 V in 1 ns into PA1's 690 ohm load gives 12 mV
@@ -74,7 +74,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
      - Array sized by charge, behind a PMOS series switch a side opened by
        ``test_en``; the LSB sized on the real receiver, again after PA1's gain
        change (design notes, "LSB 2.81 mV after PA1's gain change").
-     - injector_lsb, the clean-clone ``.ci/run`` of this issue: 2.97 mV at tt_27; selftest_hysteresis 0.09 LSB
+     - injector_lsb, the corner closure's run: 2.97 mV at tt_27; selftest_hysteresis 0.09 LSB
        (codes 6 / 6 against 33.3 mV).
    * - R4 Preamp gain-bandwidth against the capacitance on its output
      - PA2's input pair, drains, injector and wire put 105 to 195 fF on PA1's
@@ -86,7 +86,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        degeneration lifts the pulse gain and leaves the DC gain (4 pF on PA1,
        0.7 pF on PA2 after the slow corners); rx prints the pulse at the
        comparator and each stage's arrival.
-     - the clean-clone ``.ci/run`` of this issue: preamp_bandwidth_pa2 5.82 GHz or more (met);
+     - the corner closure's run: preamp_bandwidth_pa2 5.82 GHz or more (met);
        preamp_bandwidth_pa1 2.90 GHz at ss_1v08_85 with the core extracted
        (3.51 on the schematic): missed, pending (``aitrx:spec:preamp_bandwidth_pa1``,
        ``aitrx_pa1:spec:bandwidth``). The chain's own pulse: 0 bit errors at every
@@ -101,7 +101,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        trial, checks that the reset took and repeats it (at most 4 times);
        the injector's return is 51 times slower than its trial ramp (design
        notes, "Return ratio").
-     - tb/ late-trip case (30 ns); selftest, the clean-clone ``.ci/run`` of this issue: codes 6 / 6, error
+     - tb/ late-trip case (30 ns); selftest, the corner closure's run: codes 6 / 6, error
        0.09 LSB; injector_return_step 1.91 mV at most.
    * - R6 Ramp read at the source, not at the receiver input
      - A ramp in series with Lrx reaches coilp - coiln through R_term /
@@ -150,8 +150,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        short transistor rx runs (8 + 40 bits) take about 2 minutes each and the
        PRBS-15 at four spacings in one run about 5. model_delay_agreement 0.03 to
        3.5%, model_prbs15 0 bits at the four corners.
-   * - Second review, case 1: the reset's return flips a comparator with a
-       3 mV hold margin
+   * - Reset return against a 3 mV hold margin
      - With trips near +3 and -27 mV (a 3 mV hold margin), a return step of
        more than 3 mV flips the comparator out of its reset state before the
        trial, and the search reads wrong codes.
@@ -159,9 +158,9 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
      - Injector return 51 times slower than the trial ramp; the controller
        waits 10 clocks.
      - tb/ case with trips +3 / -29 mV and a 40 times return reads 2 / 10.
-       Own rows, the clean-clone ``.ci/run`` of this issue: selftest_hold3 0.09 LSB (codes 2 / 10);
+       Own rows, the corner closure's run: selftest_hold3 0.09 LSB (codes 2 / 10);
        injector_return_step 1.43 to 1.91 mV.
-   * - Second review, case 2: the transistors never see the 25 um pulse
+   * - The transistors never see the 25 um pulse
      - Only the model runs at 25 um, so the largest pulse (overdrive and
        ringing) never reaches the transistors.
      - medium
@@ -169,9 +168,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        prbs_errors_25um at every corner. The model's delay at 25 um, fitted at
        50 um and not refitted, against a short transistor rx at 25 um: own row
        model_delay_agreement_25um (at most 15%).
-     - prbs_errors_25um, the clean-clone ``.ci/run`` of the issue "Corners and mismatch
-       closed, then PA1, PA2 and the comparator drawn and extracted": 0 bits at the
-       four corners. model_delay_agreement_25um in the whole sign-off at commit
+     - prbs_errors_25um, the corner closure's run: 0 bits at the four corners. model_delay_agreement_25um in the whole sign-off at commit
        0dbcc12: 0.8 to 10.2% (10.2% at ss_1v08_85).
    * - F1 rxd never moves at the slow corners
      - At ss_1v08_m20 and ss_1v08_85 the comparator's low output sits at
@@ -197,7 +194,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        rx (which prints arrival_pa2_ps and arrival_cmp_ps) and, while designing,
        on PA2's output recorded in an rx run (design notes, "Corners and
        mismatch").
-     - rx, the clean-clone ``.ci/run`` of this issue: the comparator crosses 174, 187, 255 and 138 ps after the
+     - rx, the corner closure's run: the comparator crosses 174, 187, 255 and 138 ps after the
        coil pulse's peak at the four corners.
    * - F3 Little margin in delay and width spread
      - Delay 407 ps and width spread 94 ps at tt_27 (rx tt_27) leave 10% and
@@ -207,15 +204,15 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
      - medium
      - Stage budget (preamps 100 ps, comparator 120 ps, buffer 60 ps at tt;
        400 ps at the slowest corner); rx prints each stage's arrival.
-     - rx, the clean-clone ``.ci/run`` of this issue: delay 282 ps at tt_27 (target 300, met) and 425 ps at
+     - rx, the corner closure's run: delay 282 ps at tt_27 (target 300, met) and 425 ps at
        ss_1v08_85 (target 400: missed, ``margin_delay``; 358 ps on the
        schematic); width spread 37 and 87 ps. At tt_27 the comparator crosses
        174 ps after the coil's peak and the buffer takes 108 ps more.
    * - F4 The trip follows the comparator's input common mode
      - 10.3 mV of hysteresis at ss_1v08_85 with res bcs (window 24 to 50 mV).
      - high
-     - As this issue's item 3 below.
-     - As item 3.
+     - As "Trip against common mode" below.
+     - As that row.
    * - F5 CI ran one configuration of two
      - CI ran ``signoff/aitrx.toml`` only, while ``signoff/aitrx_r1.toml`` also
        sat in ``signoff/``.
@@ -224,18 +221,17 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        ``signoff/`` but the ``*.limits.toml``, and ``.ci/run`` fails unless
        each one's verdict is SIGNOFF PASS or SIGNOFF OPEN (a missing verdict
        fails). Design-time configurations live in ``design/``.
-     - the clean-clone ``.ci/run`` of this issue: four configurations (the receiver and three drawn blocks),
+     - the corner closure's run: four configurations (the receiver and three drawn blocks),
        each with its verdict.
    * - F6 The specification's check rows were not locked
      - Typical main function, model agreement, logic bench, flow slack and
        violations were not in the lock.
      - medium
      - Locked now (the lock copied again; the own rows prbs_errors_typical and
-       selftest_bench removed). Built in the issue "Verilog-A model, the
-       controller's reset test and OpenROAD flow, and the datasheet": the model
-       bench (model_delay_agreement), the reset test (logic_bench) and the flow
-       bench (flow_violations, flow_slack_slow, flow_slack_fast).
-     - The lock check of the clean-clone ``.ci/run`` of this issue; prbs_errors_typical 0 bits and logic_bench
+       selftest_bench removed). Built since: the model bench
+       (model_delay_agreement), the reset test (logic_bench) and the flow bench
+       (flow_violations, flow_slack_slow, flow_slack_fast).
+     - The lock check of the corner closure's run; prbs_errors_typical 0 bits and logic_bench
        0 failed there. In the whole sign-off at commit 0dbcc12: model_delay_agreement
        0.03 to 3.5%; logic_bench 0 of 15 cases failed; flow_violations 0,
        flow_slack_slow 0.246 ns, flow_slack_fast 0.075 ns.
@@ -243,7 +239,7 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
      - Two circuit faults, one layout fault and one logic fault were asked and
        not listed as pending.
      - medium
-     - Built: ``tests/faults/comp_alpha_one.patch`` (the comparator's cross-coupled
+     - Built: ``tests/cases/faults/comp_alpha_one.patch`` (the comparator's cross-coupled
        devices as wide as its diodes) and ``pa1_load_short.patch`` (PA1's loads a
        third as long), each in netlist and layout script, against the hysteresis
        row; ``pa1_cc_cross.patch`` (a crossed gate in PA1's common-centroid pair)
@@ -251,29 +247,30 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        binary search keeps the wrong half: r takes the trial code when the trial
        flipped, not when it did not) against logic_bench. The model's:
        ``comp_alpha_one.patch`` again, through the model bench's fit, against
-       model_prbs15 (``model_comp_alpha_one``).
-     - The faults check of the clean-clone ``.ci/run`` of this issue: all three caught.
-       The faults check of the clean-clone ``.ci/run`` at commit 66bc68a: pa1_load_short,
+       model_prbs15 (``model_comp_alpha_one``); since D10 against the model's own
+       hysteresis, model_hysteresis, which the fit decides.
+     - The faults check of the corner closure's run: all three caught.
+       The faults check of the model's run: pa1_load_short,
        selftest_wrong_half (logic_bench 14 of 15 cases failed; only the power-up reset
        case, which runs no search, passes) and model_comp_alpha_one (model_prbs15
        114688 to 122876 bits) caught; comp_alpha_one's build failed, as two faults'
        layout builds raced on the kit's PCell temp file (design notes, "Model"). After
        the fix, ``signoff run signoff/aitrx.toml --only faults`` on a clean clone at
        commit f7f02e2: the three layout builds ran clean, and comp_alpha_one (hysteresis
-       0.07 to 0.26 mV), pa1_load_short and selftest_wrong_half were caught;
-       model_comp_alpha_one is in the issue note. pa1_cc_cross caught in that ``.ci/run``'s
-       ``signoff run signoff/aitrx_pa1.toml``.
-   * - Slow-corner no-flip (this issue, item 1)
+       0.07 to 0.26 mV), pa1_load_short and selftest_wrong_half were caught.
+       pa1_cc_cross caught in the model's run's ``signoff run
+       signoff/aitrx_pa1.toml``. The budgeted run: @F7@.
+   * - Slow corners do not flip (the corner closure)
      - As F1: at ss_1v08_m20 and ss_1v08_85 the comparator does not flip on
        the chain's pulse: 64 bit errors at 1 and 2 Gb/s, and at 25 um at
        ss_1v08_85; delay and width spread not measured.
      - high
      - As F1 (design notes, "Slow corners do not flip: the cause", "Slow
        corners: the fix").
-     - the clean-clone ``.ci/run`` of this issue, core extracted: prbs_errors, prbs_errors_25um and
+     - the corner closure's run, core extracted: prbs_errors, prbs_errors_25um and
        prbs_errors_2g 0 bits at the four corners; delay 425 ps and width spread
        87 ps at worst (ss_1v08_85).
-   * - Trip against common mode (this issue, item 3)
+   * - Trip against common mode (the corner closure)
      - As F4 and R1's cross case: the comparator's trips follow its input
        common mode, which PA2's rppd load sets; 10.3 mV of hysteresis at
        ss_1v08_85 with res bcs.
@@ -286,15 +283,14 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        109, 120 / 114 / 111, 109 / 117 / 80, 136 / 140 / 126 mV at tt_27,
        ss_1v08_m20, ss_1v08_85, ff_1v32_m20 (``signoff sim signoff/aitrx.toml
        comp_hyst --corner ...``); the crossings' hyst 27.9 to 35.8 mV.
-   * - CI skipping a configuration (this issue, item 6)
+   * - CI skipping a configuration (the corner closure)
      - As F5: the R1 cross-case configuration was never run by CI, so its
        missed case could not fail it.
      - medium
      - As F5. The crossings now pass and stay a design-time configuration
        (``design/aitrx_cross.toml``), run once and recorded; none is kept as a row.
      - As F5.
-   * - Controller reset test (the issue "Verilog-A model, the controller's reset
-       test and OpenROAD flow, and the datasheet")
+   * - Controller reset test
      - Every case of the controller's bench started from a reset with known
        inputs, and no case looked for unknown outputs: a register left out of the
        asynchronous reset, a reset that waits for a clock, or an output fed from
@@ -311,7 +307,138 @@ cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
        bench run by ``make -s -C tb``: code_fall out of the reset, 4 reset cases
        miss; the reset made synchronous, 2; inj_fire out of the reset, 3; inj_pol
        taken from the synchroniser while idle, 1 (rxd at X while idle).
+   * - D1 The model's delay agreed by construction
+     - The latch's tl and the buffer's tb were bisected until the model reproduced
+       the transistors' delays on the lead-in of the same 50 um rx run on which
+       model_delay_agreement was then judged (0.1 to 3.5%); the one case not
+       fitted, 25 um, read 10.3% at ss_1v08_85.
+     - high
+     - tl and tb come from a block run of the transistor comparator and buffer
+       (``benches/model_latch.sp``): the fitted front end, less PA2's output pole,
+       drives them through two rppd of PA2's load, at the chain's 50 and 25 um
+       amplitudes at the comparator's input; the model comparator alone is
+       bisected to their mean delays. The rx runs that judge the model (8 lead-in
+       and 24 judged bits) are not used by the fit (design notes, "Figures that
+       hold up").
+     - The budgeted run: model_delay_agreement @D1_50@ %,
+       model_delay_agreement_25um @D1_25@ % at tt_27, ss_1v08_m20, ss_1v08_85,
+       ff_1v32_m20.
+   * - D2 Offset read on the extracted netlist
+     - Magic extracts each finger of PA1's pair as its own device, and the kit
+       draws its area-free dl and dw mismatch once an instance, so the extracted
+       offset reads low: 2.16 mV signed off against 2.43 mV on the schematic.
+     - high
+     - ``signoff/aitrx_schematic.toml`` (the cells with no layout keys) includes
+       the locked ``signoff/aitrx_schematic.limits.toml`` with the offset row, 50
+       samples at tt_27; the receiver's extracted offset row stays beside it.
+     - The budgeted run: offset_sigma @D2_SCH@ mV on the schematic
+       (``aitrx_schematic``), @D2_EXT@ mV extracted (``aitrx``).
+   * - D3 A glitch between two sample points was no error
+     - rx sampled rxd once a bit and took each edge's first crossing, so a runt or
+       a double toggle between samples read as 0 errors.
+     - high
+     - ``aitrx.measure.bit_errors`` also counts rxd's crossings between each
+       sample point and the one before, beyond the one that a change of the
+       sampled level needs; each extra crossing is a bit error. rx prints
+       sampled_errors and extra_crossings beside bit_errors; the PRBS-15 count is
+       the same function.
+     - ``tests/test_measure.py``: a runt between two samples counts 2, a double
+       toggle at an edge 2, a runt that stays short of mid-supply 0;
+       ``tests/test_model.py``: a runt in a PRBS-15 counts 2. The budgeted run:
+       extra_crossings @D3@ in every rx run.
+   * - D4 Hold margin not run where the hysteresis is smallest
+     - hold_margin ran at tt_27 and ss_1v08_85, but the smallest hysteresis is at
+       ss_1v08_m20 (28.7 against 34.4 mV).
+     - medium
+     - The row runs at tt_27, ss_1v08_m20 and ss_1v08_85, 50 samples each.
+     - The budgeted run: hold_margin @D4@ mV at the least sample.
+   * - D5 The drawn differential wiring is not symmetric
+     - Latch outputs 11.9 against 10.2 fF, PA1 outputs 6.3 against 5.0 fF, PA1's
+       outp 1.07 fF to its tail against 0.12 fF, each boost cap's bottom plate on
+       one side, PA2's and the comparator's pairs A B A B.
+     - medium
+     - open: answered when the whole receiver is drawn
+       (``layout_pn_symmetry``).
+     - None yet.
+   * - D6 Currents through narrow stubs and single vias
+     - PA2's 0.46 mA through one 0.16 um Metal1 stub (2.9 mA/um against the
+       kit's 1 mA/um) and single vias.
+     - medium
+     - open: answered when the whole receiver is drawn
+       (``layout_current_density``).
+     - None yet.
+   * - D7 Devices far from a substrate tap
+     - 35.5 um2 of PA1's pair row lies more than 20 um from a ptap (the kit's
+       rule LU.b).
+     - medium
+     - open: answered when the whole receiver is drawn
+       (``layout_substrate_taps``).
+     - None yet.
+   * - D8 Resistor rows without dummies
+     - PA1's rows read rl1 rl2 rs1 rs2 with one open edge each on rl1 and rs2;
+       1% of load mismatch is about 1.1 mV at the input.
+     - medium
+     - open: answered when the whole receiver is drawn
+       (``layout_resistor_dummies``).
+     - None yet.
+   * - D9 Block decks without the top's wire loads
+     - preamp_ac and pa1_ac left out the 11 fF a side of PA1-to-PA2 wiring that
+       the top carries; with it PA1's bandwidth at ss_1v08_85 falls.
+     - medium
+     - preamp_ac and pa1_ac carry 11 fF a side on PA1's outputs, preamp_ac and
+       pa2_ac 9 fF a side on PA2's, as ``cells/aitrx_rx.spice`` does.
+     - The budgeted run at ss_1v08_85: preamp_bandwidth_pa1 @D9_PRE@ GHz (3.52
+       before), aitrx_pa1's bandwidth @D9_PA1@ GHz (3.31 before), aitrx_pa2's
+       @D9_PA2@ GHz (4.51 before).
+   * - D10 CI past its time
+     - 45 minutes on 8 cores against an aim of 30, about 172 CPU-minutes; the
+       model fault alone 46 CPU-minutes.
+     - low
+     - Each bench's CPU time measured (design notes, "Sign-off cost"); the model
+       bench's transistor comparisons at 8 + 24 bits, its PRBS-15 on a Tx model
+       fitted in the same bench; its fault aimed at the model's own hysteresis
+       (model_hysteresis), which a model outside the specification's window stops
+       the bench at; mc on a ramp of the hyst slope over +-50 mV.
+     - The budgeted run: @D10@.
+   * - D11 Project files named issues and a review's sessions
+     - README's status, the pending list and this table referred to issues by
+       title.
+     - low
+     - Things are named by the design (the corner closure, the drawn core, design
+       targets); the planted faults moved to ``tests/cases/faults/``.
+     - ``git grep -i issue`` finds no project file that names one.
+   * - P1 The CPU budget was past CI's time on 2 cores
+     - The first budget came to about 258 CPU-minutes with the model bench at its
+       measured 9.6 to 11.1 a corner rerun by its fault: 129 minutes on 2 cores.
+     - low
+     - As D10; 220 CPU-minutes in all.
+     - As D10.
+   * - P2 The named energy candidates were too small
+     - The comparator's tails and vcm give 0.15 to 0.24 mA within the delay
+       margin at ss_1v08_85, against the 0.40 mA that 1 pJ/bit needs.
+     - medium
+     - open: the buffer's static first stage and PA2 come first
+       (``speed_energy_candidates``).
+     - None yet.
+   * - P3 Wake-up judged by bit errors alone
+     - A front end at 90% of its gain 100 ns after wake-up gives about 465 ps of
+       delay and still 0 errors.
+     - medium
+     - open: with the power-down mode (``powerdown_wakeup_latency``).
+     - None yet.
+   * - P4 en falling during a self-test
+     - rxd held low reads as "not flipped": a true code 10 reports a valid-looking
+       17.
+     - medium
+     - open: with the power-down mode (``powerdown_selftest_en``).
+     - None yet.
+   * - P5 The power-down bench gated its own bias source
+     - The supply row read zero by construction, and an rxd high when en falls
+       fails "below 10% throughout".
+     - medium
+     - open: with the power-down mode (``powerdown_bias_path``).
+     - None yet.
 
 Not reached by any review and not yet checked here: noise, supply rejection, the
-start-up of the vbn filter, mismatch at corners other than tt_27 and ss_1v08_85, and
-the core's own top level (the wiring between blocks stays an estimate).
+start-up of the vbn filter, mismatch at ff_1v32_m20, and the core's own top level (the
+wiring between blocks stays an estimate).

@@ -249,7 +249,7 @@ def plot_model(runs, out, rev):
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6.5, ncol=2)
     ax.set_title("Delay against spacing: the Verilog-A model and the transistors", fontsize=10)
-    caption(fig, f"model bench, {RUN} at {', '.join(MODEL_CORNERS)}; 48 PRBS-7 bits; "
+    caption(fig, f"model bench, {RUN} at {', '.join(MODEL_CORNERS)}; 32 PRBS-7 bits (8 lead-in); "
                  f"commit {rev}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     save(fig, os.path.join(out, "model_delay.png"))

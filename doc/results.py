@@ -2,8 +2,8 @@
 
     python3 doc/results.py --run "TEXT" [--runs build/signoff] FILE...
 
-Reads each configuration's spec/values.csv under --runs (aitrx, aitrx_pa1, aitrx_pa2,
-aitrx_comp) and the rows of signoff/*.toml, and writes the table between the lines
+Reads each configuration's spec/values.csv under --runs (aitrx, aitrx_schematic,
+aitrx_pa1, aitrx_pa2, aitrx_comp) and the rows of signoff/*.toml, and writes the table between the lines
 "<!-- results: begin -->" and "<!-- results: end -->" of each FILE. Every row at every
 corner, the worst value of a corner where a row has several (mismatch samples, 'at'
 points), and the netlist it ran on. Between "<!-- model: begin -->" and
@@ -19,18 +19,23 @@ import sys
 import tomllib
 
 CORNERS = ("tt_27", "ss_1v08_m20", "ss_1v08_85", "ff_1v32_m20")
-CONFIGS = ("aitrx", "aitrx_pa1", "aitrx_pa2", "aitrx_comp")
+CONFIGS = ("aitrx", "aitrx_schematic", "aitrx_pa1", "aitrx_pa2", "aitrx_comp")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 MBEGIN, MEND = "<!-- model: begin -->", "<!-- model: end -->"
 # the model table: (label, figure, scale, format)
 MODEL_FIGURES = (
-    ("trips at the input, mV", ("trip_hi_mv", "trip_lo_mv"), 1, "{:+.1f} / {:+.1f}"),
+    ("trips at the input, transistors, mV", ("trip_hi_tr_mv", "trip_lo_tr_mv"), 1, "{:+.1f} / {:+.1f}"),
+    ("trips at the input, model, mV", ("trip_hi_mv", "trip_lo_mv"), 1, "{:+.1f} / {:+.1f}"),
+    ("hysteresis of the model, mV", ("hysteresis_mv",), 1, "{:.1f}"),
     ("a1, a2", ("fit_a1", "fit_a2"), 1, "{:.2f}, {:.2f}"),
     ("PA1 boost zero / pole, MHz", ("fit_fz1", "fit_fb1"), 1e-6, "{:.0f} / {:.0f}"),
     ("PA1 poles, GHz", ("fit_fp1", "fit_fq1"), 1e-9, "{:.2f}, {:.1f}"),
     ("PA2 boost zero / pole, MHz", ("fit_fz2", "fit_fb2"), 1e-6, "{:.0f} / {:.0f}"),
     ("fit error PA1 / PA2, % rms", ("fit_err_pa1_pct", "fit_err_pa2_pct"), 1, "{:.1f} / {:.1f}"),
+    ("block run: input peak to comparator / rxd, ps", ("cmp_delay_block_ps", "rxd_delay_block_ps"), 1,
+     "{:.0f} / {:.0f}"),
     ("latch tl / buffer tb, ps", ("tl_ps", "tb_ps"), 1, "{:.0f} / {:.0f}"),
+    ("Tx model's error, % of the drive's peak", ("tx_fit_err_pct",), 1, "{:.1f}"),
     ("delay at 50 um, model / transistors, ps", ("delay_model_ps_50um", "delay_tr_ps_50um"), 1, "{:.0f} / {:.0f}"),
     ("delay_error_pct", ("delay_error_pct",), 1, "{:.1f}"),
     ("delay at 25 um, model / transistors, ps", ("delay_model_ps_25um", "delay_tr_ps_25um"), 1, "{:.0f} / {:.0f}"),
@@ -117,7 +122,9 @@ def table(runs):
                     cells.append("")
             bench = row["figure"].split(".")[0]
             net = NETLIST.get(row["figure"], NETLIST.get(bench, NETLIST_DEFAULT))
-            if conf != "aitrx":
+            if conf == "aitrx_schematic":
+                net = "schematic"
+            elif conf != "aitrx":
                 net = f"{conf}, extracted"
             status = "not measured" if not got else "met" if ok else "missed"
             if row.get("stretch"):

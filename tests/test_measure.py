@@ -82,6 +82,50 @@ def test_prbs_with_three_flipped_bits_counts_three():
     assert fig["bit_errors"] == 3
 
 
+def add_pulse(t, rxd, t_from, t_to, level):
+    out = rxd.copy()
+    out[(t >= t_from) & (t < t_to)] = level
+    return out
+
+
+def steady_bit(bits):
+    """A judged bit that repeats the bit before it: no data edge ends there."""
+    return next(k for k in range(prbs.LEAD_IN + 5, len(bits)) if bits[k] == bits[k - 1])
+
+
+def test_a_runt_between_two_sample_points_counts():
+    # 80 ps of the wrong level where no edge is due: both samples around it are right
+    t, vin, rxd, bits = synthetic_rx()
+    k = steady_bit(bits)
+    tc = T0 + k * UI + 350e-12
+    runt = add_pulse(t, rxd, tc - 40e-12, tc + 40e-12, VDD * (1 - bits[k]))
+    fig = measure.rx_figures(t, vin, runt, bits, T0, UI, VDD)
+    assert fig["sampled_errors"] == 0
+    assert fig["extra_crossings"] == 2
+    assert fig["bit_errors"] == 2
+
+
+def test_a_double_toggle_at_an_edge_counts():
+    # the output crosses, falls back and crosses again within one bit: two extra crossings
+    t, vin, rxd, bits = synthetic_rx()
+    k = next(k for k, _, d in measure.data_edges(bits, T0, UI) if k >= prbs.LEAD_IN + 5 and d > 0)
+    tc = T0 + k * UI + 350e-12
+    toggled = add_pulse(t, rxd, tc + 50e-12, tc + 120e-12, 0.0)
+    fig = measure.rx_figures(t, vin, toggled, bits, T0, UI, VDD)
+    assert fig["sampled_errors"] == 0
+    assert fig["bit_errors"] == 2
+
+
+def test_a_runt_that_stays_under_mid_supply_is_no_error():
+    t, vin, rxd, bits = synthetic_rx()
+    k = steady_bit(bits)
+    tc = T0 + k * UI + 350e-12
+    level = VDD * bits[k] + (0.4 * VDD if bits[k] == 0 else -0.4 * VDD)
+    fig = measure.rx_figures(t, vin, add_pulse(t, rxd, tc - 40e-12, tc + 40e-12, level),
+                             bits, T0, UI, VDD)
+    assert fig["bit_errors"] == 0
+
+
 def test_flipped_bits_refuse_delay_where_a_crossing_is_missing():
     # flipping the first bit of a run moves that edge's output crossing one bit later
     bits = prbs.bench_bits()

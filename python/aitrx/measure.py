@@ -173,12 +173,21 @@ def latency(ct, cd, edges, ui, lead):
 
 def bit_errors(t, rxd, bits, t0, ui, th, lat, first, last):
     """rxd at the centres of bits first to last - 1, delayed by the latency, against
-    the bits: (errors, bits compared); bits past the run's end are not compared."""
-    k = np.arange(first, last)
+    the bits; and rxd's crossings of th between each sample point and the one before,
+    beyond the one crossing that a change of the sampled level needs. Such an extra
+    crossing (a runt between two samples, a double toggle at an edge) counts as a bit
+    error too. Returns (sampled errors, extra crossings, bits compared); bits past the
+    run's end are not compared."""
+    k = np.arange(first - 1, last)
     ts = t0 + (k + 0.5) * ui + lat
     k, ts = k[ts <= t[-1]], ts[ts <= t[-1]]
     got = (np.interp(ts, t, rxd) > th).astype(int)
-    return int(np.sum(got != np.asarray(bits)[k])), len(k)
+    judged = k >= first
+    sampled = int(np.sum(got[judged] != np.asarray(bits)[k[judged]]))
+    ct, _ = crossings(t, rxd, th)
+    n = np.searchsorted(ct, ts[1:], "right") - np.searchsorted(ct, ts[:-1], "right")
+    extra = int(np.sum(np.maximum(0, n - np.abs(np.diff(got)))))
+    return sampled, extra, int(np.sum(judged))
 
 
 def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JUDGED,
@@ -192,10 +201,11 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     ct, cd = crossings(t, rxd, th)
     edges = data_edges(bits, t0, ui)
     lat, notes = latency(ct, cd, edges, ui, lead)
-    errors, compared = bit_errors(t, rxd, bits, t0, ui, th, lat, lead, lead + judged)
+    sampled, extra, compared = bit_errors(t, rxd, bits, t0, ui, th, lat, lead, lead + judged)
     if compared < judged:
         raise MeasureError(f"only {compared} of {judged} bits could be compared")
-    fig = {"bit_errors": errors, "latency_ps": lat * 1e12}
+    fig = {"bit_errors": sampled + extra, "sampled_errors": sampled, "extra_crossings": extra,
+           "latency_ps": lat * 1e12}
     # supply over the judged bits
     t_a, t_b = t0 + lead * ui, t0 + (lead + judged) * ui
     if ivdd is not None:

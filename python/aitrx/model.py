@@ -2,25 +2,32 @@
 
     python3 -m aitrx.model      a command bench of signoff (SIGNOFF_DIR, SIGNOFF_HEADER,
                                 SIGNOFF_NETLIST and SIGNOFF_CORNER set), from the project root
+    python3 -m aitrx.model fit  steps 1 to 3 alone: the fit and the model's own hysteresis
+                                (the bench model_fit, which the model's planted fault aims at)
 
-Each step is an ngspice run in SIGNOFF_DIR on the corner's header and cells:
+Each step is an ngspice run in SIGNOFF_DIR on the corner's header and cells.
+The fit:
   1. model_ac: the receiver's AC -> each preamplifier's gain, boost zero and pole,
      two poles and right-half-plane zero; its DC sweep -> each one's output limit;
      the input admittance -> rin, cin; the common modes.
-  2. hyst, ramps of 500 ns: the trip points at the input; times a1 a2, at the
-     comparator's input.
-  3. rx, 8 + 40 bits at 50 um: the transistors' delay, k60, PA2's output.
-  4. the latch's tl and the buffer's tb: the model comparator on PA2's output of
-     step 3 over the lead-in's two edges, bisected to the transistors' delays there
-     from PA2's peak: tl to the comparator's output crossing zero, then tb to rxd at
-     vdd/2.
-  5. rx, 8 + 40 bits at 25 um, on the transistors.
-  6. the rx bench itself with the model in place of the transistors (k60 found as
-     the bench finds it: the same 60 mV pulse), on the bits of 3 at 50, 42, 31.5
-     and 25 um: the model's delay; its error against 3 (delay_error_pct) and 5
-     (delay_error_25um_pct, no refit).
-  7. model_prbs15: the model on a 2^15-1 PRBS at the four spacings in one run, with
-     the k60 that the rx bench's probe found on it: bit errors.
+  2. hyst.sp, the hysteresis row's deck: the trip points at the input; times a1 a2, at
+     the comparator's input.
+  3. hyst.sp on the model: the model's own trips and hysteresis (hysteresis_mv). A model
+     whose hysteresis lies outside the specification's window is judged no further: the
+     bench prints the fit and says so, and the rows below read as not measured.
+  4. model_latch: the transistor comparator and buffer on the fitted front end's pulses
+     through PA2's load rppd, at the chain's 50 and 25 um amplitudes at the comparator's
+     input; the model comparator alone
+     (model_cmp) on the same inputs, tl bisected to the transistors' mean delay from the
+     input's peak to the comparator's output crossing zero, then tb to rxd at vdd/2.
+  5. model_tx: the transistor Tx on a short pattern; the Tx model (tx_model.inc) fitted
+     to its coil drive, least squares (model_txfit at each step).
+The judgement, on cases that the fit did not see:
+  6. rx, 8 + 24 bits at 50 and 25 um, on the transistors, and at the four spacings with the
+     model in place of their aitrx_rx (k found by the bench's own probe: the same pulse):
+     the delay error at 50 um (delay_error_pct) and at 25 um (delay_error_25um_pct).
+  7. model_prbs15: the model on a 2^15-1 PRBS at the four spacings in one run, driven by the
+     Tx model, with the k60 that the rx bench's probe found on the model: bit errors.
 Figures are printed as "name = value". A failed run, fit or trip measurement exits 1;
 a delay that aitrx.measure refuses (a pulse with no output crossing) is left out,
 with a note, so that its row reads as not measured.
@@ -29,17 +36,22 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from . import measure, prbs
 
-SPACINGS = (25, 31.5, 42, 50)
-SHORT_JUDGED = 40                 # judged bits of the short rx runs (R10: cost)
-HYST_TRAMP = "500n"               # 0.32 mV/ns: under 0.2 mV of trip error at 0.5 ns
+SPACINGS = (25, 31.5, 42, 50)             # the PRBS-15's
+SHORT_JUDGED = 24                         # judged bits of the short rx runs (R10: cost)
+LATCH_BITS = prbs.bench_bits()[:prbs.LEAD_IN] + [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
 PRBS15_OPTIONS = ".option reltol=1e-3"   # bit errors only: halves the run (R10)
+CMP_GRID = 5e-12                          # model_cmp's input PWL: model_latch's largest step
 TL_RANGE = (10e-12, 2e-9)         # bisection bounds of tl and tb: nothing here is faster than 10 ps
+LIMITS = "signoff/aitrx.limits.toml"      # the hysteresis window, from the specification's row
+
+RUN_TIMEOUT = 900                         # s, one ngspice run; the PRBS-15 takes about 150
 
 OSDI_KIT = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -68,10 +80,11 @@ class Runner:
                 f.write(f"osdi {kit}/{m}.osdi\n")
             f.write("osdi aitrx_rx.osdi\n")
 
-    def run(self, name, body, after=(), cells=True, subst=(), last=()):
+    def run(self, name, body, after=(), cells=True, subst=(), last=(), header=True):
         """Write run_NAME.sp (title, cells, body less its title line, AFTER lines,
         header, LAST lines) and run it; return the log. body: a deck path under the
-        root; subst: (old, new) pairs applied to its text first."""
+        root; subst: (old, new) pairs applied to its text first. A deck with no kit
+        device may go without the header's model libraries (header=False)."""
         with open(os.path.join(self.root, body)) as f:
             lines = f.read().splitlines()[1:]
         text = "\n".join(l for l in lines if l.strip().lower() != ".end")
@@ -83,12 +96,16 @@ class Runner:
         deck = [f"* model bench, step {name}: {body} at {os.environ.get('SIGNOFF_CORNER', '?')}"]
         if cells:
             deck.append(f".include {self.netlist}")
-        deck += [text, *after, f".include {self.header}", *last, ".end", ""]
+        head = [f".include {self.header}"] if header else self.corner_lines()
+        deck += [text, *after, *head, *last, ".end", ""]
         path = os.path.join(self.dir, f"run_{name}.sp")
         with open(path, "w") as f:
             f.write("\n".join(deck))
-        r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=self.dir,
-                           capture_output=True, text=True)
+        try:
+            r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=self.dir,
+                               capture_output=True, text=True, timeout=RUN_TIMEOUT)
+        except subprocess.TimeoutExpired as e:
+            raise BenchError(f"ngspice ran past {RUN_TIMEOUT} s in step {name}") from e
         log = r.stdout + r.stderr
         with open(os.path.join(self.dir, f"run_{name}.log"), "w") as f:
             f.write(log)
@@ -97,6 +114,14 @@ class Runner:
             raise BenchError(f"ngspice failed in step {name} (run_{name}.log):\n"
                              + "\n".join(log.splitlines()[-15:]))
         return log
+
+    def corner_lines(self):
+        """The header's .param, .temp and .option lines, without its model libraries."""
+        with open(self.header) as f:
+            lines = [l.strip() for l in f if re.match(r"\.(param|temp|option)\b", l.strip(), re.I)]
+        if not any(re.match(r"\.param\s+vdd_tx\b", l) for l in lines):
+            raise BenchError(f"{self.header} sets no vdd_tx")
+        return lines
 
     def path(self, name):
         return os.path.join(self.dir, name)
@@ -171,12 +196,14 @@ def fit_ac(runner):
     return fe, cmp_op, {"fit_err_pa1_pct": 100 * e1, "fit_err_pa2_pct": 100 * e2}
 
 
-# ---------------------------------------------------------------- steps 2, 3, 5: transistors
+# ---------------------------------------------------------------- transistors
 
-def trips(runner):
-    runner.run("hyst", "benches/hyst.sp", [f".param tramp = {HYST_TRAMP}"])
+def trips(runner, body, tag, subst=(), cells=True, after=()):
+    """Trip points from a ramp deck on the top it includes (the model's, through subst)."""
+    runner.run(tag, body, after, cells=cells, subst=subst)
     raw = measure.read_raw(runner.path("hyst.raw"))
     meta = measure.read_meta(runner.path("hyst.meta"))
+    os.replace(runner.path("hyst.raw"), runner.path(f"{tag}.raw"))
     vin = measure.signal(raw, "v(coilp)") - measure.signal(raw, "v(coiln)")
     return measure.hyst_figures(measure.signal(raw, "time"), vin, measure.signal(raw, "v(rxd)"),
                                 meta["vdd"])
@@ -186,22 +213,94 @@ def short_bits():
     return prbs.bench_bits()[:prbs.LEAD_IN + SHORT_JUDGED]
 
 
-def tr_rx(runner, spacing):
-    tag = f"rx_{spacing:g}um".replace(".", "p")
-    log = runner.run(tag, "benches/rx.sp", [f".param nbits = {prbs.LEAD_IN + SHORT_JUDGED}",
-                                            f".param spacing_um = {spacing:g}"])
+def rx_run(runner, tag, spacing, model=None, k60=None):
+    """The rx bench on the short pattern at one spacing: on the transistors, or with the
+    model (its two .model cards) in place of their aitrx_rx; with the bench's own k probe,
+    or with k60 given. Its figures and k60."""
+    after = [f".param nbits = {prbs.LEAD_IN + SHORT_JUDGED}", f".param spacing_um = {spacing:g}"]
+    if k60 is not None:
+        after.append(f".param k60_given = {k60:.6g}")
+    subst = ()
+    if model is not None:
+        after = [*model, *after]
+        subst = [("$ROOT/cells/aitrx_rx.spice", "$ROOT/model/aitrx_rx_model.spice")]
+    log = runner.run(tag, "benches/rx.sp", after, cells=model is None, subst=subst)
     raw = measure.read_raw(runner.path("rx.raw"))
     os.replace(runner.path("rx.raw"), runner.path(f"{tag}.raw"))
     meta = measure.read_meta(runner.path("rx.meta"))
     t = measure.signal(raw, "time")
     vin = measure.signal(raw, "v(coilp)") - measure.signal(raw, "v(coiln)")
-    vc = measure.signal(raw, "v(xdut.p2p)") - measure.signal(raw, "v(xdut.p2n)")
-    rxd = measure.signal(raw, "v(rxd)")
-    fig = measure.rx_figures(t, vin, rxd, short_bits(), meta["t0"], meta["ui"], meta["vdd"],
-                             judged=SHORT_JUDGED)
-    vco = measure.signal(raw, "v(xdut.cp)") - measure.signal(raw, "v(xdut.cn)")
-    fig["cmp_swing_v"] = float(np.max(np.abs(vco)))
-    return fig, echoed(log, "k60"), (t, vc, vco, rxd, meta)
+    fig = measure.rx_figures(t, vin, measure.signal(raw, "v(rxd)"), short_bits(), meta["t0"],
+                             meta["ui"], meta["vdd"], judged=SHORT_JUDGED)
+    return fig, echoed(log, "k60")
+
+
+# ---------------------------------------------------------------- the Tx model
+
+TX_BITS = [1, 1, 1, 0, 0, 1, 0, 1, 1, 0]         # runs of 1 to 3 bits, both edge signs
+TX_KEYS = ("isp", "isn", "vk", "cout", "t_rise", "t_fall", "d_rise", "d_fall")
+TX_START = (3.5e-3, 4.3e-3, 0.37, 39e-15, 17e-12, 24e-12, 28e-12, 31e-12)   # the tt_27 fit
+TX_LO = (0.5e-3, 0.5e-3, 0.02, 1e-15, 5e-12, 5e-12, -50e-12, -50e-12)
+TX_HI = (50e-3, 50e-3, 2.0, 1e-12, 300e-12, 300e-12, 150e-12, 150e-12)
+TX_UNITS = {"isp": ("ma", 1e-3), "isn": ("ma", 1e-3), "vk": ("v", 1), "cout": ("ff", 1e-15),
+            "t_rise": ("ps", 1e-12), "t_fall": ("ps", 1e-12), "d_rise": ("ps", 1e-12),
+            "d_fall": ("ps", 1e-12)}
+TX_LOG = 6                                        # the first six fitted in log, delays as they are
+
+
+def tx_drive(path):
+    """t and the coil's drive v(txo) - v(txl) from a wrdata file of model_tx or model_txfit."""
+    d = np.loadtxt(path, skiprows=1)
+    return d[:, 0], d[:, 1] - d[:, 2]
+
+
+def tx_cards(p):
+    p = dict(zip(TX_KEYS, p))
+    return [".model dsrc d_source(input_file=\"tx_bits.txt\")",
+            f".model dacb dac_bridge(out_low=0 out_high=1 t_rise={p['t_rise']:.6g} "
+            f"t_fall={p['t_fall']:.6g})",
+            f".param isp = {p['isp']:.6g} isn = {p['isn']:.6g} vk = {p['vk']:.6g} "
+            f"cout = {p['cout']:.6g}"]
+
+
+def write_tx_bits(runner, bits, p, about):
+    p = dict(zip(TX_KEYS, p))
+    with open(runner.path("tx_bits.txt"), "w") as f:
+        f.write(prbs.dsource_text(bits, about, p["d_rise"], p["d_fall"]))
+
+
+def fit_tx(runner):
+    """The Tx model's driver fitted to the transistor Tx on TX_BITS, least squares on the
+    coil's drive: (parameters, rms error over the drive's peak)."""
+    with open(runner.path("tx_bits.inc"), "w") as f:
+        f.write(prbs.pwl_include(TX_BITS, "the Tx model's fit pattern"))
+    runner.run("tx", "benches/model_tx.sp", cells=False)
+    t_ref, v_ref = tx_drive(runner.path("model_tx.txt"))
+    t_end = t_ref[-1]
+    grid = np.arange(prbs.T0_UI * 1e-9 - 0.2e-9, t_end, 2e-12)
+    ref = np.interp(grid, t_ref, v_ref)
+    peak = float(np.max(np.abs(ref)))
+
+    def unpack(x):
+        return np.concatenate([np.exp(x[:TX_LOG]), x[TX_LOG:]])
+
+    def residual(x):
+        p = unpack(x)
+        write_tx_bits(runner, TX_BITS, p, "the Tx model's fit pattern")
+        runner.run("txfit", "benches/model_txfit.sp", [*tx_cards(p), f".csparam tstopc = {t_end:.6e}"],
+                   cells=False, header=False)
+        t, v = tx_drive(runner.path("model_txfit.txt"))
+        return (np.interp(grid, t, v) - ref) / peak
+
+    x0 = np.concatenate([np.log(TX_START[:TX_LOG]), TX_START[TX_LOG:]])
+    lo = np.concatenate([np.log(TX_LO[:TX_LOG]), TX_LO[TX_LOG:]])
+    hi = np.concatenate([np.log(TX_HI[:TX_LOG]), TX_HI[TX_LOG:]])
+    scale = np.concatenate([np.ones(TX_LOG), np.full(len(TX_KEYS) - TX_LOG, 10e-12)])
+    r = least_squares(residual, x0, bounds=(lo, hi), x_scale=scale, diff_step=1e-3,
+                      ftol=1e-3, xtol=1e-3, max_nfev=200)
+    if r.status <= 0:
+        raise BenchError("the Tx model's fit did not converge")
+    return unpack(r.x), float(np.sqrt(np.mean(r.fun ** 2)))
 
 
 # ---------------------------------------------------------------- models and the latch fit
@@ -217,53 +316,77 @@ def first_after(ct, cd, d, t_from, t_to):
     return hit[0] if hit else None
 
 
-def lead_edges(t, vc, vco, rxd, meta, bits, notes):
-    """Lead-in edges (te, tp, d_cmp, d_rxd, sign): from PA2's output peak tp to the
-    comparator's output crossing zero and to rxd at vdd/2, each the first of the
-    edge's sign after the data edge te (before tp too, for a comparator that flips
-    early). An edge with no such crossings is left out, with a note; none at all is
-    an error."""
+def latch_block(runner, fe):
+    """The transistor comparator and buffer on the fitted front end's pulses through PA2's
+    load rppd (model_latch.sp), at the chain's 50 and 25 um amplitudes: the run's time, meta, and
+    for each chain the comparator's differential input and output and rxd. The front end
+    goes without PA2's output pole (the lower of fp2 and fq2), which the rppd and the
+    comparator's own input make there; PA2's drain capacitance is the part left out."""
+    with open(runner.path("latch_bits.inc"), "w") as f:
+        f.write(prbs.pwl_include(LATCH_BITS, "the latch fit's pattern"))
+    out_pole = min(("fp2", "fq2"), key=lambda k: fe[k])
+    runner.run("latch_block", "benches/model_latch.sp",
+               [model_cards(dict(fe, **{out_pole: STAGE_HI[3]}), {})[0]])
+    raw = measure.read_raw(runner.path("model_latch.raw"))
+    meta = measure.read_meta(runner.path("model_latch.meta"))
+    chains = []
+    for i in (1, 2):
+        vc = measure.signal(raw, f"v(i{i}p)") - measure.signal(raw, f"v(i{i}n)")
+        vco = measure.signal(raw, f"v(cp{i})") - measure.signal(raw, f"v(cn{i})")
+        chains.append((vc, vco, measure.signal(raw, f"v(rxd{i})")))
+    return measure.signal(raw, "time"), meta, chains
+
+
+def block_edges(t, chains, meta, notes):
+    """For each chain and data edge (chain, te, tp, d_cmp, d_rxd, sign): from the peak tp of
+    the comparator's input to its output crossing zero and to rxd at vdd/2, each the first of
+    the edge's sign after the data edge te (before tp too, for a comparator that flips early).
+    An edge with no such crossings is left out, with a note; none at all is an error."""
     ui, t0, vdd = meta["ui"], meta["t0"], meta["vdd"]
-    rt, rd = measure.crossings(t, rxd, vdd / 2)
-    ot, od = measure.crossings(t, vco, 0.0)
     out = []
-    for k, te, d in measure.data_edges(bits, t0, ui):
-        if k >= prbs.LEAD_IN:
-            break
-        m = (t >= te) & (t <= te + ui)
-        tp = t[m][int(np.argmax(d * vc[m]))]
-        tr = first_after(rt, rd, d, te, tp + 2 * ui)
-        to = first_after(ot, od, d, te, tp + 2 * ui)
-        if tr is not None and to is not None:
-            out.append((te, tp, to - tp, tr - tp, d))
-        else:
-            notes.append(f"lead-in edge of bit {k}: no comparator or rxd crossing of its "
-                         "sign on the transistors; the latch is fitted on the other edges")
+    for i, (vc, vco, rxd) in enumerate(chains):
+        rt, rd = measure.crossings(t, rxd, vdd / 2)
+        ot, od = measure.crossings(t, vco, 0.0)
+        for k, te, d in measure.data_edges(LATCH_BITS, t0, ui):
+            m = (t >= te) & (t <= te + ui)
+            tp = t[m][int(np.argmax(d * vc[m]))]
+            tr = first_after(rt, rd, d, te, tp + 2 * ui)
+            to = first_after(ot, od, d, te, tp + 2 * ui)
+            if tr is not None and to is not None:
+                out.append((i, te, tp, to - tp, tr - tp, d))
+            else:
+                notes.append(f"model_latch, chain {i + 1}, edge of bit {k}: no comparator or rxd "
+                             "crossing of its sign on the transistors; the latch is fitted on the rest")
     if not out:
-        raise BenchError("no lead-in edge crossed on the transistors: no latch fit")
+        raise BenchError("no edge crossed in model_latch: no latch fit")
     return out
 
 
-def cmp_delays(runner, cmp, vcm2, t, vc, tend, edges, vdd):
-    """The model comparator alone on PA2's differential output vc up to tend: the
-    mean delays (to q = 0, to rxd at vdd/2) over the edges, as lead_edges measures
-    them, or None if one is missed."""
-    m = t <= tend
-    pts = " ".join(f"{a:.6e} {b:.6e}" for a, b in zip(t[m], vc[m]))
+def cmp_delays(runner, cmp, vcm2, t, chains, edges, vdd):
+    """The model comparator alone on the comparator inputs that model_latch recorded: the
+    mean delays (to q = 0, to rxd at vdd/2) over the edges, as block_edges measures them,
+    or None if one is missed. The inputs are resampled on a 5 ps grid: on the recorded
+    time points, ngspice's transient stalled just short of a PWL corner (model_latch's
+    own steps are 5 ps at most, so the grid loses nothing)."""
+    grid = np.arange(0.0, t[-1], CMP_GRID)
+    pwl = [f"vd{i + 1} d{i + 1} 0 pwl(" + " ".join(f"{a:.4e} {b:.6e}" for a, b in
+                                                   zip(grid, np.interp(grid, t, vc))) + ")"
+           for i, (vc, _, _) in enumerate(chains)]
     runner.run("latch", "benches/model_cmp.sp", [
-        model_cards({}, cmp)[1],
-        f"vd dp 0 pwl({pts})",
-        f".param vcm2 = {vcm2:.6g}",
-        f".csparam tstopc = {tend:.6e}",
-    ])
+        model_cards({}, cmp)[1], *pwl, f".param vcm2 = {vcm2:.6g}", f".csparam tstopc = {grid[-1]:.6e}"],
+        cells=False, header=False)
     raw = measure.read_raw(runner.path("model_cmp.raw"))
     tt = measure.signal(raw, "time")
-    rt, rd = measure.crossings(tt, measure.signal(raw, "v(rxd)"), vdd / 2)
-    ot, od = measure.crossings(tt, measure.signal(raw, "v(cp)") - measure.signal(raw, "v(cn)"), 0.0)
+    cross = []
+    for i in (1, 2):
+        cross.append((measure.crossings(tt, measure.signal(raw, f"v(cp{i})")
+                                        - measure.signal(raw, f"v(cn{i})"), 0.0),
+                      measure.crossings(tt, measure.signal(raw, f"v(rxd{i})"), vdd / 2)))
     dq, dr = [], []
-    for te, tp, _, _, d in edges:
-        to = first_after(ot, od, d, te, tend)
-        tr = first_after(rt, rd, d, te, tend)
+    for i, te, tp, _, _, d in edges:
+        (ot, od), (rt, rd) = cross[i]
+        to = first_after(ot, od, d, te, tt[-1])
+        tr = first_after(rt, rd, d, te, tt[-1])
         if to is None or tr is None:
             return None
         dq.append(to - tp)
@@ -283,32 +406,20 @@ def bisect_log(lo, hi, too_slow, steps=10):
     return float(np.exp(0.5 * (a + b)))
 
 
-def fit_latch(runner, cmp, vcm2, wave, bits, notes):
-    """tl to the transistors' comparator delay (PA2's peak to cp - cn = 0), then tb to
-    their rxd delay (PA2's peak to rxd at vdd/2), both means over the lead-in edges."""
-    t, vc, vco, rxd, meta = wave
-    edges = lead_edges(t, vc, vco, rxd, meta, bits, notes)
-    want_q = float(np.mean([e[2] for e in edges]))
-    want_r = float(np.mean([e[3] for e in edges]))
-    tend = meta["t0"] + prbs.LEAD_IN * meta["ui"]
+def fit_latch(runner, cmp, vcm2, t, chains, edges, vdd):
+    """tl to the transistors' comparator delay (input peak to its output crossing zero),
+    then tb to their rxd delay (input peak to rxd at vdd/2), both means over every edge of
+    both amplitudes in model_latch."""
+    want_q = float(np.mean([e[3] for e in edges]))
+    want_r = float(np.mean([e[4] for e in edges]))
 
     def run(tl, tb):
-        return cmp_delays(runner, dict(cmp, tl=tl, tb=tb), vcm2, t, vc, tend, edges, meta["vdd"])
+        return cmp_delays(runner, dict(cmp, tl=tl, tb=tb), vcm2, t, chains, edges, vdd)
 
     tb0 = TL_RANGE[0]
     tl = bisect_log(*TL_RANGE, lambda x: (run(x, tb0) or (np.inf, np.inf))[0] > want_q)
     tb = bisect_log(*TL_RANGE, lambda x: (run(tl, x) or (np.inf, np.inf))[1] > want_r)
     return tl, tb, want_q, want_r
-
-
-def model_rx(runner, tag, fe, cmp, spacing, nbits):
-    """The rx bench itself with the model in place of the transistors' aitrx_rx."""
-    subst = [("$ROOT/cells/aitrx_rx.spice", "$ROOT/model/aitrx_rx_model.spice")]
-    after = [*model_cards(fe, cmp), f".param spacing_um = {spacing:g}", f".param nbits = {nbits}"]
-    log = runner.run(tag, "benches/rx.sp", after, cells=False, subst=subst)
-    raw = measure.read_raw(runner.path("rx.raw"))
-    os.replace(runner.path("rx.raw"), runner.path(f"{tag}.raw"))
-    return raw, measure.read_meta(runner.path("rx.meta")), log
 
 
 def prbs15(n):
@@ -328,11 +439,11 @@ def prbs15_errors(t, rxd, bits, t0, ui, vdd, notes):
                                      ui, prbs.LEAD_IN)
     notes += lat_notes
     n = len(bits) - prbs.LEAD_IN
-    errors, compared = measure.bit_errors(t, rxd, bits, t0, ui, vdd / 2, lat, prbs.LEAD_IN,
-                                          len(bits))
+    sampled, extra, compared = measure.bit_errors(t, rxd, bits, t0, ui, vdd / 2, lat,
+                                                  prbs.LEAD_IN, len(bits))
     if compared < n:
         raise BenchError(f"only {compared} of {n} bits could be compared")
-    return errors
+    return sampled + extra
 
 
 def delay_or_note(fig, what, notes):
@@ -343,7 +454,35 @@ def delay_or_note(fig, what, notes):
     return fig["delay_ps"]
 
 
-def main():
+def hysteresis_window(root):
+    with open(os.path.join(root, LIMITS), "rb") as f:
+        rows = {r["name"]: r for r in tomllib.load(f).get("spec", [])}
+    try:
+        return rows["hysteresis"]["min"], rows["hysteresis"]["max"]
+    except KeyError as e:
+        raise BenchError(f"{LIMITS} has no hysteresis window") from e
+
+
+def prbs15_run(runner, model, tx, bits, notes):
+    """The model on bits at the four spacings, driven by the Tx model: errors at each."""
+    with open(runner.path("tx_bits.txt"), "w") as f:
+        f.write(prbs.dsource_text(bits, "the rx bench's lead-in, then PRBS-15 x^15+x^14+1, "
+                                        "seed all ones", tx[-2], tx[-1]))
+    runner.run("prbs15", "benches/model_prbs15.sp", [*model, *tx_cards(tx),
+               f".param nbits = {len(bits)}"], cells=False, last=[PRBS15_OPTIONS], header=False)
+    raw = measure.read_raw(runner.path("model_prbs15.raw"))
+    meta = measure.read_meta(runner.path("model_prbs15.meta"))
+    t = measure.signal(raw, "time")
+    return {sp: prbs15_errors(t, measure.signal(raw, f"v(rxd_{sp:g})".replace(".", "p")), bits,
+                              meta["t0"], meta["ui"], meta["vdd"], notes)
+            for sp in SPACINGS}
+
+
+def main(argv):
+    fit_only = argv[1:] == ["fit"]
+    if argv[1:] and not fit_only:
+        print(__doc__, file=sys.stderr)
+        return 2
     root = os.getcwd()
     try:
         env = [os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
@@ -354,70 +493,77 @@ def main():
     fig, fe, notes = {}, {}, []
     try:
         runner.compile_model()
+        window = hysteresis_window(root)
+
         # 1, 2: front end and trips
         fe, cmp_op, errs = fit_ac(runner)
         fig.update(errs)
-        tr = trips(runner)
+        tr = trips(runner, "benches/hyst.sp", "trips")
         gain = fe["a1"] * fe["a2"]
         if abs(cmp_op["cmp_state_v"]) < 0.3:
             notes.append(f"model_ac: the comparator sat at {cmp_op['cmp_state_v']:.3f} V, not "
                          "latched, at the operating point: PA2 is fitted on it as it is")
         cmp = {"vhi": tr["trip_hi_mv"] * 1e-3 * gain, "vlo": tr["trip_lo_mv"] * 1e-3 * gain,
                "vcmo": cmp_op["cmp_cm_v"]}
-        fig["trip_hi_mv"], fig["trip_lo_mv"] = tr["trip_hi_mv"], tr["trip_lo_mv"]
-        # 3, 4: transistors at 50 um, and the latch's time constant on their PA2 output
-        bits = short_bits()
-        tr50, k60, wave = tr_rx(runner, 50)
-        cmp["vsw"] = tr50["cmp_swing_v"]         # the latch's output swing, as the pulses drive it
-        cmp["tl"], cmp["tb"], dq, dr = fit_latch(runner, cmp, fe["vcm2"], wave, bits, notes)
-        fig["cmp_delay_lead_ps"], fig["rxd_delay_lead_ps"] = dq * 1e12, dr * 1e12
+        fig["trip_hi_tr_mv"], fig["trip_lo_tr_mv"] = tr["trip_hi_mv"], tr["trip_lo_mv"]
+
+        # 3: the model's own hysteresis; the latch's time constants do not move slow trips
+        model_top = [("$ROOT/cells/aitrx_rx.spice", "$ROOT/model/aitrx_rx_model.spice")]
+        mh = trips(runner, "benches/hyst.sp", "hyst_model", subst=model_top, cells=False,
+                   after=model_cards(fe, cmp))
+        fig["trip_hi_mv"], fig["trip_lo_mv"] = mh["trip_hi_mv"], mh["trip_lo_mv"]
+        fig["hysteresis_mv"] = mh["hysteresis_mv"]
+        if not window[0] <= mh["hysteresis_mv"] <= window[1]:
+            notes.append(f"the fitted model's hysteresis, {mh['hysteresis_mv']:.2f} mV, lies outside "
+                         f"the specification's {window[0]:g} to {window[1]:g} mV: the model is not "
+                         "judged further, and its delay and PRBS-15 rows are not measured")
+            return 0
+        if fit_only:
+            return 0
+
+        # 4: the latch and the buffer from their block run
+        t, meta, chains = latch_block(runner, fe)
+        edges = block_edges(t, chains, meta, notes)
+        cmp["vsw"] = float(max(np.max(np.abs(vco[t > meta["t0"]])) for _, vco, _ in chains))
+        cmp["tl"], cmp["tb"], dq, dr = fit_latch(runner, cmp, fe["vcm2"], t, chains, edges,
+                                                 meta["vdd"])
+        fig["cmp_delay_block_ps"], fig["rxd_delay_block_ps"] = dq * 1e12, dr * 1e12
         fig["tl_ps"], fig["tb_ps"] = cmp["tl"] * 1e12, cmp["tb"] * 1e12
-        # 5: transistors at 25 um
-        tr25, _, _ = tr_rx(runner, 25)
-        fig["bit_errors_tr_50um"], fig["bit_errors_tr_25um"] = tr50["bit_errors"], tr25["bit_errors"]
-        d_tr = {50: delay_or_note(tr50, "transistors at 50 um", notes),
-                25: delay_or_note(tr25, "transistors at 25 um", notes)}
-        # 6: the model in the rx bench, on the bits of step 3
-        d_model = {}
-        for sp in SPACINGS:
-            tag = f"model_{sp:g}um".replace(".", "p")
-            raw, meta, log = model_rx(runner, tag, fe, cmp, sp, nbits=len(bits))
-            t = measure.signal(raw, "time")
-            vin = measure.signal(raw, "v(coilp)") - measure.signal(raw, "v(coiln)")
-            mf = measure.rx_figures(t, vin, measure.signal(raw, "v(rxd)"), bits, meta["t0"],
-                                    meta["ui"], meta["vdd"], judged=SHORT_JUDGED)
-            d_model[sp] = delay_or_note(mf, f"model at {sp:g} um", notes)
-            if sp == 50:
-                fig["k60_model"], fig["k60_tr"] = echoed(log, "k60"), k60
+
+        # 5: the Tx model
+        tx, fig["tx_fit_err_pct"] = fit_tx(runner)
+        fig["tx_fit_err_pct"] *= 100
+        for name, v in zip(TX_KEYS, tx):
+            fig[f"tx_{name}_{TX_UNITS[name][0]}"] = float(v) / TX_UNITS[name][1]
+
+        # 6: delay, transistors against the model, at 50 and 25 um; the model alone at the
+        # PRBS-15's other spacings, for the datasheet's curve
+        model = model_cards(fe, cmp)
+        k, d_tr = {}, {}
         for sp in (50, 25):
-            if d_tr[sp] is not None:
-                fig[f"delay_tr_ps_{sp}um"] = d_tr[sp]
-        for sp in SPACINGS:
-            if d_model[sp] is not None:
-                fig[f"delay_model_ps_{sp:g}um".replace(".", "p")] = d_model[sp]
-        # the rows: |model / transistors - 1| at 50 um, and at 25 um with no refit
-        for sp, name in ((50, "delay_error_pct"), (25, "delay_error_25um_pct")):
-            if d_tr[sp] is not None and d_model[sp] is not None:
-                fig[name] = 100 * abs(d_model[sp] / d_tr[sp] - 1)
-        # 7: a 2^15-1 PRBS on the model, with the k60 that the rx bench's probe found on it
-        bits15 = bits[:prbs.LEAD_IN] + prbs15(2 ** 15 - 1)
-        with open(runner.path("prbs15.txt"), "w") as f:
-            f.write(prbs.dsource_text(bits15, "the rx bench's lead-in, then PRBS-15 "
-                                              "x^15+x^14+1, seed all ones"))
-        runner.run("prbs15", "benches/model_prbs15.sp",
-                   [*model_cards(fe, cmp), f".param k60 = {fig['k60_model']:.6g}",
-                    f".param nbits = {len(bits15)}"], cells=False, last=[PRBS15_OPTIONS])
-        raw = measure.read_raw(runner.path("model_prbs15.raw"))
-        meta = measure.read_meta(runner.path("model_prbs15.meta"))
-        t = measure.signal(raw, "time")
-        total = 0
-        for sp in SPACINGS:
+            f, k["tr"] = rx_run(runner, f"rx_{sp}um", sp, k60=k.get("tr"))
+            fig[f"bit_errors_tr_{sp}um"] = f["bit_errors"]
+            d_tr[sp] = delay_or_note(f, f"transistors at {sp} um", notes)
+        for sp in sorted(SPACINGS, reverse=True):
             tag = f"{sp:g}um".replace(".", "p")
-            n = prbs15_errors(t, measure.signal(raw, f"v(rxd_{tag[:-2]})"), bits15, meta["t0"],
-                              meta["ui"], meta["vdd"], notes)
-            fig[f"prbs15_errors_{tag}"] = n
-            total += n
-        fig["prbs15_errors"] = total
+            f, k["model"] = rx_run(runner, f"model_{tag}", sp, model=model, k60=k.get("model"))
+            fig[f"bit_errors_model_{tag}"] = f["bit_errors"]
+            d_mo = delay_or_note(f, f"model at {sp:g} um", notes)
+            if d_mo is not None:
+                fig[f"delay_model_ps_{tag}"] = d_mo
+            if sp in d_tr and d_tr[sp] is not None:
+                fig[f"delay_tr_ps_{tag}"] = d_tr[sp]
+                if d_mo is not None:
+                    name = "delay_error_pct" if sp == 50 else f"delay_error_{tag}_pct"
+                    fig[name] = 100 * abs(d_mo / d_tr[sp] - 1)
+        fig["k60_tr"], fig["k60_model"] = k["tr"], k["model"]
+
+        # 7: a 2^15-1 PRBS on the model, with the k60 that the rx bench's probe found on it
+        bits15 = prbs.bench_bits()[:prbs.LEAD_IN] + prbs15(2 ** 15 - 1)
+        errors = prbs15_run(runner, [*model, f".param k60 = {k['model']:.6g}"], tx, bits15, notes)
+        for sp, n in errors.items():
+            fig[f"prbs15_errors_{sp:g}um".replace(".", "p")] = n
+        fig["prbs15_errors"] = sum(errors.values())
     except (BenchError, measure.MeasureError, KeyError, OSError) as e:
         print(f"model: failed: {e}", file=sys.stderr)
         return 1
@@ -433,4 +579,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -29,6 +29,8 @@ whole sign-off, the run named in the table's first line, made into both files by
 `doc/results.py` (`make datasheet` does it from the local `build/signoff`). "extracted": PA1, PA2 and the comparator
 extracted by Magic from `layout/aitrx_core.py` (C only); the termination, bias,
 injector and buffer, and the wiring between blocks (marked estimates), schematic.
+"schematic": every block as drawn in `cells/`, the view that the specification names
+for the offset row (`signoff/aitrx_schematic.toml`).
 Limits are the specification's; own rows are the project's. An empty cell is a corner
 that the row does not run at.
 
@@ -89,7 +91,8 @@ SIGNOFF OPEN):
     make test
 
 Other commands: `make hyst CORNER=ss_1v08_m20` (trip points and hysteresis),
-`make mc` (50 fixed-seed mismatch samples), `make selftest` (the controller's Icarus
+`make mc` (50 fixed-seed mismatch samples on the schematics; `MC_CONFIG=signoff/aitrx.toml`
+for the core extracted), `make selftest` (the controller's Icarus
 bench), `make rx ... SPACING=25` (the 25 um spacing), `make layout` (build/gds/ from
 `layout/aitrx_core.py`), `make pex` (each drawn block's DRC, LVS, extraction and row),
 `make layout-png` (the layout pictures in `doc/`), `make flow` (the controller through
@@ -97,7 +100,8 @@ the stock OpenROAD flow: violations, and slack at the slow and fast Liberty corn
 `make model CORNER=tt_27` (the Verilog-A model fitted at the corner: its delay against
 the transistors' at 50 and 25 um, and a 2^15-1 PRBS at 25 to 50 um), `make plots` (the
 datasheet's plots from their own runs), `make datasheet RUN="..."` (the results table
-here and in the datasheet, and the plots, from the last whole sign-off).
+here and in the datasheet, and the plots, from the last whole sign-off), `make cost` (each
+bench's CPU time at each corner in that sign-off, from its run folders).
 
 ## Files
 
@@ -107,15 +111,17 @@ klayout.db script that draws PA1, PA2 and the comparator with the kit's PCells, 
 `layout/png.py` its pictures · `rtl/aitrx_selftest.sv` · `tb/` its Icarus bench ·
 `flow/` its OpenROAD flow (`config.mk`, `constraint.sdc`, `run.sh`) ·
 `model/` the Verilog-A model (`aitrx_rx.va`) and its wiring as aitrx_rx ·
-`benches/` ngspice decks (rx, hyst, selftest with d_cosim, preamp_ac, inj_lsb, the
-model bench's model_ac, model_cmp and model_prbs15, the drawn blocks' pa1_ac, pa2_ac
-and comp_trip, and the design-time comp_hyst, fe_offset, fe_char, fe_noise and
-vbn_settle) · `python/aitrx/` the link model (`coil.py`), PRBS (`prbs.py`),
+`benches/` ngspice decks (rx, hyst and mc on the ramp of `ramp.inc`, selftest with
+d_cosim, preamp_ac, inj_lsb; the model bench's model_ac, model_latch, model_cmp,
+model_tx, model_txfit and model_prbs15 with the Tx model `tx_model.inc`; the drawn
+blocks' pa1_ac, pa2_ac and comp_trip; and the design-time comp_hyst, fe_offset,
+fe_char, fe_noise and vbn_settle) · `python/aitrx/` the link model (`coil.py`), PRBS (`prbs.py`),
 measurements (`measure.py`), the model bench (`model.py`) and the noise and settling
-posts (`noise.py`, `settle.py`) · `tests/` pytest and the planted faults (`tests/faults/`,
-patches applied to a copy by signoff) · `signoff/` the sign-off configurations (each
-run whole by CI: `aitrx.toml` for the receiver, one a drawn block), locked limits and
-the pending list · `design/` a design-time configuration run by hand with `signoff sim`
+posts (`noise.py`, `settle.py`) · `tests/` pytest, and in `tests/cases/` the test inputs
+that the project writes itself: the planted faults (`tests/cases/faults/`, patches applied
+to a copy by signoff) · `signoff/` the sign-off configurations (each run whole by CI:
+`aitrx.toml` for the receiver, `aitrx_schematic.toml` for the offset row on the
+schematics, one a drawn block), locked limits and the pending list · `design/` a design-time configuration run by hand with `signoff sim`
 (`aitrx_cross.toml`: the crossings of the specification's ranges) · `doc/` the
 datasheet (`datasheet.md`), design notes (`design-notes.md`), the review table
 (`design_review.rst`), the plots and layout pictures, and their generators
@@ -130,14 +136,17 @@ layout-png`, but for `layout_aitrx_selftest.png`, the flow's GDS (design notes,
 The whole specification is built: the receiver, with PA1, PA2 and the comparator
 drawn and extracted; the self-test controller with its Icarus bench and reset test,
 and its stock OpenROAD flow; the Verilog-A model; the planted faults; and the datasheet.
-Every binding row is met at the four corners; offset and hold margin are met over 50
-fixed-seed mismatch samples. `signoff/pending` lists what is not met, each item with
-its best figure:
+Every binding row is met at the four corners; offset is met over 50 fixed-seed
+mismatch samples on the schematics and extracted, and the hold margin at tt_27,
+ss_1v08_m20 and ss_1v08_85. `signoff/pending` lists what is not met or not built, each
+item with its best figure or its reason:
 - the energy stretch row;
-- the design margins set by the issue "Corners and mismatch closed, then PA1, PA2 and
-  the comparator drawn and extracted", which are not rows: delay and width spread at
-  ss_1v08_85, and supply at tt_27;
-- the comparator's trip against its input common mode.
+- design targets, which are not rows: the corner closure's delay and width spread at
+  ss_1v08_85, supply at tt_27 and the comparator's trip against its input common mode,
+  and the sign-off budget's model bench at about 4.5 CPU-minutes a corner;
+- the layout findings of the drawn core's review (D5 to D8), open until the whole
+  receiver is drawn, and the plan's findings P2 to P5, open until the power-down mode
+  and the faster buffer.
 
 CI (`.ci/run`) runs `make test`: pytest, the controller's Icarus bench (failing on
 any failed case), then `make layout` and `signoff run` on each configuration in

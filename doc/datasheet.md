@@ -119,6 +119,8 @@ column says what was simulated:
 - extracted: PA1, PA2 and the comparator extracted by Magic from their layout (C
   only), the termination, bias, injector and buffer schematic, and the wiring between
   blocks as marked estimates;
+- schematic: every block as drawn in `cells/`, for the offset row, whose view the
+  specification names (`signoff/aitrx_schematic.toml`);
 - model against extracted: the Verilog-A model against the same transistors;
 - RTL (Icarus): the controller's bench;
 - routed (ORFS): the controller after the stock flow.
@@ -172,11 +174,20 @@ not modelled). It has two modules:
   buffer as two poles tb. The latch's delay comes from regeneration, so it falls with
   overdrive.
 
-The model bench fits every parameter at each corner from the blocks' own simulations,
-then runs the rx bench on the model (design notes, section "Model"). The table below
-comes from the same run as the results table: model_delay_agreement is
-the delay error at 50 um, and its own rows are the error at 25 um (no refit) and the
-PRBS-15 errors.
+The model bench fits every parameter at each corner from the blocks' own simulations
+(design notes, sections "Model" and "Figures that hold up"):
+- the front end from the AC and DC of the whole receiver;
+- the trips from the hyst deck on the transistors;
+- the latch's tl and the buffer's tb from a block run of the transistor comparator and
+  buffer, driven through PA2's load rppd by the fitted front end's pulses at the chain's
+  50 and 25 um amplitudes.
+
+It then judges the model on cases it was not fitted on: the rx bench (8 lead-in and 24
+judged bits) with the model in place of the transistors, against the transistors, at
+50 um (model_delay_agreement) and 25 um, and a 2^15-1 PRBS at four spacings, driven by
+a Tx model fitted to the transistor Tx in the same bench. Its own hysteresis, from the
+hyst deck on the model, is a row too; a model outside the specification's window is
+judged no further. The table below comes from the same run as the results table.
 
 At ff_1v32_m20, model_ac's operating point left the comparator at balance, not latched,
 so PA2 was fitted with the comparator's load at balance (a note in that bench's log).
@@ -265,7 +276,7 @@ with its best figure:
 
 - energy_2g (stretch): 1.24 pJ/bit at 2 Gb/s against 1 pJ/bit. The receiver draws
   2.07 mA at 2 Gb/s; 1 pJ/bit needs 1.67 mA.
-- Design margins set by an earlier issue, which are not rows:
+- Design targets of the corner closure, which are not rows:
   - delay: 400 ps aimed at every corner; 413 ps at ss_1v08_85 (row limit 450 ps);
   - width spread: 70 ps aimed; 79 ps at ss_1v08_85 (row limit 100 ps);
   - supply: 2.0 mA aimed; 2.052 mA at tt_27 (row limit 2.2 mA).
@@ -275,6 +286,6 @@ with its best figure:
 
 What was not run: the flow's own `make lvs` (it fails as installed), the kit's full DRC
 deck on the controller (the flow's deck less its chip-level density rules was run),
-and mismatch at corners other than tt_27 and ss_1v08_85. The core's top level is not
+and mismatch at ff_1v32_m20. The core's top level is not
 drawn: the wiring between PA1, PA2, the comparator and the schematic blocks is in
 `cells/aitrx_rx.spice` as marked estimates.

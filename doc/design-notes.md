@@ -89,7 +89,7 @@ at 1 and 2 Gb/s, and at 25 um at ss_1v08_85. Run: `signoff sim signoff/aitrx.tom
 rx --corner ss_1v08_m20,ss_1v08_85,ff_1v32_m20`. Cause and fix: see "Corners and
 mismatch" below.
 
-## Corners and mismatch (the issue "Corners and mismatch closed, then PA1, PA2 and the comparator drawn and extracted")
+## Corners and mismatch (the corner closure)
 
 Scratch runs here are of two kinds, both outside the repository: the chain (coil, PA1,
 PA2, comparator, buffer) on the rx deck with 40 or 135 bits and one cell changed, and
@@ -259,7 +259,7 @@ rx with the three extracted (C only) gives 0 errors at the four corners; delay 2
 and ff_1v32_m20, against 252, 296, 358, 201 ps and 25, 53, 44, 29 ps on the schematic.
 The loss is at the comparator: its outputs carry 10 to 12 fF of wiring a side, and at
 ss_1v08_85 it crosses 80 ps after PA2's output peaks (43 ps on the schematic). The
-issue's design margins (400 ps, 70 ps) are missed there, the rows' limits (450, 100)
+corner closure's design targets (400 ps, 70 ps) are missed there, the rows' limits (450, 100)
 are met. PA1's own bandwidth row (3 GHz with PA2 as its load) gives 2.73 to 3.12 GHz
 extracted against 3.23 to 3.59 on the schematic: the pair's interleaved source and
 drain strips put 11.5 fF between d1 and s1 (and d2, s2), and the 4 pF boost's bottom
@@ -313,7 +313,7 @@ late-trip case). The injector's polarity changed with the step-down design: inj_
 = 1 now pulls the outn side down (it stepped the outp side up). Runs: selftest
 tt_27, codes 6 / 6; `make selftest`, 11 passed.
 
-**Crossings of the specification's ranges** (the issue's item 5; R1's cross cases), run
+**Crossings of the specification's ranges** (R1's cross cases, and the slow-and-cold and fast-and-hot-at-low-supply crossings), run
 once from `design/aitrx_cross.toml` on the final schematics: `signoff sim
 design/aitrx_cross.toml preamp_ac comp_hyst hyst inj_lsb --corner
 ff_1v08_85,ss_1v08_85_rcbcs,ff_1v32_m20_rcwcs`, and rx at the slow, hot one.
@@ -579,7 +579,7 @@ folder). Left as it is: PA2 is fitted there with the comparator's load at balanc
 the delay still agrees within 3.5%. Forcing a latched state would need an input offset
 or a kick that the fit would then carry.
 
-## Met in the first cut, answered in this issue
+## Met in the first cut, answered by the corner closure
 
 **The comparator's trips moved with its input common mode.** In the first cut,
 comp_hyst at tt_27 gave +-27.9 mV at vdd - 0.25 V against about +-43 mV at vdd - 0.30 V:
@@ -612,7 +612,7 @@ signoff/ (the review of the first cut, F5). Fix: `make test` runs `signoff run` 
 each configuration in signoff/ but the locked limits, whole, one log each, and CI
 fails unless every one ends SIGNOFF PASS or SIGNOFF OPEN; the cross-case
 configuration, a design-time one, moved to design/ (now design/aitrx_cross.toml, with
-the issue's crossings). Run: the clean-clone `.ci/run` of this issue.
+the crossings of the specification's ranges). Run: the corner closure's clean-clone `.ci/run`.
 
 ## Noise and the bias filter
 
@@ -697,3 +697,101 @@ The datasheet's plots (doc/plots.py, `make plots PLOT_MODEL=no`): hyst_loop.png 
 hyst bench at tt_27, ss_1v08_85 and ff_1v32_m20, rx_waves.png from rx at tt_27 and
 ss_1v08_85 (1.0 Gb/s, 50 um), both at commit 30c19f8. The model's delay plot is left out
 until the model bench exists.
+
+## Figures that hold up
+
+The review of the drawn core (D1 to D11) found figures that read better than the circuit
+is. Runs here are `signoff sim` on the working tree of that step, core extracted, unless
+named; "the budgeted run" is the clean-clone `.ci/run` at the end (see "Sign-off cost").
+
+**The model's latch was fitted on the run that judged it (D1).** Symptom: the model's
+delay agreed within 0.1 to 3.5% at 50 um and 10.3% at 25 um. Cause: tl and tb were
+bisected to the transistors' delays on the lead-in of the same 50 um rx run that judged
+them. Fix: a block run of the comparator and the buffer (`benches/model_latch.sp`), the
+transistors driven through two rppd of PA2's load geometry by the fitted front end's
+pulses at two amplitudes, eight edges each, runs of one to three bits; the model
+comparator alone (`benches/model_cmp.sp`) on the inputs that the transistors saw, tl
+bisected to their mean comparator delay and then tb to their mean rxd delay. The rx runs
+that judge the model (8 lead-in and 24 judged bits at 50 and 25 um) no longer feed the
+fit. Three steps were needed:
+- The front end's pulse through the rppd missed every flip at ss_1v08_85 at the 50 um
+  amplitude. The fitted front end already carries PA2's output pole (2.5 to 3.0 GHz, the
+  lower of fp2 and fq2), and the rppd with the comparator's input made it a second time:
+  150 mV at the comparator's input where the chain gives 170 mV (rx at ss_1v08_85,
+  `cmp_pulse_pos_mv`). Fix: the front end goes without that pole in this run, and the
+  rppd and the comparator's own input make it; PA2's drain capacitance is the part left
+  out.
+- With the pole taken out, the comparator's input still peaked 12 to 13% below the
+  chain's at the same 60 mV coil pulse (192 against 219 mV at tt_27, 149 against 170 mV
+  at ss_1v08_85). Fix: the bench's probe sets k so that the comparator's input peaks
+  where the fitted front end's own output does for a 60 mV coil pulse, and the second
+  coil M(25 um)/M(50 um) higher: the chain's 50 and 25 um amplitudes at the comparator.
+- At ss_1v08_85 the model comparator's run stalled for minutes on a trial tl of 531 ps,
+  just short of a PWL corner of the recorded input, with no error. The inputs are now
+  resampled on a 5 ps grid (model_latch's own steps are 5 ps at most), and every run of
+  the bench has a 900 s limit that fails it. The same trial then took 0.8 s.
+Runs: `signoff sim signoff/aitrx.toml model` at the four corners at each step. With both
+fixes, tt_27 and ss_1v08_85: model_delay_agreement 3.0 and 11.5%, 25 um 2.0 and 2.5%
+(the budgeted run has all four corners). The double-pole version had given 0.7% at
+50 um and 11.2% at 25 um at ss_1v08_85, fitted on the 25 um chain alone.
+
+**The model's PRBS-15 spent its time in the Tx's transistors.** Symptom: 7.5 minutes of
+the bench's 12.8 at tt_27 (`make model` before this step, on a loaded machine). Cause: the
+four kit MOS of the Tx (the inv_4 and inv_16) at every time point of 32,775 bits. Fix: a
+Tx model fitted to the transistor Tx in the same bench (`benches/tx_model.inc`): the data
+through a digital source and a dac_bridge ramp y, the inv_16's devices as two
+saturating conductances (isp y tanh((vdd_tx - v)/vk), isn (1 - y) tanh(v/vk)) and an
+output capacitance; eight parameters (the two currents, vk, cout, the two edge times and
+the two delays) fitted by least squares on the coil's drive v(txo) - v(txl) over six
+edges (`benches/model_tx.sp` against `benches/model_txfit.sp`, about 85 runs of 0.1 s).
+The fit misses the drive by 0.7 to 0.9% rms of its peak; the inductive kick (1.6 V at
+txo) is reproduced. The PRBS-15 then takes about 2.3 minutes. Runs: the fit by hand on a
+tt_27 run folder, then `signoff sim ... model` at the four corners.
+
+**Offset on the schematic (D2).** `signoff/aitrx_schematic.toml` holds the locked offset
+row; the receiver's configuration keeps its extracted row. Figures in the budgeted run.
+
+**Glitches count (D3).** `aitrx.measure.bit_errors` counts rxd's crossings of mid-supply
+between each sample point and the one before, and any beyond the one that a change of
+the sampled level needs is a bit error. A first version judged the crossings against the
+data's own edges; it counted a flipped bit again for its two crossings where none was
+due, and failed the specification's check of three flipped bits. So the crossings are
+judged against the sampled levels. Run: `pytest tests`.
+
+**The ramp's trip error.** The plan allowed a shorter hyst ramp where the trip error stays
+under 0.1 mV. It does not: at tt_27 the trips read 17.28, 17.41, 17.61 and 17.93 mV for
+ramps of 2, 1, 0.5 and 0.25 us, so even the 2 us ramp reads about 0.12 mV late, from the
+boost zeros' lead on a ramp, in proportion to the slope. Its max step of 1 ns stays too:
+2 ns moved trip_hi by -0.27 mV. mc keeps the slope and narrows the span to +-50 mV
+(1.25 us each way, 35% less time): the trips moved by 0.01 mV. The hyst deck keeps
++-80 mV, since a planted fault's trips lie near +-50 mV. The model's fit uses the hyst
+deck itself (a 500 ns ramp, as before, read 0.33 mV late a trip). Runs: `signoff sim
+signoff/aitrx.toml hyst --corner tt_27 --at tramp=2u,1u,500n,250n`, and scratch copies of
+the deck.
+
+**Mismatch samples stopped with 'timestep too small' (D4).** Symptom: with the hold margin
+run at ss_1v08_m20 too, sample 27 of 50 stopped at 2.15 us, "trouble with node ibias", as
+the latch flipped; in the model bench, the nominal mc deck at ss_1v08_m20 did the same.
+Cause: not found. The failing point moves with small changes: sample 27 passes with
+20 fF to 1 pF on ibias, with method=trap or with a shunt on every node, and fails on the
+hyst deck's +-80 mV span too; with 50 fF on ibias, sample 46 failed instead, and passes
+with 0.2 or 1 pF, with method=trap, a 0.5 ns max step or the shunt. itl4 of 20 to 100
+helped neither. Fix: the benches carry the bias line from the
+generator, 50 fF on ibias (about 200 um of wire and a drain), and both receiver
+configurations add rshunt=1e12 (1 pA/V from every node) to their options. Runs: `signoff
+sim signoff/aitrx.toml mc --corner ss_1v08_m20 --samples 50`: 1 of 50 failed with the
+line alone, 0 of 50 with the shunt (hold margin 8.1 mV at the least sample, offset sigma
+2.0 mV there); the two failing samples by hand with each change.
+
+**Wire loads in the block decks (D9).** preamp_ac and pa1_ac carry 11 fF a side on PA1's
+outputs, and preamp_ac and pa2_ac 9 fF a side on PA2's. Before the budgeted run:
+preamp_bandwidth_pa1 3.25 GHz and aitrx_pa1's bandwidth 3.02 GHz at ss_1v08_85 (3.52
+and 3.31 before); both rows stay met, the latter by 0.5%.
+
+**The model fault (D10).** The comparator's alpha-one patch now aims at the model's own
+hysteresis (model_hysteresis, the hyst deck on the fitted model), which the bench
+measures after its AC fit and the transistors' trips. A model outside the
+specification's window is judged no further: the bench prints the fit and a note, and its
+delay and PRBS-15 rows read as not measured. Run: the patch applied to a scratch copy,
+`signoff sim signoff/aitrx.toml model --corner tt_27,ff_1v32_m20`: 0.055 and 0.052 mV, in
+42 s of CPU a corner.
