@@ -3,7 +3,7 @@
 * +vspan and back over tramp each way. The coil and the termination divide it, so
 * every trip point is read as v(coilp) - v(coiln), the receiver's own input (R6).
 * At -vspan the comparator has one state only, so the run starts in a known state.
-.param tsettle = 100n
+.param tsettle = 20n
 .csparam vddc = {vdd}
 .csparam tstopc = {tsettle + 2 * tramp}
 

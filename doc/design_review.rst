@@ -398,7 +398,7 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        bench's transistor comparisons at 8 + 24 bits, its PRBS-15 on a Tx model
        fitted in the same bench; its fault aimed at the model's own hysteresis
        (model_hysteresis), which a model outside the specification's window stops
-       the bench at; mc on a ramp of the hyst slope over +-50 mV.
+       the bench at; mc on a ramp of the hyst slope over +-35 mV; the own rows reordered so that the self-test and model runs start first.
      - The budgeted run: @D10@.
    * - D11 Project files named issues and a review's sessions
      - README's status, the pending list and this table referred to issues by

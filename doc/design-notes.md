@@ -762,12 +762,16 @@ judged against the sampled levels. Run: `pytest tests`.
 under 0.1 mV. It does not: at tt_27 the trips read 17.28, 17.41, 17.61 and 17.93 mV for
 ramps of 2, 1, 0.5 and 0.25 us, so even the 2 us ramp reads about 0.12 mV late, from the
 boost zeros' lead on a ramp, in proportion to the slope. Its max step of 1 ns stays too:
-2 ns moved trip_hi by -0.27 mV. mc keeps the slope and narrows the span to +-50 mV
-(1.25 us each way, 35% less time): the trips moved by 0.01 mV. The hyst deck keeps
-+-80 mV, since a planted fault's trips lie near +-50 mV. The model's fit uses the hyst
+2 ns moved trip_hi by -0.27 mV. mc keeps the slope and narrows the span, first to
++-50 mV (trips moved by 0.01 mV at tt_27), then to +-35 mV (0.875 us each way, 1.8 us a
+run against 4.1), once the 200 samples of a whole sign-off had shown every trip within
+24.8 mV of zero: on two mismatch samples at tt_27 and ss_1v08_m20 its trips agree with
+the hyst deck's within 0.02 mV. The idle lead-in went from 100 to 20 ns. The hyst deck
+keeps +-80 mV, since a planted fault's trips lie near +-50 mV. The model's fit uses the hyst
 deck itself (a 500 ns ramp, as before, read 0.33 mV late a trip). Runs: `signoff sim
-signoff/aitrx.toml hyst --corner tt_27 --at tramp=2u,1u,500n,250n`, and scratch copies of
-the deck.
+signoff/aitrx.toml hyst --corner tt_27 --at tramp=2u,1u,500n,250n`, scratch copies of
+the deck, and `signoff sim signoff/aitrx.toml hyst mc --corner tt_27,ss_1v08_m20
+--samples 2`.
 
 **Mismatch samples stopped with 'timestep too small' (D4).** Symptom: with the hold margin
 run at ss_1v08_m20 too, sample 27 of 50 stopped at 2.15 us, "trouble with node ibias", as
