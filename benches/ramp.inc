@@ -21,6 +21,10 @@ crxd rxd 0 20f
 * symmetric operating point would leave the latch metastable
 .ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
 
+* gear of order 1: at second order one or two mismatch samples in 50 at ss_1v08_m20 stopped
+* with 'timestep too small' as the latch flipped; the trips move by 0.01 mV
+.option maxord=1
+
 .control
 set num_threads=1
 save v(coilp) v(coiln) v(rxd)

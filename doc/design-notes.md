@@ -773,19 +773,27 @@ signoff/aitrx.toml hyst --corner tt_27 --at tramp=2u,1u,500n,250n`, scratch copi
 the deck, and `signoff sim signoff/aitrx.toml hyst mc --corner tt_27,ss_1v08_m20
 --samples 2`.
 
-**Mismatch samples stopped with 'timestep too small' (D4).** Symptom: with the hold margin
-run at ss_1v08_m20 too, sample 27 of 50 stopped at 2.15 us, "trouble with node ibias", as
-the latch flipped; in the model bench, the nominal mc deck at ss_1v08_m20 did the same.
-Cause: not found. The failing point moves with small changes: sample 27 passes with
-20 fF to 1 pF on ibias, with method=trap or with a shunt on every node, and fails on the
-hyst deck's +-80 mV span too; with 50 fF on ibias, sample 46 failed instead, and passes
-with 0.2 or 1 pF, with method=trap, a 0.5 ns max step or the shunt. itl4 of 20 to 100
-helped neither. Fix: the benches carry the bias line from the
-generator, 50 fF on ibias (about 200 um of wire and a drain), and both receiver
-configurations add rshunt=1e12 (1 pA/V from every node) to their options. Runs: `signoff
-sim signoff/aitrx.toml mc --corner ss_1v08_m20 --samples 50`: 1 of 50 failed with the
-line alone, 0 of 50 with the shunt (hold margin 8.1 mV at the least sample, offset sigma
-2.0 mV there); the two failing samples by hand with each change.
+**Mismatch samples stopped with 'timestep too small' (D4).** Symptom: with the hold
+margin run at ss_1v08_m20 too, sample 27 of 50 stopped at 2.15 us, "trouble with node
+ibias", as the latch flipped; in the model bench, the nominal mc deck at ss_1v08_m20 did
+the same. Cause: not found; every failure was at ss_1v08_m20, at a trip, in a run of the
+ramp decks, whose 1 ns steps meet the latch's flip. The failing point moves with small
+changes: sample 27 passes with 20 fF to 1 pF on ibias, with method=trap or with a
+1e12 ohm shunt on every node (rshunt), and fails on the hyst deck's +-80 mV span too;
+with 50 fF on ibias sample 46 failed instead. itl4 of 20 to 100 helped neither. First
+fix, not enough: the benches carry the bias line from the generator, 50 fF on ibias
+(about 200 um of wire and a drain), kept since it is real, and rshunt in both receiver
+configurations: 0 of 50 failed with the +-50 mV mc, but the next clean-clone run, with
+the +-35 mV span and a 20 ns lead-in, stopped on samples 17 and 33 at ss_1v08_m20. Fix:
+the ramp decks integrate with gear of order 1 (`.option maxord=1` in `benches/ramp.inc`)
+and rshunt is gone. On samples 17 and 33 order 1, method=trap and a 0.5 ns step each
+passed (gmin=1e-10 passed one); on sample 17 the trips of the three agree within
+0.014 mV, order 1 costs what order 2 does (20.6 s against 19.5 s for trap, 30.9 s for the
+0.5 ns step). Runs: the two failing run folders by hand with each change; then `signoff
+sim signoff/aitrx.toml mc --corner ss_1v08_m20 --samples 50 --seed N` for N of 1, 2 and
+3, 150 draws that no sign-off uses: 0 failed (hold margin 9.1 mV at the least); and the
+sign-off's own draw at ss_1v08_m20 and ss_1v08_85: 0 of 100 failed (hold margin 8.14 mV at the
+least, sample 46 at ss_1v08_m20).
 
 **Wire loads in the block decks (D9).** preamp_ac and pa1_ac carry 11 fF a side on PA1's
 outputs, and preamp_ac and pa2_ac 9 fF a side on PA2's. Before the budgeted run:
