@@ -21,7 +21,7 @@ end of the first cut, on schematics. "The corner closure's run" is the clean-clo
 three extracted (C only), the other blocks schematic. "The model's run" is the
 clean-clone ``.ci/run`` at commit 66bc68a, once the model, the controller's reset test
 and flow, and the datasheet were built. "The budgeted run" is the clean-clone
-``.ci/run`` at commit @BUDGET_COMMIT@, after the findings D1 to D4 and D9 to D11 were
+``.ci/run`` at commit 2708d6e, after the findings D1 to D4 and D9 to D11 were
 answered, on the same views. The crossings come from ``design/aitrx_cross.toml``; the
 first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
@@ -149,7 +149,9 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        0dbcc12: 10.4 to 10.8 minutes of CPU a corner (its ``cpu_s``), of which two
        short transistor rx runs (8 + 40 bits) take about 2 minutes each and the
        PRBS-15 at four spacings in one run about 5. model_delay_agreement 0.03 to
-       3.5%, model_prbs15 0 bits at the four corners.
+       3.5%, model_prbs15 0 bits at the four corners. The budgeted run (D1, D10):
+       7.0 to 8.0 CPU-minutes a corner, two transistor rx runs of 8 + 24 bits 3.4
+       and the PRBS-15 on a fitted Tx model 2.8 at tt_27; model_prbs15 0 bits.
    * - Reset return against a 3 mV hold margin
      - With trips near +3 and -27 mV (a 3 mV hold margin), a return step of
        more than 3 mV flips the comparator out of its reset state before the
@@ -259,7 +261,7 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        commit f7f02e2: the three layout builds ran clean, and comp_alpha_one (hysteresis
        0.07 to 0.26 mV), pa1_load_short and selftest_wrong_half were caught.
        pa1_cc_cross caught in the model's run's ``signoff run
-       signoff/aitrx_pa1.toml``. The budgeted run: @F7@.
+       signoff/aitrx_pa1.toml``. The budgeted run: comp_alpha_one (hysteresis 0.06 to 0.26 mV), pa1_load_short (80 to 103 mV), model_comp_alpha_one (model_hysteresis 0.05 to 0.22 mV) and selftest_wrong_half (14 of 15 cases failed) caught; pa1_cc_cross caught by LVS.
    * - Slow corners do not flip (the corner closure)
      - As F1: at ss_1v08_m20 and ss_1v08_85 the comparator does not flip on
        the chain's pulse: 64 bit errors at 1 and 2 Gb/s, and at 25 um at
@@ -320,8 +322,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        bisected to their mean delays. The rx runs that judge the model (8 lead-in
        and 24 judged bits) are not used by the fit (design notes, "Figures that
        hold up").
-     - The budgeted run: model_delay_agreement @D1_50@ %,
-       model_delay_agreement_25um @D1_25@ % at tt_27, ss_1v08_m20, ss_1v08_85,
+     - The budgeted run: model_delay_agreement 3.0 / 6.2 / 11.5 / 6.0 %,
+       model_delay_agreement_25um 2.0 / 4.7 / 2.5 / 3.3 % at tt_27, ss_1v08_m20, ss_1v08_85,
        ff_1v32_m20.
    * - D2 Offset read on the extracted netlist
      - Magic extracts each finger of PA1's pair as its own device, and the kit
@@ -331,8 +333,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - ``signoff/aitrx_schematic.toml`` (the cells with no layout keys) includes
        the locked ``signoff/aitrx_schematic.limits.toml`` with the offset row, 50
        samples at tt_27; the receiver's extracted offset row stays beside it.
-     - The budgeted run: offset_sigma @D2_SCH@ mV on the schematic
-       (``aitrx_schematic``), @D2_EXT@ mV extracted (``aitrx``).
+     - The budgeted run: offset_sigma 2.43 mV on the schematic
+       (``aitrx_schematic``), 2.16 mV extracted (``aitrx``).
    * - D3 A glitch between two sample points was no error
      - rx sampled rxd once a bit and took each edge's first crossing, so a runt or
        a double toggle between samples read as 0 errors.
@@ -345,13 +347,13 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - ``tests/test_measure.py``: a runt between two samples counts 2, a double
        toggle at an edge 2, a runt that stays short of mid-supply 0;
        ``tests/test_model.py``: a runt in a PRBS-15 counts 2. The budgeted run:
-       extra_crossings @D3@ in every rx run.
+       extra_crossings 0 in every rx run.
    * - D4 Hold margin not run where the hysteresis is smallest
      - hold_margin ran at tt_27 and ss_1v08_85, but the smallest hysteresis is at
        ss_1v08_m20 (28.7 against 34.4 mV).
      - medium
      - The row runs at tt_27, ss_1v08_m20 and ss_1v08_85, 50 samples each.
-     - The budgeted run: hold_margin @D4@ mV at the least sample.
+     - The budgeted run: hold_margin 9.75 / 8.14 / 9.90 (tt_27 / ss_1v08_m20 / ss_1v08_85) mV at the least sample.
    * - D5 The drawn differential wiring is not symmetric
      - Latch outputs 11.9 against 10.2 fF, PA1 outputs 6.3 against 5.0 fF, PA1's
        outp 1.07 fF to its tail against 0.12 fF, each boost cap's bottom plate on
@@ -387,9 +389,9 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - medium
      - preamp_ac and pa1_ac carry 11 fF a side on PA1's outputs, preamp_ac and
        pa2_ac 9 fF a side on PA2's, as ``cells/aitrx_rx.spice`` does.
-     - The budgeted run at ss_1v08_85: preamp_bandwidth_pa1 @D9_PRE@ GHz (3.52
-       before), aitrx_pa1's bandwidth @D9_PA1@ GHz (3.31 before), aitrx_pa2's
-       @D9_PA2@ GHz (4.51 before).
+     - The budgeted run at ss_1v08_85: preamp_bandwidth_pa1 3.25 GHz (3.52
+       before), aitrx_pa1's bandwidth 3.02 GHz (3.31 before), aitrx_pa2's
+       3.86 GHz (4.51 before).
    * - D10 CI past its time
      - 45 minutes on 8 cores against an aim of 30, about 172 CPU-minutes; the
        model fault alone 46 CPU-minutes.
@@ -399,7 +401,7 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        fitted in the same bench; its fault aimed at the model's own hysteresis
        (model_hysteresis), which a model outside the specification's window stops
        the bench at; mc on a ramp of the hyst slope over +-35 mV; the own rows reordered so that the self-test and model runs start first.
-     - The budgeted run: @D10@.
+     - The budgeted run: 214 CPU-minutes for the whole ``.ci/run`` (``/usr/bin/time``), 219 by the run folders; 30.4 minutes on 8 cores; the model bench 7.0 to 8.0 CPU-minutes a corner against about 4.5 asked (pending, ``budget_model_bench``); the model fault 2.8 CPU-minutes.
    * - D11 Project files named issues and a review's sessions
      - README's status, the pending list and this table referred to issues by
        title.

@@ -693,16 +693,17 @@ either filter alone (0.5 ns on vbn, 6 ns on vbi). Fix in the bench: the fire 100
 after test_en. Run: `signoff sim signoff/aitrx.toml vbn_settle --corner
 tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20 -j 2`, second timeline.
 
-The datasheet's plots (doc/plots.py, `make plots PLOT_MODEL=no`): hyst_loop.png from the
-hyst bench at tt_27, ss_1v08_85 and ff_1v32_m20, rx_waves.png from rx at tt_27 and
-ss_1v08_85 (1.0 Gb/s, 50 um), both at commit 30c19f8. The model's delay plot is left out
-until the model bench exists.
+The datasheet's plots (doc/plots.py): hyst_loop.png from the hyst bench at tt_27,
+ss_1v08_85 and ff_1v32_m20, rx_waves.png from rx at tt_27 and ss_1v08_85 (1.0 Gb/s,
+50 um), and model_delay.png from the model bench at the four corners, all from the run
+folders of the clean-clone `.ci/run` at commit 2708d6e (`doc/plots.py --signoff`).
 
 ## Figures that hold up
 
 The review of the drawn core (D1 to D11) found figures that read better than the circuit
 is. Runs here are `signoff sim` on the working tree of that step, core extracted, unless
-named; "the budgeted run" is the clean-clone `.ci/run` at the end (see "Sign-off cost").
+named; "the budgeted run" is the clean-clone `.ci/run` at commit 2708d6e (see "Sign-off
+cost").
 
 **The model's latch was fitted on the run that judged it (D1).** Symptom: the model's
 delay agreed within 0.1 to 3.5% at 50 um and 10.3% at 25 um. Cause: tl and tb were
@@ -731,9 +732,14 @@ fit. Three steps were needed:
   resampled on a 5 ps grid (model_latch's own steps are 5 ps at most), and every run of
   the bench has a 900 s limit that fails it. The same trial then took 0.8 s.
 Runs: `signoff sim signoff/aitrx.toml model` at the four corners at each step. With both
-fixes, tt_27 and ss_1v08_85: model_delay_agreement 3.0 and 11.5%, 25 um 2.0 and 2.5%
-(the budgeted run has all four corners). The double-pole version had given 0.7% at
-50 um and 11.2% at 25 um at ss_1v08_85, fitted on the 25 um chain alone.
+fixes, tt_27 and ss_1v08_85: model_delay_agreement 3.0 and 11.5%, 25 um 2.0 and 2.5%.
+The double-pole version had given 0.7% at 50 um and 11.2% at 25 um at ss_1v08_85, fitted
+on the 25 um chain alone. In the budgeted run: 3.0 / 6.2 / 11.5 / 6.0% at 50 um and
+2.0 / 4.7 / 2.5 / 3.3% at 25 um (tt_27 / ss_1v08_m20 / ss_1v08_85 / ff_1v32_m20). The
+model is faster than the transistors at every corner and spacing (at ss_1v08_85, 366
+against 413 ps), so its latch is fitted quicker than the chain's. A likely cause is the
+block run's pulse, which rises faster for want of PA2's drain capacitance; no run
+separated it.
 
 **The model's PRBS-15 spent its time in the Tx's transistors.** Symptom: 7.5 minutes of
 the bench's 12.8 at tt_27 (`make model` before this step, on a loaded machine). Cause: the
@@ -749,7 +755,8 @@ txo) is reproduced. The PRBS-15 then takes about 2.3 minutes. Runs: the fit by h
 tt_27 run folder, then `signoff sim ... model` at the four corners.
 
 **Offset on the schematic (D2).** `signoff/aitrx_schematic.toml` holds the locked offset
-row; the receiver's configuration keeps its extracted row. Figures in the budgeted run.
+row; the receiver's configuration keeps its extracted row. The budgeted run: 2.43 mV on
+the schematic against 2.16 mV extracted, over the same 50 fixed seeds.
 
 **Glitches count (D3).** `aitrx.measure.bit_errors` counts rxd's crossings of mid-supply
 between each sample point and the one before, and any beyond the one that a change of
@@ -796,9 +803,9 @@ sign-off's own draw at ss_1v08_m20 and ss_1v08_85: 0 of 100 failed (hold margin 
 least, sample 46 at ss_1v08_m20).
 
 **Wire loads in the block decks (D9).** preamp_ac and pa1_ac carry 11 fF a side on PA1's
-outputs, and preamp_ac and pa2_ac 9 fF a side on PA2's. Before the budgeted run:
-preamp_bandwidth_pa1 3.25 GHz and aitrx_pa1's bandwidth 3.02 GHz at ss_1v08_85 (3.52
-and 3.31 before); both rows stay met, the latter by 0.5%.
+outputs, and preamp_ac and pa2_ac 9 fF a side on PA2's. The budgeted run at ss_1v08_85:
+preamp_bandwidth_pa1 3.25 GHz, aitrx_pa1's bandwidth 3.02 GHz and aitrx_pa2's 3.86 GHz
+(3.52, 3.31 and 4.51 before); all three rows stay met, aitrx_pa1's by 0.5%.
 
 **The model fault (D10).** The comparator's alpha-one patch now aims at the model's own
 hysteresis (model_hysteresis, the hyst deck on the fitted model), which the bench
@@ -806,4 +813,76 @@ measures after its AC fit and the transistors' trips. A model outside the
 specification's window is judged no further: the bench prints the fit and a note, and its
 delay and PRBS-15 rows read as not measured. Run: the patch applied to a scratch copy,
 `signoff sim signoff/aitrx.toml model --corner tt_27,ff_1v32_m20`: 0.055 and 0.052 mV, in
-42 s of CPU a corner.
+42 s of CPU a corner. Since the faults check reruns a fault's row at every corner, the
+fault now aims at the bench `model_fit`, which runs the same steps 1 to 3 alone
+(`python3 -m aitrx.model fit`); the budgeted run's faults check read 0.05, 0.22, 0.13 and
+0.05 mV there.
+
+## Sign-off cost
+
+CI runs every configuration whole (`make test`). Its budget is 220 CPU-minutes for all of
+them together, no run over 12, and about 30 minutes on 8 cores. The table is the
+clean-clone `.ci/run` at commit 2708d6e, from `make cost` (`doc/cost.py`): each run's time
+from its run folder, with one single-threaded run a core, in CPU-minutes, and the number
+of runs in parentheses. The model bench's own count of its CPU time (`cpu_s`) reads 4 to
+7% below its folder's time (7.7, 7.2, 7.0 and 8.0 minutes at tt_27, ss_1v08_m20,
+ss_1v08_85 and ff_1v32_m20). DRC, LVS and extraction are the checks' wall times in each
+configuration's report.
+
+| Configuration | Bench or check | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | CPU-min |
+|---|---|---|---|---|---|---|
+| aitrx | flow | 3.92 (1) |  |  |  | 3.9 |
+| aitrx | hyst | 0.73 (1) | 0.84 (1) | 0.66 (1) | 0.82 (1) | 3.1 |
+| aitrx | inj_lsb | 2.00 (1) | 2.01 (1) | 1.97 (1) | 1.99 (1) | 8.0 |
+| aitrx | mc | 21.28 (50) | 23.32 (50) | 20.93 (50) |  | 65.5 |
+| aitrx | model | 8.13 (1) | 7.59 (1) | 7.34 (1) | 8.58 (1) | 31.6 |
+| aitrx | model_fit | 0.84 (1) | 0.94 (1) | 0.81 (1) | 0.81 (1) | 3.4 |
+| aitrx | preamp_ac | 0.05 (1) | 0.04 (1) | 0.03 (1) | 0.04 (1) | 0.2 |
+| aitrx | rx | 14.65 (3) | 14.95 (3) | 14.05 (3) | 15.52 (3) | 59.2 |
+| aitrx | selftest | 22.31 (2) |  |  |  | 22.3 |
+| aitrx | tb_selftest | 0.00 (1) |  |  |  | 0.0 |
+| aitrx | fault comp_alpha_one: hyst | 0.53 (1) | 0.53 (1) | 0.60 (1) | 0.53 (1) | 2.2 |
+| aitrx | fault model_comp_alpha_one: model_fit | 0.57 (1) | 0.85 (1) | 0.70 (1) | 0.68 (1) | 2.8 |
+| aitrx | fault pa1_load_short: hyst | 0.58 (1) | 0.65 (1) | 0.73 (1) | 0.75 (1) | 2.7 |
+| aitrx | fault selftest_wrong_half: tb_selftest | 0.00 (1) |  |  |  | 0.0 |
+| aitrx_comp | comp_trip | 0.09 (1) | 0.08 (1) | 0.10 (1) | 0.08 (1) | 0.3 |
+| aitrx_comp | drc |  |  |  |  | 0.2 |
+| aitrx_comp | lvs |  |  |  |  | 0.0 |
+| aitrx_comp | pex |  |  |  |  | 0.0 |
+| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
+| aitrx_pa1 | drc |  |  |  |  | 0.3 |
+| aitrx_pa1 | lvs |  |  |  |  | 0.0 |
+| aitrx_pa1 | pex |  |  |  |  | 0.0 |
+| aitrx_pa2 | pa2_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_pa2 | drc |  |  |  |  | 0.2 |
+| aitrx_pa2 | lvs |  |  |  |  | 0.0 |
+| aitrx_pa2 | pex |  |  |  |  | 0.0 |
+| aitrx_schematic | mc | 13.11 (50) |  |  |  | 13.1 |
+| all | |  |  |  |  | 219.3 |
+
+219.3 CPU-minutes in all; 27.4 minutes on 8 cores at best.
+
+The whole `.ci/run`, under `/usr/bin/time`: 1827 s of wall time on 8 cores (the
+receiver's spec check 1495 s and its faults 106 s, the three drawn blocks 25 to 35 s
+each, the schematic configuration 107 s, set-up, layout, pytest and the Icarus bench
+the rest), and 12649 s of user and 204 s of system CPU time: 214 CPU-minutes in all,
+pip, KLayout and Icarus included. On 2 cores that is about 107 minutes.
+
+The same benches in the run before (commit 42b04ee, which failed on two mismatch samples,
+see "Mismatch samples" above) took 172 CPU-minutes by the folders and 171 by
+`/usr/bin/time`, with every unchanged bench 15 to 25% faster: rx 4.0 CPU-minutes a run
+against 4.9, the self-test 9.4 against 11.2. The machine's speed moves by that much from
+one run to the next, so the budget has about 3% of room in the slower run. Where the time
+goes: the mismatch runs (mc, 200 runs) 79 CPU-minutes, rx 59, the model bench 32, its fit
+bench 3 and the model's fault 3, the self-test 22 (two runs of 11, close to the 12-minute
+bound), the injector 8. The plan's "about 4.5 CPU-minutes a corner" for the model bench was set
+from a machine on which rx took about 2.6 minutes a run; here the bench takes 7.0 to 8.0
+(pending, `budget_model_bench`). Of its folder's 8.1 minutes at tt_27, the two transistor
+rx runs take 3.4, the PRBS-15 2.8, the latch's block run and its bisection 0.8, the AC
+fit, the trips and the model's own hysteresis 0.8, the Tx model's fit 0.2 and the model's
+four rx runs 0.1.
+
+Faults cost 2 minutes of wall time: their rows rerun the hyst deck and the model's fit
+bench (`model_fit`, which prints the fitted model's hysteresis without judging the
+model), and the clean reruns come from the spec check. The model's fault had cost 46
+CPU-minutes when it reran the whole model bench at four corners.
