@@ -85,5 +85,5 @@ tran 2p $&tstopc 0 5p
 echo "ui=$&uic" > model_latch.meta
 echo "t0=$&t0c" >> model_latch.meta
 echo "vdd=$&vddc" >> model_latch.meta
-write model_latch.raw v(c1p) v(c1n) v(i1p) v(i1n) v(cp1) v(cn1) v(rxd1) v(i2p) v(i2n) v(cp2) v(cn2) v(rxd2)
+write model_latch.raw v(i1p) v(i1n) v(cp1) v(cn1) v(rxd1) v(i2p) v(i2n) v(cp2) v(cn2) v(rxd2)
 .endc

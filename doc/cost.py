@@ -52,7 +52,7 @@ def spec_runs(spec_dir):
     return out
 
 
-def rows_of(runs, cores):
+def rows_of(runs):
     rows, total = [], 0.0
     for conf in sorted(os.listdir(runs)):
         cdir = os.path.join(runs, conf)
@@ -96,7 +96,7 @@ def main(argv):
     ap.add_argument("--runs", default="build/signoff")
     ap.add_argument("--cores", type=int, default=8)
     a = ap.parse_args(argv)
-    rows, total = rows_of(a.runs, a.cores)
+    rows, total = rows_of(a.runs)
     print(table(rows, total, a.cores))
     return 0
 

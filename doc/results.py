@@ -52,7 +52,7 @@ MODEL_FIGURES = (
 NETLIST = {
     "model.prbs15_errors": "model",
     "model": "model against extracted",
-    "model_fit": "model, fitted on extracted",
+    "model.hysteresis_mv": "model, fitted on extracted",
     "tb_selftest": "RTL (Icarus)",
     "flow": "routed (ORFS)",
 }

@@ -2,8 +2,6 @@
 
     python3 -m aitrx.model      a command bench of signoff (SIGNOFF_DIR, SIGNOFF_HEADER,
                                 SIGNOFF_NETLIST and SIGNOFF_CORNER set), from the project root
-    python3 -m aitrx.model fit  steps 1 to 3 alone: the fit and the model's own hysteresis
-                                (the bench model_fit, which the model's planted fault aims at)
 
 Each step is an ngspice run in SIGNOFF_DIR on the corner's header and cells.
 The fit:
@@ -14,12 +12,13 @@ The fit:
      the comparator's input.
   3. hyst.sp on the model: the model's own trips and hysteresis (hysteresis_mv). A model
      whose hysteresis lies outside the specification's window is judged no further: the
-     bench prints the fit and says so, and the rows below read as not measured.
+     bench prints the fit and says so, and the rows below read as not measured. So a
+     planted fault that moves the trips costs steps 1 to 3 alone.
   4. model_latch: the transistor comparator and buffer on the fitted front end's pulses
      through PA2's load rppd, at the chain's 50 and 25 um amplitudes at the comparator's
-     input; the model comparator alone
-     (model_cmp) on the same inputs, tl bisected to the transistors' mean delay from the
-     input's peak to the comparator's output crossing zero, then tb to rxd at vdd/2.
+     input; the model comparator alone (model_cmp) on the same inputs, tl bisected to the
+     transistors' mean delay from the input's peak to the comparator's output crossing
+     zero, then tb to rxd at vdd/2.
   5. model_tx: the transistor Tx on a short pattern; the Tx model (tx_model.inc) fitted
      to its coil drive, least squares (model_txfit at each step).
 The judgement, on cases that the fit did not see:
@@ -51,7 +50,7 @@ CMP_GRID = 5e-12                          # model_cmp's input PWL: model_latch's
 TL_RANGE = (10e-12, 2e-9)         # bisection bounds of tl and tb: nothing here is faster than 10 ps
 LIMITS = "signoff/aitrx.limits.toml"      # the hysteresis window, from the specification's row
 
-RUN_TIMEOUT = 900                         # s, one ngspice run; the PRBS-15 takes about 150
+RUN_TIMEOUT = 900                         # s, one ngspice run; the PRBS-15 takes about 170
 
 OSDI_KIT = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -478,11 +477,7 @@ def prbs15_run(runner, model, tx, bits, notes):
             for sp in SPACINGS}
 
 
-def main(argv):
-    fit_only = argv[1:] == ["fit"]
-    if argv[1:] and not fit_only:
-        print(__doc__, file=sys.stderr)
-        return 2
+def main():
     root = os.getcwd()
     try:
         env = [os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
@@ -517,8 +512,6 @@ def main(argv):
             notes.append(f"the fitted model's hysteresis, {mh['hysteresis_mv']:.2f} mV, lies outside "
                          f"the specification's {window[0]:g} to {window[1]:g} mV: the model is not "
                          "judged further, and its delay and PRBS-15 rows are not measured")
-            return 0
-        if fit_only:
             return 0
 
         # 4: the latch and the buffer from their block run
@@ -579,4 +572,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

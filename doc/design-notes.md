@@ -813,10 +813,12 @@ measures after its AC fit and the transistors' trips. A model outside the
 specification's window is judged no further: the bench prints the fit and a note, and its
 delay and PRBS-15 rows read as not measured. Run: the patch applied to a scratch copy,
 `signoff sim signoff/aitrx.toml model --corner tt_27,ff_1v32_m20`: 0.055 and 0.052 mV, in
-42 s of CPU a corner. Since the faults check reruns a fault's row at every corner, the
-fault now aims at the bench `model_fit`, which runs the same steps 1 to 3 alone
-(`python3 -m aitrx.model fit`); the budgeted run's faults check read 0.05, 0.22, 0.13 and
-0.05 mV there.
+42 s of CPU a corner. A whole sign-off takes a fault's clean figures from its own spec
+check, so the fault costs those steps at four corners. A separate fit bench
+(`model_fit`, steps 1 to 3 alone), added so that `signoff run --only faults` would not
+rerun the whole model bench clean, ran those steps a second time in every whole run
+(3.4 CPU-minutes in the run at 2708d6e, whose faults check read 0.05, 0.22, 0.13 and
+0.05 mV through it) and was taken out again.
 
 ## Sign-off cost
 
