@@ -21,7 +21,7 @@ end of the first cut, on schematics. "The corner closure's run" is the clean-clo
 three extracted (C only), the other blocks schematic. "The model's run" is the
 clean-clone ``.ci/run`` at commit 66bc68a, once the model, the controller's reset test
 and flow, and the datasheet were built. "The budgeted run" is the clean-clone
-``.ci/run`` at commit 2708d6e, after the findings D1 to D4 and D9 to D11 were
+``.ci/run`` at commit 2c87b38, after the findings D1 to D4 and D9 to D11 were
 answered, on the same views. The crossings come from ``design/aitrx_cross.toml``; the
 first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
@@ -150,8 +150,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        short transistor rx runs (8 + 40 bits) take about 2 minutes each and the
        PRBS-15 at four spacings in one run about 5. model_delay_agreement 0.03 to
        3.5%, model_prbs15 0 bits at the four corners. The budgeted run (D1, D10):
-       7.0 to 8.0 CPU-minutes a corner, two transistor rx runs of 8 + 24 bits 3.4
-       and the PRBS-15 on a fitted Tx model 2.8 at tt_27; model_prbs15 0 bits.
+       6.9 to 8.0 CPU-minutes a corner, two transistor rx runs of 8 + 24 bits 3.3
+       and the PRBS-15 on a fitted Tx model 2.6 at tt_27; model_prbs15 0 bits.
    * - Reset return against a 3 mV hold margin
      - With trips near +3 and -27 mV (a 3 mV hold margin), a return step of
        more than 3 mV flips the comparator out of its reset state before the
@@ -401,7 +401,7 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        fitted in the same bench; its fault aimed at the model's own hysteresis
        (model_hysteresis), which a model outside the specification's window stops
        the bench at; mc on a ramp of the hyst slope over +-35 mV; the own rows reordered so that the self-test and model runs start first.
-     - The budgeted run: 214 CPU-minutes for the whole ``.ci/run`` (``/usr/bin/time``), 219 by the run folders; 30.4 minutes on 8 cores; the model bench 7.0 to 8.0 CPU-minutes a corner against about 4.5 asked (pending, ``budget_model_bench``); the model fault 2.8 CPU-minutes.
+     - The budgeted run: 209 CPU-minutes for the whole ``.ci/run`` (``/usr/bin/time``), 210 by the run folders; 29.3 minutes on 8 cores; the model bench 6.9 to 8.0 CPU-minutes a corner against about 4.5 asked (pending, ``budget_model_bench``); the model fault 2.9 CPU-minutes.
    * - D11 Project files named issues and a review's sessions
      - README's status, the pending list and this table referred to issues by
        title.

@@ -696,13 +696,13 @@ tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20 -j 2`, second timeline.
 The datasheet's plots (doc/plots.py): hyst_loop.png from the hyst bench at tt_27,
 ss_1v08_85 and ff_1v32_m20, rx_waves.png from rx at tt_27 and ss_1v08_85 (1.0 Gb/s,
 50 um), and model_delay.png from the model bench at the four corners, all from the run
-folders of the clean-clone `.ci/run` at commit 2708d6e (`doc/plots.py --signoff`).
+folders of the clean-clone `.ci/run` at commit 2c87b38 (`doc/plots.py --signoff`).
 
 ## Figures that hold up
 
 The review of the drawn core (D1 to D11) found figures that read better than the circuit
 is. Runs here are `signoff sim` on the working tree of that step, core extracted, unless
-named; "the budgeted run" is the clean-clone `.ci/run` at commit 2708d6e (see "Sign-off
+named; "the budgeted run" is the clean-clone `.ci/run` at commit 2c87b38 (see "Sign-off
 cost").
 
 **The model's latch was fitted on the run that judged it (D1).** Symptom: the model's
@@ -824,34 +824,33 @@ rerun the whole model bench clean, ran those steps a second time in every whole 
 
 CI runs every configuration whole (`make test`). Its budget is 220 CPU-minutes for all of
 them together, no run over 12, and about 30 minutes on 8 cores. The table is the
-clean-clone `.ci/run` at commit 2708d6e, from `make cost` (`doc/cost.py`): each run's time
-from its run folder, with one single-threaded run a core, in CPU-minutes, and the number
-of runs in parentheses. The model bench's own count of its CPU time (`cpu_s`) reads 4 to
-7% below its folder's time (7.7, 7.2, 7.0 and 8.0 minutes at tt_27, ss_1v08_m20,
-ss_1v08_85 and ff_1v32_m20). DRC, LVS and extraction are the checks' wall times in each
-configuration's report.
+clean-clone `.ci/run` at commit 2c87b38 (with `../shared` beside it, as CI has it), from
+`make cost` (`doc/cost.py`): each run's time from its run folder, with one
+single-threaded run a core, in CPU-minutes, and the number of runs in parentheses. The
+model bench's own count of its CPU time (`cpu_s`) reads 2 to 4% below its folder's time
+(7.7, 7.4, 6.9 and 8.0 minutes at tt_27, ss_1v08_m20, ss_1v08_85 and ff_1v32_m20). DRC,
+LVS and extraction are the checks' wall times in each configuration's report.
 
 | Configuration | Bench or check | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | CPU-min |
 |---|---|---|---|---|---|---|
-| aitrx | flow | 3.92 (1) |  |  |  | 3.9 |
-| aitrx | hyst | 0.73 (1) | 0.84 (1) | 0.66 (1) | 0.82 (1) | 3.1 |
-| aitrx | inj_lsb | 2.00 (1) | 2.01 (1) | 1.97 (1) | 1.99 (1) | 8.0 |
-| aitrx | mc | 21.28 (50) | 23.32 (50) | 20.93 (50) |  | 65.5 |
-| aitrx | model | 8.13 (1) | 7.59 (1) | 7.34 (1) | 8.58 (1) | 31.6 |
-| aitrx | model_fit | 0.84 (1) | 0.94 (1) | 0.81 (1) | 0.81 (1) | 3.4 |
-| aitrx | preamp_ac | 0.05 (1) | 0.04 (1) | 0.03 (1) | 0.04 (1) | 0.2 |
-| aitrx | rx | 14.65 (3) | 14.95 (3) | 14.05 (3) | 15.52 (3) | 59.2 |
-| aitrx | selftest | 22.31 (2) |  |  |  | 22.3 |
+| aitrx | flow | 3.48 (1) |  |  |  | 3.5 |
+| aitrx | hyst | 0.69 (1) | 0.68 (1) | 0.61 (1) | 0.69 (1) | 2.7 |
+| aitrx | inj_lsb | 1.83 (1) | 1.89 (1) | 1.79 (1) | 1.68 (1) | 7.2 |
+| aitrx | mc | 21.19 (50) | 21.18 (50) | 19.36 (50) |  | 61.7 |
+| aitrx | model | 7.85 (1) | 7.61 (1) | 7.07 (1) | 8.32 (1) | 30.9 |
+| aitrx | preamp_ac | 0.04 (1) | 0.04 (1) | 0.02 (1) | 0.03 (1) | 0.1 |
+| aitrx | rx | 14.31 (3) | 14.76 (3) | 13.72 (3) | 15.23 (3) | 58.0 |
+| aitrx | selftest | 20.77 (2) |  |  |  | 20.8 |
 | aitrx | tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx | fault comp_alpha_one: hyst | 0.53 (1) | 0.53 (1) | 0.60 (1) | 0.53 (1) | 2.2 |
-| aitrx | fault model_comp_alpha_one: model_fit | 0.57 (1) | 0.85 (1) | 0.70 (1) | 0.68 (1) | 2.8 |
-| aitrx | fault pa1_load_short: hyst | 0.58 (1) | 0.65 (1) | 0.73 (1) | 0.75 (1) | 2.7 |
+| aitrx | fault comp_alpha_one: hyst | 0.61 (1) | 0.69 (1) | 0.53 (1) | 0.60 (1) | 2.4 |
+| aitrx | fault model_comp_alpha_one: model | 0.71 (1) | 0.83 (1) | 0.63 (1) | 0.73 (1) | 2.9 |
+| aitrx | fault pa1_load_short: hyst | 0.71 (1) | 0.71 (1) | 0.70 (1) | 0.68 (1) | 2.8 |
 | aitrx | fault selftest_wrong_half: tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx_comp | comp_trip | 0.09 (1) | 0.08 (1) | 0.10 (1) | 0.08 (1) | 0.3 |
-| aitrx_comp | drc |  |  |  |  | 0.2 |
+| aitrx_comp | comp_trip | 0.09 (1) | 0.08 (1) | 0.10 (1) | 0.09 (1) | 0.4 |
+| aitrx_comp | drc |  |  |  |  | 0.3 |
 | aitrx_comp | lvs |  |  |  |  | 0.0 |
 | aitrx_comp | pex |  |  |  |  | 0.0 |
-| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
+| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
 | aitrx_pa1 | drc |  |  |  |  | 0.3 |
 | aitrx_pa1 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa1 | pex |  |  |  |  | 0.0 |
@@ -859,32 +858,32 @@ configuration's report.
 | aitrx_pa2 | drc |  |  |  |  | 0.2 |
 | aitrx_pa2 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa2 | pex |  |  |  |  | 0.0 |
-| aitrx_schematic | mc | 13.11 (50) |  |  |  | 13.1 |
-| all | |  |  |  |  | 219.3 |
+| aitrx_schematic | mc | 15.45 (50) |  |  |  | 15.5 |
+| all | |  |  |  |  | 209.8 |
 
-219.3 CPU-minutes in all; 27.4 minutes on 8 cores at best.
+209.8 CPU-minutes in all; 26.2 minutes on 8 cores at best.
 
-The whole `.ci/run`, under `/usr/bin/time`: 1827 s of wall time on 8 cores (the
-receiver's spec check 1495 s and its faults 106 s, the three drawn blocks 25 to 35 s
-each, the schematic configuration 107 s, set-up, layout, pytest and the Icarus bench
-the rest), and 12649 s of user and 204 s of system CPU time: 214 CPU-minutes in all,
-pip, KLayout and Icarus included. On 2 cores that is about 107 minutes.
+The whole `.ci/run`, under `/usr/bin/time`: 1756 s of wall time on 8 cores (the
+receiver's spec check 1403 s and its faults 107 s, the three drawn blocks about 25 s
+each, the schematic configuration 131 s, set-up, layout, pytest and the Icarus bench
+the rest), and 12329 s of user and 197 s of system CPU time: 209 CPU-minutes in all,
+pip, KLayout and Icarus included. On 2 cores that is about 105 minutes.
 
-The same benches in the run before (commit 42b04ee, which failed on two mismatch samples,
-see "Mismatch samples" above) took 172 CPU-minutes by the folders and 171 by
-`/usr/bin/time`, with every unchanged bench 15 to 25% faster: rx 4.0 CPU-minutes a run
-against 4.9, the self-test 9.4 against 11.2. The machine's speed moves by that much from
-one run to the next, so the budget has about 3% of room in the slower run. Where the time
-goes: the mismatch runs (mc, 200 runs) 79 CPU-minutes, rx 59, the model bench 32, its fit
-bench 3 and the model's fault 3, the self-test 22 (two runs of 11, close to the 12-minute
-bound), the injector 8. The plan's "about 4.5 CPU-minutes a corner" for the model bench was set
-from a machine on which rx took about 2.6 minutes a run; here the bench takes 7.0 to 8.0
-(pending, `budget_model_bench`). Of its folder's 8.1 minutes at tt_27, the two transistor
-rx runs take 3.4, the PRBS-15 2.8, the latch's block run and its bisection 0.8, the AC
-fit, the trips and the model's own hysteresis 0.8, the Tx model's fit 0.2 and the model's
-four rx runs 0.1.
+The machine's speed moves from one run to the next: the same benches took 214
+CPU-minutes in the run at commit 2708d6e (which also ran the separate fit bench, 3.4
+CPU-minutes), and 171 at commit 42b04ee (which failed on two mismatch samples, see
+"Mismatch samples" above), with every unchanged bench 15 to 25% faster there: rx 4.0
+CPU-minutes a run against 4.8 here, the self-test 9.4 against 10.4. So the budget has
+about 5% of room on a slow run. Where the time goes: the mismatch runs (mc, 200 runs)
+77 CPU-minutes, rx 58, the model bench 31 and its fault 3, the self-test 21 (two runs of
+about 10.4, close to the 12-minute bound), the injector 7. The plan's "about 4.5
+CPU-minutes a corner" for the model bench was set from a machine on which rx took about
+2.6 minutes a run; here the bench takes 6.9 to 8.0 (pending, `budget_model_bench`). Of
+its folder's 7.9 minutes at tt_27, the two transistor rx runs take 3.3, the PRBS-15 2.6,
+the AC fit, the trips and the model's own hysteresis 0.9, the latch's block run and its
+bisection 0.8, the Tx model's fit 0.25 and the model's four rx runs 0.1.
 
-Faults cost 2 minutes of wall time: their rows rerun the hyst deck and the model's fit
-bench (`model_fit`, which prints the fitted model's hysteresis without judging the
-model), and the clean reruns come from the spec check. The model's fault had cost 46
-CPU-minutes when it reran the whole model bench at four corners.
+Faults cost 2 minutes of wall time: their rows rerun the hyst deck and the model bench,
+which stops after its fit once the fitted hysteresis lies outside the window (0.6 to 0.8
+CPU-minutes a corner); the clean figures come from the spec check. The model's fault had
+cost 46 CPU-minutes when it reran the whole model bench at four corners.
