@@ -32,9 +32,10 @@ set_input_delay  {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max 4.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
-# rxd comes from the comparator, asynchronous to clk, into the two-flip-flop
-# synchroniser: its wire is bounded, a quarter period, and its hold is no real check
-set_input_delay  {*}$outside 0.0 [get_ports rxd]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports rxd]
-# asynchronous input: no hold relation to clk
-set_false_path -hold -from [get_ports rxd]
+# rxd comes from the comparator and en from the chiplet's logic, both asynchronous
+# to clk, each into its two-flip-flop synchroniser: their wires are bounded, a
+# quarter period, and their hold is no real check
+set_input_delay  {*}$outside 0.0 [get_ports {rxd en}]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rxd en}]
+# asynchronous inputs: no hold relation to clk
+set_false_path -hold -from [get_ports {rxd en}]

@@ -3,8 +3,10 @@
 // injector code that flips rxd; each trial follows a full-scale reset of the
 // other sign, which is checked and repeated up to MAX_RESETS times. It reports
 // code_rise and code_fall, or 0 for an edge that could not be measured (code 31
-// did not flip it, or its reset did not take). rxd is read through a two-flip-flop
-// synchroniser, and inj_code and inj_pol change only while inj_fire is low.
+// did not flip it, or its reset did not take). rxd and en are read through
+// two-flip-flop synchronisers, and inj_code and inj_pol change only while inj_fire
+// is low. With en low (receiver powered down) no search runs: one that is under
+// way stops, and a start is refused, each with both codes 0 and st_done.
 
 `timescale 1ns / 1ps
 
@@ -17,6 +19,7 @@ module aitrx_selftest #(
     input  logic       rst_n,
     input  logic       st_start,
     input  logic       rxd,
+    input  logic       en,        // receiver enable; low: powered down, rxd held low
     output logic       test_en,
     output logic [4:0] inj_code,
     output logic       inj_pol,   // 1: positive differential step, drives rxd high
@@ -35,6 +38,23 @@ module aitrx_selftest #(
     end else begin
       rxd_m <= rxd;
       rxd_s <= rxd_m;
+    end
+  end
+
+  // ---- en synchroniser (two flip-flops) ----
+  // en comes from the chiplet's logic, asynchronous to clk, and fans out to most of
+  // the sequencer. Read directly, a change near a clock edge could abort some
+  // registers and not others, so it gets two flip-flops like rxd. They reset high so
+  // that a start right after reset is not refused while a high en is still on its
+  // way in. A low en then stops that search two clocks later, before its first fire.
+  logic en_m, en_s;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_m <= 1'b1;
+      en_s <= 1'b1;
+    end else begin
+      en_m <= en;
+      en_s <= en_m;
     end
   end
 
@@ -84,10 +104,18 @@ module aitrx_selftest #(
       st_done   <= 1'b0;
       code_rise <= '0;
       code_fall <= '0;
+    end else if (!en_s && state != S_IDLE && state != S_DONE) begin
+      // en fell during a search: rxd is held low and every later trial would read
+      // as not flipped. End the fire here and clear code and pol a clock later in
+      // S_DONE, so that they never change while inj_fire is high.
+      inj_fire  <= 1'b0;
+      code_rise <= '0;
+      code_fall <= '0;
+      state     <= S_DONE;
     end else begin
       case (state)
         S_IDLE: begin
-          if (st_start) begin
+          if (st_start && en_s) begin
             test_en <= 1'b1;
             st_done <= 1'b0;
             edge_s  <= 1'b1;
@@ -97,6 +125,11 @@ module aitrx_selftest #(
             resets  <= '0;
             cnt     <= '0;
             state   <= S_EN_WAIT;
+          end else if (st_start) begin  // refused: receiver off
+            st_done   <= 1'b0;
+            code_rise <= '0;
+            code_fall <= '0;
+            state     <= S_DONE;
           end
         end
 

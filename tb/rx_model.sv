@@ -9,6 +9,8 @@
 // Comparator: state q goes high when v_in > trip_hi, low when v_in < trip_lo;
 // rxd follows q after delay_ns + late_ns (late_ns: a slow, late trip, R5).
 // stuck = 1 holds rxd low whatever happens (a dead receiver).
+// en = 0 (powered down) holds rxd low too, and the comparator loses its state:
+// q is 0 when en returns, and no trial or return moves it while en is low.
 // Hold margin, as the mc bench defines it: min(trip_hi, -trip_lo).
 //
 // The fields are variables, not parameters, so that one bench runs many cases.
@@ -16,6 +18,7 @@
 `timescale 1ns / 1ps
 
 module rx_model (
+    input  logic       en,
     input  logic       test_en,
     input  logic [4:0] inj_code,
     input  logic       inj_pol,
@@ -36,6 +39,7 @@ module rx_model (
 
   function automatic void judge();
     real v;
+    if (en !== 1'b1) return;
     v = v_trial + v_ret;
     if (!q && v > trip_hi) q = 1'b1;
     else if (q && v < trip_lo) q = 1'b0;
@@ -64,15 +68,19 @@ module rx_model (
     end
   end
 
+  // power-down and power-up
+  always @(negedge en) q = 1'b0;
+  always @(posedge en) judge();
+
   // rxd follows the state after the delay (transport)
-  always @(q) rxd <= #(delay_ns + late_ns) (stuck ? 1'b0 : q);
+  always @(q or en) rxd <= #(delay_ns + late_ns) ((stuck || en !== 1'b1) ? 1'b0 : q);
 
   // a new case: restart with a given state, then judge v_in = 0 at once
   task automatic restart(input logic q0);
     v_trial = 0.0;
     v_ret = 0.0;
     q = q0;
-    rxd = stuck ? 1'b0 : q0;
+    rxd = (stuck || en !== 1'b1) ? 1'b0 : q0;
     judge();
   endtask
 endmodule
