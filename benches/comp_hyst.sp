@@ -12,7 +12,7 @@ evp inp cm vd 0 0.5
 evn inn cm vd 0 -0.5
 vd vd 0 pwl(0 -0.15 0.1u -0.15 2.1u 0.15 2.2u 0.15 4.2u -0.15 4.3u -0.15)
 xc inp inn cp cn nb vdd 0 aitrx_comp
-xb cp cn rxd vdd 0 aitrx_buf
+xb cp cn rxd vdd vdd 0 aitrx_buf
 cl rxd 0 20f
 * start low: the ramp starts at -150 mV, where the latch has one state only
 .ic v(cp)=0.3 v(cn)={vdd-0.1}

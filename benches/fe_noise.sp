@@ -20,14 +20,14 @@ fe_noise: input-referred noise ESTIMATE of the front end (coil, termination, PA1
 vdd vdd 0 {vdd}
 ib vdd ibias 50u
 cib ibias 0 50f
-xb ibias vbn vcm vdd 0 aitrx_bias
+xb ibias vdd vbn vcm vdd 0 aitrx_bias
 lrx coilp a {lrx}
 rrx a b {rrx}
 vsig b coiln dc 0 ac 1
 xterm coilp coiln vcm 0 aitrx_term
 xpa1 coilp coiln p1p p1n vbn vdd 0 aitrx_pa1
 * the injector, test mode off
-xinj p1p p1n 0 0 0 0 0 0 0 0 vbn vdd 0 aitrx_inj
+xinj p1p p1n 0 0 0 0 0 0 0 0 vdd vbn vdd 0 aitrx_inj
 xpa2 p1p p1n p2p p2n vbn vdd 0 aitrx_pa2
 * wire estimates of the analog top, PA1 to PA2 and PA2 to the comparator
 cw1p p1p 0 11f

@@ -6,7 +6,7 @@ vdd2 vdd2 0 {vdd}
 vddb vddb 0 {vdd}
 ib vddb ibias 50u
 cib ibias 0 50f
-xb ibias vbn vcm vddb 0 aitrx_bias
+xb ibias vddb vbn vcm vddb 0 aitrx_bias
 vip inp vcm dc 0
 vin inn vcm dc 0
 xpa1 inp inn p1p p1n vbn vdd1 0 aitrx_pa1

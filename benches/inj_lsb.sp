@@ -29,7 +29,7 @@ cib  ibias 0 50f
 lrx  coilp ca {lrx}
 rrx  ca cb {rrx}
 vcal cb coiln pwl(0 0 40n 0 41n 10m 120n 10m 121n 0)
-xdut coilp coiln rxd ibias c4 c3 c2 c1 c0 pol fire ten vdd 0 aitrx_rx
+xdut coilp coiln rxd ibias vdd c4 c3 c2 c1 c0 pol fire ten vdd 0 aitrx_rx
 crxd rxd 0 20f
 .ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
 
@@ -53,7 +53,7 @@ vo2n on2 0 {vdd-0.2}
 vddp vddp 0 {vdd}
 ib2  vddp nb 50u
 xref nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xinj2 op2 on2 0 0 0 0 0 0 0 0 nb vddp 0 aitrx_inj
+xinj2 op2 on2 0 0 0 0 0 0 0 0 vddp nb vddp 0 aitrx_inj
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ ib vdd ibias 50u
 cib ibias 0 50f
 vlo lo 0 0
 vs inp inn dc 0 ac 1
-xdut inp inn rxd ibias lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+xdut inp inn rxd ibias vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 .nodeset v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
 .control

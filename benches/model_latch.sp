@@ -32,11 +32,11 @@ cw1p i1p 0 9f
 cw1n i1n 0 9f
 ib1 vdd ib1 50u
 cib1 ib1 0 50f
-xb1 ib1 vbn1 vcm1 vdd 0 aitrx_bias
+xb1 ib1 vdd vbn1 vcm1 vdd 0 aitrx_bias
 xc1 i1p i1n cp1 cn1 vbn1 vdd 0 aitrx_comp
 cw3p1 cp1 0 4f
 cw3n1 cn1 0 4f
-xbf1 cp1 cn1 rxd1 vdd 0 aitrx_buf
+xbf1 cp1 cn1 rxd1 vdd vdd 0 aitrx_buf
 cr1 rxd1 0 20f
 * chain 2: 25 um
 lrx2 c2p c2a {lrx}
@@ -49,11 +49,11 @@ cw2p i2p 0 9f
 cw2n i2n 0 9f
 ib2 vdd ib2 50u
 cib2 ib2 0 50f
-xb2 ib2 vbn2 vcm2 vdd 0 aitrx_bias
+xb2 ib2 vdd vbn2 vcm2 vdd 0 aitrx_bias
 xc2 i2p i2n cp2 cn2 vbn2 vdd 0 aitrx_comp
 cw3p2 cp2 0 4f
 cw3n2 cn2 0 4f
-xbf2 cp2 cn2 rxd2 vdd 0 aitrx_buf
+xbf2 cp2 cn2 rxd2 vdd vdd 0 aitrx_buf
 cr2 rxd2 0 20f
 * both comparators start low, as the rx bench starts its own
 .ic v(cp1)=0.4 v(cn1)={vdd-0.25} v(cp2)=0.4 v(cn2)={vdd-0.25}

@@ -27,28 +27,28 @@ lrx1 c1p c1a {lrx}
 rrx1 c1a c1n {rrx}
 kx1 ltx lrx1 {k60 * mratio_of(25)}
 ib1 vdd ib1 50u
-x25 c1p c1n rxd_25 ib1 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+x25 c1p c1n rxd_25 ib1 vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 cr1 rxd_25 0 20f
 * 31.5 um
 lrx2 c2p c2a {lrx}
 rrx2 c2a c2n {rrx}
 kx2 ltx lrx2 {k60 * mratio_of(31.5)}
 ib2 vdd ib2 50u
-x31p5 c2p c2n rxd_31p5 ib2 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+x31p5 c2p c2n rxd_31p5 ib2 vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 cr2 rxd_31p5 0 20f
 * 42 um
 lrx3 c3p c3a {lrx}
 rrx3 c3a c3n {rrx}
 kx3 ltx lrx3 {k60 * mratio_of(42)}
 ib3 vdd ib3 50u
-x42 c3p c3n rxd_42 ib3 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+x42 c3p c3n rxd_42 ib3 vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 cr3 rxd_42 0 20f
 * 50 um
 lrx4 c4p c4a {lrx}
 rrx4 c4a c4n {rrx}
 kx4 ltx lrx4 {k60 * mratio_of(50)}
 ib4 vdd ib4 50u
-x50 c4p c4n rxd_50 ib4 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+x50 c4p c4n rxd_50 ib4 vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 cr4 rxd_50 0 20f
 * every latch starts low, as the rx bench starts the comparator
 .ic v(x25.cp)=0.4 v(x25.cn)={vdd-0.25} v(x31p5.cp)=0.4 v(x31p5.cn)={vdd-0.25}

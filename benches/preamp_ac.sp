@@ -15,13 +15,13 @@ vdd2 vdd2 0 {vdd}
 vddb vddb 0 {vdd}
 ib vddb ibias 50u
 cib ibias 0 50f
-xb ibias vbn vcm vddb 0 aitrx_bias
+xb ibias vddb vbn vcm vddb 0 aitrx_bias
 * differential input around vcm (the terminated coil's centre tap)
 vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac 0.5 180
 xpa1 inp inn p1p p1n vbn vdd1 0 aitrx_pa1
 * the injector, test mode off
-xinj p1p p1n 0 0 0 0 0 0 0 0 vbn vdd1 0 aitrx_inj
+xinj p1p p1n 0 0 0 0 0 0 0 0 vdd1 vbn vdd1 0 aitrx_inj
 xpa2 p1p p1n p2p p2n vbn vdd2 0 aitrx_pa2
 * wire estimates, as in the top (cells/aitrx_rx.spice)
 cw1p p1p 0 11f

@@ -15,7 +15,7 @@ vlo lo 0 0
 lrx coilp a {lrx}
 rrx a b {rrx}
 vramp b coiln pwl(0 {-vspan} {tsettle} {-vspan} {tsettle + tramp} {vspan} {tsettle + 2 * tramp} {-vspan})
-xdut coilp coiln rxd ibias lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+xdut coilp coiln rxd ibias vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 * start the comparator low (data idles low, the ramp starts low): a failed or
 * symmetric operating point would leave the latch metastable

@@ -14,6 +14,7 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 .param ui = {1e-9 / rate_gbps}
 .param kc = 0.05
 .param k60_given = 0
+.param ibias_ua = 50
 
 .include $ROOT/benches/link.inc
 .include $ROOT/benches/prbs7.inc
@@ -39,11 +40,12 @@ kx ltx lrx {kc}
 
 * receiver, test mode off
 vdd vdd 0 {vdd}
-* bias current, and its line from the generator: about 200 um of wire and a drain
-ib vdd ibias 50u
+* bias current (50 uA, 45 to 55 uA in the datasheet's conditions), and its line from the
+* generator: about 200 um of wire and a drain
+ib vdd ibias {ibias_ua * 1u}
 cib ibias 0 50f
 vlo lo 0 0
-xdut coilp coiln rxd ibias lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+xdut coilp coiln rxd ibias vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 * start the comparator low (data idles low; the ramp starts at -80 mV): a failed or
 * symmetric operating point would leave the latch metastable

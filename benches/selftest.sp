@@ -22,13 +22,14 @@
 vdd  vdd 0 {vdd}
 vlo  lo 0 0
 
-* copy 1: the receiver under self-test
+* copy 1: the receiver under self-test, on (en1 high)
+ven1 en1 0 {vdd}
 ib1  vdd ib1 50u
 cib1 ib1 0 50f
 l1   stp s1a {lrx}
 r1   s1a s1b {rrx}
 vos1 s1b stn {vos_mv * 1m}
-xst  stp stn rxd1 ib1 c4 c3 c2 c1 c0 pol fire ten vdd 0 aitrx_rx
+xst  stp stn rxd1 ib1 en1 c4 c3 c2 c1 c0 pol fire ten vdd 0 aitrx_rx
 crx1 rxd1 0 20f
 
 * copy 2: the ramp
@@ -38,7 +39,7 @@ l2   rpp s2a {lrx}
 r2   s2a s2b {rrx}
 vos2 s2b s2c {vos_mv * 1m}
 vramp s2c rpn pwl(0 -0.08 {tsettle} -0.08 {tsettle + tramp} 0.08 {tsettle + 2 * tramp} -0.08)
-xrp  rpp rpn rxd2 ib2 lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
+xrp  rpp rpn rxd2 ib2 vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crx2 rxd2 0 20f
 
 * both comparators start low
@@ -50,12 +51,12 @@ vrst arst 0 pwl(0 0 50n 0 50.1n 1)
 vst  ast  0 pwl(0 0 105n 0 105.1n 1 145n 1 145.1n 0)
 aadc [aclk arst ast] [clk rst_n st_start] adc1
 .model adc1 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-arxd [rxd1] [rxd] adcr
+arxd [rxd1 en1] [rxd en] adcr
 .model adcr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-* the controller: inputs clk rst_n st_start rxd; outputs test_en inj_code[4:0]
+* the controller: inputs clk rst_n st_start rxd en; outputs test_en inj_code[4:0]
 * inj_pol inj_fire st_done code_rise[4:0] code_fall[4:0]
-adut [clk rst_n st_start rxd]
+adut [clk rst_n st_start rxd en]
 + [dten d4 d3 d2 d1 d0 dpol dfire done r4 r3 r2 r1 r0 f4 f3 f2 f1 f0] dut
 .model dut d_cosim simulation="ivlng" sim_args=["@VVP@"]
 

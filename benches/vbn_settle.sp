@@ -45,7 +45,7 @@ vten ten 0 pwl(0 0 230n 0 230.1n {vdd})
 vcod code 0 pwl(0 0 320n 0 320.1n {vdd})
 vfir fire 0 pwl(0 0 330n 0 330.1n {vdd} 410n {vdd} 410.1n 0)
 vpol pol 0 {vdd}
-xdut coilp coiln rxd ibias code code code code code pol fire ten vdd 0 aitrx_rx
+xdut coilp coiln rxd ibias vdd code code code code code pol fire ten vdd 0 aitrx_rx
 crxd rxd 0 20f
 * start the comparator low: with no bench current at t = 0 the latch has no state
 .ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}

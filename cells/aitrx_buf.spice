@@ -2,7 +2,7 @@
 * rxd driving 20 fF. out is high when inp > inn. Stage 1 compares two currents: each
 * PMOS is on while its gate's output is low; inn's current, mirrored by N1/N2, pulls y
 * down against inp's PMOS pulling y up. One inverter restores and drives rxd.
-.subckt aitrx_buf inp inn out vdd vss
+.subckt aitrx_buf inp inn out en vdd vss
 * P 5 um at minimum L: about 0.2 mA with its gate low; about 7 fF on each comparator output
 xp1 a inn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 xp2 y inp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
@@ -13,6 +13,13 @@ xn2 y a vss vss sg13_lv_nmos w=2.67u l=0.13u ng=2 ad=0.5073p as=0.9078p pd=3.43u
 * output inverter: P twice N for a mid-supply threshold, 20 fF in about 30 ps
 xip out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xin out y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* off (en low): inn (the comparator's outn) and y pulled to vdd, so rxd sits low and no
+* stage-1 path conducts; outp rises to a PMOS threshold below vdd through its own diode
+* load, so the latch wakes low. A dummy of the same size (gate at vdd) keeps the two latch
+* outputs' capacitance equal
+xeun inn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xdup inp vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xeuy y en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * wire estimate
 cw1 y vss 1f
 .ends aitrx_buf

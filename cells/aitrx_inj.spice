@@ -11,17 +11,22 @@
 * pol = 1: the outn-side array steps down (positive differential step, rxd high);
 * pol = 0: the outp side. Stepping down keeps the top plates below vdd.
 * fire gates every bit: codes change only while fire is low.
-* test_en = 0: series switches open, top plates clamped to vdd, dump rail and return
-* bias off. test_en = 1: the pull-down currents run from the dump rail between fires.
-.subckt aitrx_inj outp outn code4 code3 code2 code1 code0 pol fire test_en vbn vdd vss
+* test_en = 0 or en = 0: series switches open, top plates clamped to vdd, dump rail and
+* return bias off. test_en = 1: the pull-down currents run from the dump rail between fires.
+.subckt aitrx_inj outp outn code4 code3 code2 code1 code0 pol fire test_en en vbn vdd vss
 
 * ---- control inverters (minimum-size logic) ----
-xite_p  ten_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xite_n  ten_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* test mode only while the receiver is on: ten_b = not (test_en and en), ten its inverse
+xite_pa ten_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xite_pb ten_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xite_na ten_b test_en nte vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xite_nb nte en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xiti_p  ten ten_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xiti_n  ten ten_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xipo_p  pol_b pol vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xipo_n  pol_b pol vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* ---- bias, gated by test_en ----
+* ---- bias, gated by ten ----
 * vbi: vbn through 10 kohm and 0.6 pF (6 ns), keeping the drains' swings off vbn, which
 * feeds every tail; no DC current, so vbi = vbn; no switch here (gated at the dump rail)
 xrvbi  vbn vbi vss rppd w=0.5u l=18.5u b=0 m=1
@@ -32,10 +37,10 @@ xdmp   vdump ten_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.45p as=1.74p pd=
 * Iu/64 a unit, a ratio set by device count
 xnret  vbr vbi nre vss sg13_lv_nmos w=0.763u l=0.5u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u
 * its enable, in the source: full Vgs at every corner
-xnren  nre test_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnren  nre ten vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpdio  vbr vbr vdd vdd sg13_lv_pmos w=32u l=2u ng=64 ad=9.28p as=9.28p pd=101u ps=101u
 * off in normal mode: vbr to vdd
-xpoff  vbr test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpoff  vbr ten vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ---- series switches to PA1's outputs, and top-plate clamps ----
 * PMOS: PA1's outputs sit near vdd, where an NMOS has no Vgs; 5 um: Ron about 1.7 kohm,
@@ -43,8 +48,8 @@ xpoff  vbr test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p 
 xswp  outp ten_b tp vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.73p as=1.45p pd=5.58u ps=10.6u
 xswn  outn ten_b tn vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.73p as=1.45p pd=5.58u ps=10.6u
 * clamps: top plates at vdd while isolated, so nothing floats
-xclp  tp test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xcln  tn test_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xclp  tp ten vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xcln  tn ten vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * ---- gating: h = code_k & side_pol & fire (high: ramp down) ----
 * side n (outn) fires with pol = 1, side p (outp) with pol = 0

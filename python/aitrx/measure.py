@@ -2,10 +2,11 @@
 
     python3 -m aitrx.measure rx   [DIR]   bit errors, delay, width spread, supply, energy
     python3 -m aitrx.measure hyst [DIR]   trip points, hysteresis, offset, hold margin
+    python3 -m aitrx.measure wake [DIR]   power-down current and rxd, woken bits
 
 DIR defaults to $SIGNOFF_DIR, the run folder that signoff gives a post script.
-DIR holds the bench's raw file (rx.raw, hyst.raw) and its meta file (rx.meta,
-hyst.meta: lines of name=value that the deck echoes). Figures are printed as
+DIR holds the bench's raw file (rx.raw, hyst.raw, wake.raw) and its meta file
+(lines of name=value that the deck echoes). Figures are printed as
 "name = value". A measurement that cannot be made raises MeasureError and the
 command exits non-zero: a truncated file, a missing signal, fewer than 127
 compared bits, a pulse with no output crossing (delay, width), trip points in
@@ -269,6 +270,41 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     return fig
 
 
+# ---------------------------------------------------------------- wake
+
+def wake_figures(t, vin, rxd, en, isupply, vbn, bits, t0, ui, vdd, t_off, t_on,
+                 vcmp_in=None, vcmp_out=None):
+    """Figures of one wake run: the power-down window from 1 ns after en falls, then the
+    woken bits as rx_figures judges them, sampled with the lead-in's (steady) latency.
+    bits: one a slot from t0, the woken ones from prbs.WAKE_FIRST on."""
+    first = prbs.WAKE_FIRST
+    if t[-1] < t0 + (first + prbs.WAKE_BITS) * ui:
+        raise MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the last woken bit")
+    th = vdd / 2
+    ec, ed = crossings(t, en, th)
+    if len(ec) != 2 or list(ed) != [-1, 1] or abs(ec[0] - t_off) > ui or abs(ec[1] - t_on) > ui:
+        raise MeasureError(f"en does not fall near {t_off * 1e9:.1f} ns and rise near {t_on * 1e9:.1f} ns")
+    off = (t >= ec[0] + 1e-9) & (t <= ec[1])
+    fig = {"off_rxd_pct": float(np.max(np.abs(rxd[off]))) / vdd * 100}
+    last = (t >= ec[1] - 10e-9) & (t <= ec[1])
+    tt, ii = t[last], isupply[last]
+    fig["off_supply_ua"] = abs(float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))) * 1e6
+    # vbn from en rising until within 1% of its steady value before en fell
+    steady = interp(t, vbn, ec[0] - 0.5e-9)
+    t_first = t0 + first * ui
+    w = (t >= ec[1]) & (t <= t_first)
+    away = np.nonzero(np.abs(vbn[w] - steady) > 0.01 * abs(steady))[0]
+    notes = []
+    if len(away) and away[-1] == np.count_nonzero(w) - 1:
+        notes.append("vbn not within 1% of its steady value by the first woken bit")
+    fig["vbn_settle_ns"] = ((t[w][away[-1]] if len(away) else ec[1]) - ec[1]) * 1e9
+    woken = rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=first, judged=len(bits) - first,
+                       vcmp_in=vcmp_in, vcmp_out=vcmp_out)
+    woken["_notes"] = notes + woken.get("_notes", [])
+    fig.update(woken)
+    return fig
+
+
 # ---------------------------------------------------------------- hyst
 
 def hyst_figures(t, vin, rxd, vdd):
@@ -326,7 +362,7 @@ def print_figures(fig):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("rx", "hyst"):
+    if len(argv) not in (2, 3) or argv[1] not in ("rx", "hyst", "wake"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[1]
@@ -346,6 +382,13 @@ def main(argv):
             vco = signal(raw, "v(xdut.cp)") - signal(raw, "v(xdut.cn)")
             fig = rx_figures(t, vin, rxd, prbs.bench_bits(), meta["t0"], meta["ui"], meta["vdd"],
                              ivdd=ivdd, rate_gbps=meta["rate_gbps"], vcmp_in=vci, vcmp_out=vco)
+        elif bench == "wake":
+            isup = -signal(raw, "i(vdd)", "vdd#branch") + signal(raw, "i(vib)", "vib#branch")
+            vci = signal(raw, "v(xdut.p2p)") - signal(raw, "v(xdut.p2n)")
+            vco = signal(raw, "v(xdut.cp)") - signal(raw, "v(xdut.cn)")
+            fig = wake_figures(t, vin, rxd, signal(raw, "v(en)"), isup, signal(raw, "v(xdut.vbn)"),
+                               prbs.wake_bits(), meta["t0"], meta["ui"], meta["vdd"], meta["t_off"],
+                               meta["t_on"], vcmp_in=vci, vcmp_out=vco)
         else:
             fig = hyst_figures(t, vin, rxd, meta["vdd"])
     except (MeasureError, KeyError) as e:
