@@ -28,7 +28,9 @@ crxd rxd 0 20f
 .control
 set num_threads=1
 save v(coilp) v(coiln) v(rxd)
-tran 1n $&tstopc 0 1n
+* steps up to 8 ns (0.64 mV of ramp) away from the flips, whose own steps are a few ps:
+* the trips move by 0.01 mV at most against 1 ns, and a mismatch sample runs 2.3 times faster
+tran 1n $&tstopc 0 8n
 echo "vdd=$&vddc" > hyst.meta
 write hyst.raw v(coilp) v(coiln) v(rxd)
 .endc

@@ -1,10 +1,9 @@
 aitrx wake: power-down and wake-up, from the steady state through en low and back
 * The receiver starts on and takes the lead-in's PRBS-7 bits, which give the steady
-* latency. en falls 2 ns after the lead-in's last edge and stays low for 30 ns: the
-* supply current (vdd plus the current into ibias) and rxd are read there. en rises, and
-* the first of 32 PRBS-7 bits comes 100 ns later (benches/wake_bits.inc). The woken bits
-* are sampled with the steady latency and judged as the rx bench judges its bits
-* (aitrx.measure wake).
+* latency. en falls 2 ns after the lead-in's last edge and stays low for 30 ns, long
+* enough for vbn and vcm to fall to a few mV. en rises, and the first of 32 PRBS-7 bits
+* comes 100 ns later (benches/wake_bits.inc). The woken bits are sampled with the steady
+* latency and judged as the rx bench judges its bits (aitrx.measure wake).
 *
 * ibias comes from what a bias generator is: a PMOS mirror output from its own supply
 * at vdd, whose current stops as ibias rises to vdd once the receiver opens its path.
@@ -44,19 +43,18 @@ xdut coilp coiln rxd ibias en lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 .ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
 
-* bias generator: 50 uA into a PMOS diode, mirrored 1:1 into ibias through vib, the
-* current that counts; w 10 um l 1 um leaves the output saturated at ibias = vdd - 0.3 V
+* bias generator, as in the pd bench
 vgen vgen 0 {vdd}
-xgd gd gd vgen vgen sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xgd gd gd vgen vgen sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 igen gd 0 50u
-xgo gout gd vgen vgen sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xgo gout gd vgen vgen sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 vib gout ibias 0
 * the line from the generator: about 200 um of wire and a drain
 cib ibias 0 50f
 
 .control
 set num_threads=1
-save v(coilp) v(coiln) v(rxd) v(en) i(vdd) i(vib) v(xdut.vbn) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
+save v(coilp) v(coiln) v(rxd) v(en) i(vib) v(xdut.vbn) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
 * probe: the lead-in's first rising edge (after idle) and first falling edge (after 7 ones)
 let tprobe = t0c + 8 * uic
 tran 2p $&tprobe
@@ -72,11 +70,16 @@ echo "k60 = $&k60"
 alterparam kc = $&k60
 reset
 tran 2p $&tstopc 0 5p
+* the generator's current while on
+let ta = t0c - uic
+meas tran igen_on avg i(vib) from=$&uic to=$&ta
+let ibias_ua = igen_on * 1e6
+echo "ibias_ua = $&ibias_ua"
 echo "ui=$&uic" > wake.meta
 echo "t0=$&t0c" >> wake.meta
 echo "t_off=$&toffc" >> wake.meta
 echo "t_on=$&tonc" >> wake.meta
 echo "vdd=$&vddc" >> wake.meta
-write wake.raw v(coilp) v(coiln) v(rxd) v(en) i(vdd) i(vib) v(xdut.vbn) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
+write wake.raw v(coilp) v(coiln) v(rxd) v(en) v(xdut.vbn) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
 .endc
 .end

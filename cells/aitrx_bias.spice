@@ -4,9 +4,10 @@
 * stops, and pulls the diode's gate, the PMOS mirror and vcm to their rails
 xien_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xien_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* series switch: 4 um, about 60 mV at 50 uA and ss_1v08_m20, off the generator's headroom
-* only (vbn is taken behind it)
-xsw ibias en nd vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* series switch: a PMOS, since an NMOS with its source at the diode's Vgs has no gate drive
+* left at 1.08 V; its n-well on ibias takes the body effect away. 8 um: its drop comes off
+* the generator's headroom only (vbn is taken behind it)
+xsw nd enb ibias ibias sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * reference: the bench's 50 uA into one unit, w 4 um l 0.5 um; every tail is k of these
 * units (same L), so every current is k x 50 uA
 xm0 nd nd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -15,6 +16,9 @@ xpd nd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u
 * the diode (no DC current flows in it)
 xrvb nd vbn vss rppd w=1e-6 l=3.6e-6 b=0 m=1
 xcvb vbn vss cap_cmim w=18.3e-6 l=18.3e-6
+* vbn's own pull-down, 2 um: every tail off within about 1 ns of en falling, not after
+* the filter's and the tail gates' 1 pF has drained through xrvb and xpd
+xpv vbn enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * one unit sinks 50 uA from the PMOS diode; the PMOS mirror sources 50 uA into vcm
 xm1 np nd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * PMOS 40 um, near weak inversion: the copy saturates down to vdd - vcm = 0.15 V at ss_1v08_m20

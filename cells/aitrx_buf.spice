@@ -13,13 +13,17 @@ xn2 y a vss vss sg13_lv_nmos w=2.67u l=0.13u ng=2 ad=0.5073p as=0.9078p pd=3.43u
 * output inverter: P twice N for a mid-supply threshold, 20 fF in about 30 ps
 xip out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xin out y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* off (en low): inn (the comparator's outn) and y pulled to vdd, so rxd sits low and no
-* stage-1 path conducts; outp rises to a PMOS threshold below vdd through its own diode
-* load, so the latch wakes low. A dummy of the same size (gate at vdd) keeps the two latch
-* outputs' capacitance equal
+* off (en low): inn (the comparator's outn) and y pulled to vdd and the mirror's gate a to
+* vss, so rxd falls at once, even while the comparator still holds its high state, and
+* no stage-1 path conducts once it has let go; outp rises to a PMOS threshold below vdd
+* through its own diode load, so the latch wakes low. A dummy of the same size (gate at
+* vdd) keeps the two latch outputs' capacitance equal
+xiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xien enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xeun inn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xdup inp vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xeuy y en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xeuy y en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xeda a enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * wire estimate
 cw1 y vss 1f
 .ends aitrx_buf

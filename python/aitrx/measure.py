@@ -2,7 +2,7 @@
 
     python3 -m aitrx.measure rx   [DIR]   bit errors, delay, width spread, supply, energy
     python3 -m aitrx.measure hyst [DIR]   trip points, hysteresis, offset, hold margin
-    python3 -m aitrx.measure wake [DIR]   power-down current and rxd, woken bits
+    python3 -m aitrx.measure wake [DIR]   woken bits, vbn's settling
 
 DIR defaults to $SIGNOFF_DIR, the run folder that signoff gives a post script.
 DIR holds the bench's raw file (rx.raw, hyst.raw, wake.raw) and its meta file
@@ -192,10 +192,12 @@ def bit_errors(t, rxd, bits, t0, ui, th, lat, first, last):
 
 
 def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JUDGED,
-               ivdd=None, rate_gbps=None, vcmp_in=None, vcmp_out=None):
+               ivdd=None, rate_gbps=None, vcmp_in=None, vcmp_out=None, first_may_hold=False):
     """Figures of one rx run. bits: lead-in then judged bits; rxd should follow them.
     vcmp_in, vcmp_out: the comparator's differential input and output, for the stage
-    arrivals (largest over the judged edges, from the coil pulse's peak)."""
+    arrivals (largest over the judged edges, from the coil pulse's peak).
+    first_may_hold: the first judged edge may find rxd already at its new level (a woken
+    comparator holds either state until the first transition); it is then not timed."""
     if len(bits) < lead + judged:
         raise MeasureError("fewer bits than lead-in plus judged")
     th = vdd / 2
@@ -240,6 +242,11 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     neg = [p for d, p in peaks if d < 0]
     if pos and neg:
         fig["pulse_min_mv"] = min(min(pos), min(neg)) * 1e3
+    if first_may_hold and judged_edges and cross_of[0] is None:
+        k, te, d = judged_edges[0]
+        if (interp(t, rxd, te) > th) == (d > 0):
+            notes = notes + [f"rxd was already at the level of bit {k}'s edge: that edge is not timed"]
+            judged_edges, cross_of, peak_at = judged_edges[1:], cross_of[1:], peak_at[1:]
     missing = [k for (k, _, _), c in zip(judged_edges, cross_of) if c is None]
     fig["_notes"] = notes
     if missing:
@@ -272,34 +279,27 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
 
 # ---------------------------------------------------------------- wake
 
-def wake_figures(t, vin, rxd, en, isupply, vbn, bits, t0, ui, vdd, t_off, t_on,
-                 vcmp_in=None, vcmp_out=None):
-    """Figures of one wake run: the power-down window from 1 ns after en falls, then the
-    woken bits as rx_figures judges them, sampled with the lead-in's (steady) latency.
-    bits: one a slot from t0, the woken ones from prbs.WAKE_FIRST on."""
+def wake_figures(t, vin, rxd, en, vbn, bits, t0, ui, vdd, t_off, t_on, vcmp_in=None, vcmp_out=None):
+    """Figures of one wake run: the woken bits as rx_figures judges them, sampled with the
+    lead-in's (steady) latency, and vbn's settling from en rising to within 1% of its value
+    before en fell. bits: one a slot from t0, the woken ones from prbs.WAKE_FIRST on. The
+    comparator wakes in either state, so the first woken edge is timed only where it
+    moves rxd."""
     first = prbs.WAKE_FIRST
     if t[-1] < t0 + (first + prbs.WAKE_BITS) * ui:
         raise MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the last woken bit")
-    th = vdd / 2
-    ec, ed = crossings(t, en, th)
+    ec, ed = crossings(t, en, vdd / 2)
     if len(ec) != 2 or list(ed) != [-1, 1] or abs(ec[0] - t_off) > ui or abs(ec[1] - t_on) > ui:
         raise MeasureError(f"en does not fall near {t_off * 1e9:.1f} ns and rise near {t_on * 1e9:.1f} ns")
-    off = (t >= ec[0] + 1e-9) & (t <= ec[1])
-    fig = {"off_rxd_pct": float(np.max(np.abs(rxd[off]))) / vdd * 100}
-    last = (t >= ec[1] - 10e-9) & (t <= ec[1])
-    tt, ii = t[last], isupply[last]
-    fig["off_supply_ua"] = abs(float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))) * 1e6
-    # vbn from en rising until within 1% of its steady value before en fell
     steady = interp(t, vbn, ec[0] - 0.5e-9)
-    t_first = t0 + first * ui
-    w = (t >= ec[1]) & (t <= t_first)
+    w = (t >= ec[1]) & (t <= t0 + first * ui)
     away = np.nonzero(np.abs(vbn[w] - steady) > 0.01 * abs(steady))[0]
     notes = []
     if len(away) and away[-1] == np.count_nonzero(w) - 1:
         notes.append("vbn not within 1% of its steady value by the first woken bit")
-    fig["vbn_settle_ns"] = ((t[w][away[-1]] if len(away) else ec[1]) - ec[1]) * 1e9
+    fig = {"vbn_settle_ns": ((t[w][away[-1]] if len(away) else ec[1]) - ec[1]) * 1e9}
     woken = rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=first, judged=len(bits) - first,
-                       vcmp_in=vcmp_in, vcmp_out=vcmp_out)
+                       vcmp_in=vcmp_in, vcmp_out=vcmp_out, first_may_hold=True)
     woken["_notes"] = notes + woken.get("_notes", [])
     fig.update(woken)
     return fig
@@ -383,10 +383,9 @@ def main(argv):
             fig = rx_figures(t, vin, rxd, prbs.bench_bits(), meta["t0"], meta["ui"], meta["vdd"],
                              ivdd=ivdd, rate_gbps=meta["rate_gbps"], vcmp_in=vci, vcmp_out=vco)
         elif bench == "wake":
-            isup = -signal(raw, "i(vdd)", "vdd#branch") + signal(raw, "i(vib)", "vib#branch")
             vci = signal(raw, "v(xdut.p2p)") - signal(raw, "v(xdut.p2n)")
             vco = signal(raw, "v(xdut.cp)") - signal(raw, "v(xdut.cn)")
-            fig = wake_figures(t, vin, rxd, signal(raw, "v(en)"), isup, signal(raw, "v(xdut.vbn)"),
+            fig = wake_figures(t, vin, rxd, signal(raw, "v(en)"), signal(raw, "v(xdut.vbn)"),
                                prbs.wake_bits(), meta["t0"], meta["ui"], meta["vdd"], meta["t_off"],
                                meta["t_on"], vcmp_in=vci, vcmp_out=vco)
         else:
