@@ -70,7 +70,9 @@ adac1 [done r4 r3 r2 r1 r0 f4 f3 f2 f1 f0] [adone ar4 ar3 ar2 ar1 ar0 af4 af3 af
 .control
 set num_threads=1
 save v(adone) v(ar4) v(ar3) v(ar2) v(ar1) v(ar0) v(af4) v(af3) v(af2) v(af1) v(af0) v(rpp) v(rpn) v(rxd2)
-tran 0.5n 7.8u
+* steps up to 2 ns between events: the codes and the ramp's trips are those of 0.5 ns
+* steps (within 0.01 mV), in two thirds of the time
+tran 0.5n 7.8u 0 2n
 let n = length(time) - 1
 let st_done = v(adone)[n] gt 0.5
 let code_rise = 16*(v(ar4)[n] gt 0.5) + 8*(v(ar3)[n] gt 0.5) + 4*(v(ar2)[n] gt 0.5) + 2*(v(ar1)[n] gt 0.5) + (v(ar0)[n] gt 0.5)
