@@ -2,8 +2,10 @@
 # corner) and the whole sign-off from `signoff run`; both need the venv below for
 # the measurement scripts (numpy, scipy) that the benches run after ngspice.
 #
-#   make rx CORNER=tt_27 RATE=1G [SPACING=50]   PRBS-7 through the coil pair
+#   make rx CORNER=tt_27 RATE=1G [SPACING=50] [IBIAS=50]   PRBS-7 through the coil pair
 #   make hyst CORNER=ss_1v08_m20                slow ramp: trip points, hysteresis
+#   make pd CORNER=ss_1v08_85                   supply current and rxd with en low
+#   make wake CORNER=ss_1v08_85                 32 bits 100 ns after en rises
 #   make mc                                     fixed-seed mismatch of offset and hysteresis on the
 #                                               schematics, the offset row's view (MC_CONFIG=
 #                                               signoff/aitrx.toml: the core extracted)
@@ -29,6 +31,7 @@ LOGS     := build/signoff-logs
 CORNER   ?= tt_27
 RATE     ?= 1G
 SPACING  ?= 50
+IBIAS    ?= 50
 SAMPLES  ?= 50
 MC_CONFIG ?= signoff/aitrx_schematic.toml
 VENV     := .venv
@@ -39,7 +42,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 
-.PHONY: setup rx hyst mc selftest test pytest signoff layout pex flow model datasheet cost generated plots clean
+.PHONY: setup rx hyst pd wake mc selftest test pytest signoff layout pex flow model datasheet cost generated plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -48,10 +51,16 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 rx: setup layout
-	signoff sim $(CONFIG) rx --corner $(CORNER) --at rate_gbps=$(rate_gbps) --at spacing_um=$(SPACING)
+	signoff sim $(CONFIG) rx --corner $(CORNER) --at rate_gbps=$(rate_gbps) --at spacing_um=$(SPACING) --at ibias_ua=$(IBIAS)
 
 hyst: setup layout
 	signoff sim $(CONFIG) hyst --corner $(CORNER)
+
+# power-down: supply and rxd with en low (pd), then 32 bits 100 ns after en rises (wake)
+pd: setup layout
+	signoff sim $(CONFIG) pd --corner $(CORNER)
+wake: setup layout
+	signoff sim $(CONFIG) wake --corner $(CORNER)
 
 mc: setup layout
 	signoff sim $(MC_CONFIG) mc --corner tt_27 --samples $(SAMPLES)
@@ -89,6 +98,7 @@ test: pytest selftest signoff
 generated: setup
 	$(VENV)/bin/python -m aitrx.coil > benches/link.inc
 	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
+	$(VENV)/bin/python -m aitrx.prbs wake > benches/wake_bits.inc
 
 # the drawn core: PA1, PA2 and the comparator from one klayout.db script, then each
 # block's DRC, LVS, C-only extraction and row (signoff/aitrx_{pa1,pa2,comp}.toml)

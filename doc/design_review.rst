@@ -5,8 +5,9 @@ The findings of the reviews of the aitrx design: the review of the plan (R1 to R
 two cases read from the plan afterwards (the reset's return against a 3 mV hold margin,
 and the 25 um pulse on the transistors), the review of the first cut (F1 to F7), three
 cases met while closing the corners (the corner closure), the controller's reset test,
-the review of the drawn core (D1 to D11) and the review of the plan beyond the
-specification (P1 to P5). Each row gives the failing case, a severity, the fix or the
+the review of the drawn core (D1 to D11), the review of the plan beyond the
+specification (P1 to P5) and, of the review of the bank plan, the finding on the
+power-down bench (B7). Each row gives the failing case, a severity, the fix or the
 reason for none, and the test or run that answers it. A row not yet answered reads
 "open" with its key on the pending list (``signoff/pending``).
 
@@ -419,27 +420,53 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - The comparator's tails and vcm give 0.15 to 0.24 mA within the delay
        margin at ss_1v08_85, against the 0.40 mA that 1 pJ/bit needs.
      - medium
-     - open: the buffer's static first stage and PA2 come first
-       (``speed_energy_candidates``).
-     - None yet.
+     - The buffer first: a first stage with no static current, 0.12 mA less and
+       28 ps faster at ss_1v08_85 (kept). PA2 on 7 units, the comparator on 6 a
+       side and both together reach 1.05 pJ/bit on the schematic but fail the
+       width spread at ss_1v08_85 with the comparator's output wiring counted
+       (undone). The energy row stays pending with its best figure.
+     - Design notes, "Speed per milliamp", energy attempts 1 to 4: rx at the four
+       corners, commit 5f96ccd, 1.177 pJ/bit at 2 Gb/s; attempts 2 to 4 on the
+       schematic with a 10 fF a side wiring case at ss_1v08_85.
    * - P3 Wake-up judged by bit errors alone
      - A front end at 90% of its gain 100 ns after wake-up gives about 465 ps of
        delay and still 0 errors.
      - medium
-     - open: with the power-down mode (``powerdown_wakeup_latency``).
-     - None yet.
+     - The wake bench samples the 32 woken bits with the latency of the lead-in
+       taken before en fell, and holds them to the delay and width-spread limits
+       (own rows wakeup_errors, wakeup_delay, wakeup_width_spread at every
+       corner).
+     - wake at the four corners, commit 5f96ccd: 0 errors, 269 / 326 / 392 /
+       205 ps, spread 23 / 67 / 62 / 13 ps; pytest ``test_wake.py``, a woken
+       latency of 900 ps against a steady 350 ps (and the reverse) counts errors.
    * - P4 en falling during a self-test
      - rxd held low reads as "not flipped": a true code 10 reports a valid-looking
        17.
      - medium
-     - open: with the power-down mode (``powerdown_selftest_en``).
-     - None yet.
+     - The controller takes en through a two-flip-flop synchroniser; en falling
+       during a search, or low at st_start, ends it with both codes 0 and
+       st_done set, inj_fire low and test_en cleared.
+     - The controller's Icarus bench, five new cases (en falling in each search,
+       st_start with en low, a normal search after, en low through reset): 20 of
+       20 pass, the planted fault fails 17; the flow reruns with 0 violations.
    * - P5 The power-down bench gated its own bias source
      - The supply row read zero by construction, and an rxd high when en falls
        fails "below 10% throughout".
      - medium
-     - open: with the power-down mode (``powerdown_bias_path``).
-     - None yet.
+     - aitrx_bias opens the ibias path itself with a PMOS switch; the pd and wake
+       benches feed ibias from a PMOS mirror output on its own supply, left on;
+       the pd bench starts with rxd high and judges it from 1 ns after en falls.
+     - pd at the four corners, commit 5f96ccd: 0.02 to 0.12 uA with en low, rxd
+       at most 0.19% of vdd (own rows powerdown_supply, powerdown_rxd).
+   * - B7 The power-down bench's ideal source could not stop
+     - With the ibias path open, an ideal 50 uA source drives ibias up until a
+       junction conducts, and its current still flows.
+     - medium
+     - As P5: the benches' generator is a PMOS output from vdd, whose current
+       stops as ibias reaches vdd. Its 40 um / 0.5 um size keeps it saturated at
+       ss_1v08_m20.
+     - pd and wake at the four corners: the generator gives 48.9 to 52.5 uA
+       while on.
 
 Not reached by any review and not yet checked here: noise, supply rejection, the
 start-up of the vbn filter, mismatch at ff_1v32_m20, and the core's own top level (the

@@ -4,10 +4,12 @@ aitrx recovers 1.0 Gb/s NRZ from the pulses that a neighbour chiplet's
 inverter-driven coil induces in a 500 um x 500 um two-turn receive coil, on IHP
 SG13G2 (sg13_lv MOS, rppd, cap_cmim). A self-test injects pulses of either sign
 through a 5-bit capacitor array and finds the comparator's own trip points, for a
-production tester that has no coil. Every binding row is met at the four locked
-corners and over mismatch, with PA1, PA2 and the comparator drawn and extracted. A
-Verilog-A model, fitted from the blocks at each corner, follows the transistors' delay
-(see "Status" for what is not met).
+production tester that has no coil. An enable (en) turns it off to about 0.1 uA with a shared
+bias generator left on, and it receives again 100 ns after en rises. Every binding row is
+met at the four locked corners and over mismatch, with PA1, PA2 and the comparator drawn
+and extracted, and so is every own row, bias currents of 45 and 55 uA at the slowest
+corner among them. A Verilog-A model, fitted from the blocks at each corner, follows the
+transistors' delay (see "Status" for what is not met).
 
 ```
  Tx chiplet (bench only)                  aitrx_rx (analog core)
@@ -15,10 +17,10 @@ Verilog-A model, fitted from the blocks at each corner, follows the transistors'
          ({vdd_tx})   to vdd_tx/2                           |
                                                             +-> PA1 -> p1p/p1n -> PA2 -> CMP -> BUF -> rxd
                                                                  ^        ^                         |
-                                             ibias -> BIAS (vbn, vcm)     INJ <- inj_code[4:0],     |
+                                         ibias, en -> BIAS (vbn, vcm)     INJ <- inj_code[4:0],     |
                                                                           inj_pol, inj_fire, test_en|
                                                         aitrx_selftest (SystemVerilog) <-------------+
-                                                        clk, rst_n, st_start -> st_done, code_rise, code_fall
+                                                        clk, rst_n, st_start, en -> st_done, code_rise, code_fall
 ```
 
 ## Results
@@ -92,10 +94,12 @@ SIGNOFF OPEN):
 
     make test
 
-Other commands: `make hyst CORNER=ss_1v08_m20` (trip points and hysteresis),
+Other commands: `make hyst CORNER=ss_1v08_m20` (trip points and hysteresis), `make pd
+CORNER=...` (supply current and rxd with en low), `make wake CORNER=...` (32 bits whose
+first transition comes 100 ns after en rises),
 `make mc` (50 fixed-seed mismatch samples on the schematics; `MC_CONFIG=signoff/aitrx.toml`
 for the core extracted), `make selftest` (the controller's Icarus
-bench), `make rx ... SPACING=25` (the 25 um spacing), `make layout` (build/gds/ from
+bench), `make rx ... SPACING=25` (the 25 um spacing), `make rx ... IBIAS=45` (the bias current in uA), `make layout` (build/gds/ from
 `layout/aitrx_core.py`), `make pex` (each drawn block's DRC, LVS, extraction and row),
 `make layout-png` (the layout pictures in `doc/`), `make flow` (the controller through
 the stock OpenROAD flow: violations, and slack at the slow and fast Liberty corners),
@@ -114,7 +118,7 @@ klayout.db script that draws PA1, PA2 and the comparator with the kit's PCells, 
 `flow/` its OpenROAD flow (`config.mk`, `constraint.sdc`, `run.sh`) ·
 `model/` the Verilog-A model (`aitrx_rx.va`) and its wiring as aitrx_rx ·
 `benches/` ngspice decks (rx, hyst and mc on the ramp of `ramp.inc`, selftest with
-d_cosim, preamp_ac, inj_lsb; the model bench's model_ac, model_latch, model_cmp,
+d_cosim, preamp_ac, inj_lsb, pd and wake for the power-down; the model bench's model_ac, model_latch, model_cmp,
 model_tx, model_txfit and model_prbs15 with the Tx model `tx_model.inc`; the drawn
 blocks' pa1_ac, pa2_ac and comp_trip; and the design-time comp_hyst, fe_offset,
 fe_char, fe_noise and vbn_settle) · `python/aitrx/` the link model (`coil.py`), PRBS (`prbs.py`),
@@ -128,8 +132,8 @@ schematics, one a drawn block), locked limits and the pending list · `design/` 
 datasheet (`datasheet.md`), design notes (`design-notes.md`), the review table
 (`design_review.rst`), the plots and layout pictures, and their generators
 (`plots.py`, `results.py`; `cost.py` for the design notes' cost table) ·
-`.ci/run` CI. `benches/link.inc` and `benches/prbs7.inc` are generated (`make
-generated`) and committed with their generators; `doc/layout_*.png` are made by `make
+`.ci/run` CI. `benches/link.inc`, `benches/prbs7.inc` and `benches/wake_bits.inc` are generated
+(`make generated`) and committed with their generators; `doc/layout_*.png` are made by `make
 layout-png`, but for `layout_aitrx_selftest.png`, the flow's GDS (design notes,
 "Controller flow").
 
@@ -138,17 +142,15 @@ layout-png`, but for `layout_aitrx_selftest.png`, the flow's GDS (design notes,
 The whole specification is built: the receiver, with PA1, PA2 and the comparator
 drawn and extracted; the self-test controller with its Icarus bench and reset test,
 and its stock OpenROAD flow; the Verilog-A model; the planted faults; and the datasheet.
-Every binding row is met at the four corners; offset is met over 50 fixed-seed
-mismatch samples on the schematics and extracted, and the hold margin at tt_27,
-ss_1v08_m20 and ss_1v08_85. `signoff/pending` lists what is not met or not built, each
-item with its best figure or its reason:
-- the energy stretch row;
-- design targets, which are not rows: the corner closure's delay and width spread at
-  ss_1v08_85, supply at tt_27 and the comparator's trip against its input common mode,
-  and the sign-off budget's model bench at about 4.5 CPU-minutes a corner;
+Beyond it, the power-down mode (en) with its pd and wake benches, and a buffer with no
+static current in its first stage. Every binding row is met at the four corners; offset
+is met over 50 fixed-seed mismatch samples on the schematics and extracted, and the hold
+margin at tt_27, ss_1v08_m20 and ss_1v08_85. `signoff/pending` lists what is not met or
+not built, each item with its best figure or its reason:
+- the energy stretch row, after four recorded attempts;
+- the comparator's trip against its input common mode, a design target;
 - the layout findings of the drawn core's review (D5 to D8), open until the whole
-  receiver is drawn, and the plan's findings P2 to P5, open until the power-down mode
-  and the faster buffer.
+  receiver is drawn.
 
 CI (`.ci/run`) runs `make test`: pytest, the controller's Icarus bench (failing on
 any failed case), then `make layout` and `signoff run` on each configuration in

@@ -12,10 +12,10 @@ production tester that has no coil. The core uses sg13_lv MOS, rppd and cap_cmim
          ({vdd_tx})   to vdd_tx/2                           |
                                                             +-> PA1 -> p1p/p1n -> PA2 -> CMP -> BUF -> rxd
                                                                  ^        ^                         |
-                                             ibias -> BIAS (vbn, vcm)     INJ <- inj_code[4:0],     |
+                                         ibias, en -> BIAS (vbn, vcm)     INJ <- inj_code[4:0],     |
                                                                           inj_pol, inj_fire, test_en|
                                                         aitrx_selftest (SystemVerilog) <-------------+
-                                                        clk, rst_n, st_start -> st_done, code_rise, code_fall
+                                                        clk, rst_n, st_start, en -> st_done, code_rise, code_fall
 ```
 
 - TERM: 140 ohm rppd across the coil; its centre tap sets the input common mode.
@@ -24,8 +24,9 @@ production tester that has no coil. The core uses sg13_lv MOS, rppd and cap_cmim
   by rppd ratios.
 - CMP: a pair with diode and cross-coupled PMOS loads (ratio 2.5). Its trips are set
   by the tail current and an rppd.
-- BUF: differential to CMOS.
-- BIAS: vbn for every tail, mirrored from the 50 uA bench current, and vcm.
+- BUF: differential to CMOS, with no static current in its first stage.
+- BIAS: vbn for every tail, mirrored from the 50 uA bench current, and vcm. With en low
+  it opens the ibias path and turns every tail and mirror off.
 - INJ: a 5-bit differential cap_cmim array on PA1's outputs.
 - aitrx_selftest: the controller; it runs the test mode.
 
@@ -42,7 +43,8 @@ aitrx_rx (`cells/aitrx_rx.spice`):
 |---|---|---|---|
 | coilp, coiln | in | analog, vdd | the receive coil's two ends; the termination sits across them |
 | rxd | out | CMOS, vdd | recovered NRZ data; designed for 20 fF |
-| ibias | in | analog, vdd | 50 uA bench current, into the bias diode |
+| ibias | in | analog, vdd | 50 uA bias current (45 to 55 uA), into the bias diode; open while en is low |
+| en | in | CMOS, vdd | 1: on; 0: off (see "Power-down") |
 | inj_code4 .. inj_code0 | in | CMOS, vdd | injector code; change only while inj_fire is low |
 | inj_pol | in | CMOS, vdd | 1: positive differential step (drives rxd high); 0: negative |
 | inj_fire | in | CMOS, vdd | high: the step ramps in over 2 ns; low: it returns 51 times slower |
@@ -57,6 +59,7 @@ aitrx_selftest (`rtl/aitrx_selftest.sv`), in the vdd domain:
 | rst_n | in | asynchronous reset, active low; every output to 0 |
 | st_start | in | one clock high starts a self-test |
 | rxd | in | from aitrx_rx, through a two-flip-flop synchroniser |
+| en | in | the receiver's en, through a two-flip-flop synchroniser; low stops a self-test |
 | test_en, inj_code[4:0], inj_pol, inj_fire | out | to aitrx_rx |
 | st_done | out | high from the end of a self-test to the next start |
 | code_rise[4:0], code_fall[4:0] | out | trip codes; 0: that edge could not be measured |
@@ -67,7 +70,8 @@ aitrx_selftest (`rtl/aitrx_selftest.sv`), in the vdd domain:
 |---|---|
 | Supply vdd | 1.08 to 1.32 V, no trim |
 | Temperature | -20 to 85 C |
-| Bias current into ibias | 50 uA |
+| Bias current into ibias | 45 to 55 uA, 50 uA nominal, from a PMOS output whose current stops at vdd |
+| en | high to receive; the first data transition at least 100 ns after en rises |
 | Data | 1.0 Gb/s NRZ; one pulse per transition, either sign |
 | Input pulse | at least 60 mV peak differential (the Tx coil 1.2 mm x 500 um at 50 um spacing) |
 | Spacing | 25 to 50 um |
@@ -107,9 +111,29 @@ Code map:
 - code_rise = c gives trip_hi at (c - 1/2) LSB; code_fall likewise gives -trip_lo.
 - Hysteresis = (code_rise + code_fall - 1) LSB.
 
+If en is low at st_start, or falls during a self-test, the search stops: both codes
+read 0, test_en and inj_fire fall, and st_done is set. A receiver that is off holds rxd
+low, which a trial would otherwise take for "not flipped".
+
 The injector sits on PA1's outputs, so PA1's input offset cancels in the hysteresis.
 The trip points reported by the codes do not include PA1's offset. Code 0 for an edge
 means that code 31 did not flip it, or that its reset did not hold.
+
+## Power-down
+
+With en low the receiver draws at most 0.12 uA from vdd and ibias together (the pd
+bench over its last 100 ns of 500, at every corner, with the bias generator left on).
+aitrx_bias opens the ibias path with a PMOS switch, so a shared generator's output rises
+to vdd and its current stops; vbn, the PMOS mirror and vcm go to their rails, so every
+tail is off. The injector is isolated whatever its pins do. rxd is below 0.2% of vdd
+from 1 ns after en falls, also when it was high. The coil's common mode follows vcm to
+vss.
+
+After en rises, vbn settles to 1% in 36 to 53 ns (the wake bench), most of it vcm's
+1 pF charging from 50 uA. The comparator wakes in either state, so rxd is not defined
+until the first data transition, which must come at least 100 ns after en rises. The
+link's protocol starts with one transition. The woken bits then meet the same limits as
+in steady operation (wakeup_errors, wakeup_delay, wakeup_width_spread).
 
 ## Results
 
@@ -241,16 +265,16 @@ specification allows, and it does not set the hold margin.
 ## Bias settling
 
 Run: `signoff sim signoff/aitrx.toml vbn_settle --corner tt_27,ss_1v08_85` (the whole
-receiver), at commit 0dbcc12. vbn's filter (1 kohm, 0.5 pF: tau 0.5 ns, 320 MHz) settles as follows.
+receiver), at commit 5f96ccd. vbn's filter (1 kohm, 0.5 pF: tau 0.5 ns, 320 MHz) settles as follows.
 
 | Event | tt_27 | ss_1v08_85 (the slowest corner) |
 |---|---|---|
-| start-up, 50 uA switched on: vbn within 1% | 44.7 ns | 54.3 ns |
-| start-up: vcm within 1% | 64.9 ns | 78.0 ns |
-| a data pulse at 25 um: vbn's kick | 0.75 mV | 2.02 mV |
+| start-up, 50 uA switched on: vbn within 1% | 45.5 ns | 55.1 ns |
+| start-up: vcm within 1% | 65.7 ns | 78.8 ns |
+| a data pulse at 25 um: vbn's kick | 0.76 mV | 2.01 mV |
 | the same: back within 1% of the tails' current, after the coil's peak | 0 ns | 0.29 ns |
-| test_en rising: kick, then back within band | 3.62 mV, 22.6 ns | 3.04 mV, 22.8 ns |
-| a code-31 fire: kick, then back within band | 2.01 mV, 15.1 ns | 1.94 mV, 5.4 ns |
+| test_en rising: kick, then back within band | 3.61 mV, 22.7 ns | 3.04 mV, 22.8 ns |
+| a code-31 fire: kick, then back within band | 2.16 mV, 15.1 ns | 2.08 mV, 5.4 ns |
 
 A data pulse's kick is gone within the bit. The controller waits 200 ns after test_en
 and after each fire. Start-up takes 45 to 55 ns, not a few filter time constants,
@@ -278,15 +302,13 @@ flow"):
 
 ## Not met
 
-Every binding row is met at every corner. `signoff/pending` holds the rest, each item
-with its best figure:
+Every binding row is met at every corner, and so is every own row. `signoff/pending`
+holds the rest, each item with its best figure:
 
-- energy_2g (stretch): 1.24 pJ/bit at 2 Gb/s against 1 pJ/bit. The receiver draws
-  2.07 mA at 2 Gb/s; 1 pJ/bit needs 1.67 mA.
-- Design targets of the corner closure, which are not rows:
-  - delay: 400 ps aimed at every corner; 413 ps at ss_1v08_85 (row limit 450 ps);
-  - width spread: 70 ps aimed; 79 ps at ss_1v08_85 (row limit 100 ps);
-  - supply: 2.0 mA aimed; 2.052 mA at tt_27 (row limit 2.2 mA).
+- energy_2g (stretch): 1.18 pJ/bit at 2 Gb/s against 1 pJ/bit. The receiver draws
+  1.96 mA at 2 Gb/s; 1 pJ/bit needs 1.67 mA. Four recorded attempts (design notes,
+  "Speed per milliamp") found that PA2 and the comparator can give the rest only once
+  the comparator's output wiring shrinks with its devices.
 - The drawn core's layout findings are open until the whole receiver is drawn: p and n
   wiring whose capacitances differ by up to a quarter, PA2's supply stub past the kit's
   current density, part of PA1's pair row more than 20 um from a substrate tap, and

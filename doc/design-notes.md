@@ -820,6 +820,155 @@ rerun the whole model bench clean, ran those steps a second time in every whole 
 (3.4 CPU-minutes in the run at 2708d6e, whose faults check read 0.05, 0.22, 0.13 and
 0.05 mV through it) and was taken out again.
 
+## Power-down and wake-up
+
+`en` low turns the receiver off. aitrx_bias opens the ibias path with a PMOS switch, so a
+shared bias generator's output rises to vdd and its current stops, and pulls the
+reference diode, vbn, the PMOS mirror's gate and vcm to their rails, so every tail and
+mirror is off. The injector's test_en is gated by en. The buffer pulls the comparator's
+outn and its own inner node y to vdd and clears its pull-down's gate, so rxd sits low.
+The benches feed ibias from what a bias generator is (a PMOS mirror output from its own
+supply at vdd), never from an ideal source. Runs here are `signoff sim` on the working
+tree of that step, core extracted.
+
+**The ibias switch had no gate drive at the slow corners.** Symptom: in the wake bench at
+ss_1v08_m20 and ss_1v08_85 the generator delivered 21.8 and 37.5 uA, no lead-in edge
+moved rxd, and 8 woken bits were wrong. Cause: the first switch was an NMOS with its gate
+at vdd and its source at the reference diode's Vgs; with the body effect it had less
+than its threshold left at 1.08 V. The rx bench's ideal 50 uA source forces it, a PMOS
+output cannot. Fix: a PMOS switch driven by enb, its n-well on ibias so that it has no
+body effect. The generator then gives 48.9 and 49.8 uA (its own mirror error; 51.0 and
+52.5 uA at tt_27 and ff_1v32_m20). The bench's generator had also been a 10 um / 1 um
+PMOS, whose headroom was short at ss_1v08_m20; it is 40 um / 0.5 um, as aitrx_bias's
+own mirror. Runs: `wake --corner ss_1v08_m20,ss_1v08_85` before and after, at commit
+8b87b83.
+
+**rxd stayed high after en fell.** Symptom: the pd bench, with the comparator high when
+en falls, read rxd at 67% of vdd at tt_27 and 100% at ss_1v08_85 from 1 ns after the
+edge. Cause: vbn drained through the filter's 1 kohm and the diode's pull-down, with
+every tail gate on it, and was still 0.33 V 1 ns after the edge at tt_27. The
+comparator's tails kept its high state for nanoseconds, and the buffer's mirror held y
+low against its 0.5 um pull-up. Fix: vbn has its own 2 um pull-down, and the buffer's
+pull-down gate is cleared while en is low. Then rxd is below 0.2% of vdd from 1 ns on at
+every corner. Runs: `pd --corner tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20` before and
+after.
+
+**The comparator wakes in either state.** Symptom: the wake bench refused delay and width
+at ss_1v08_m20 and ss_1v08_85, since the first woken edge (rising) found rxd already
+high. rxd had risen 10 ns after en, with no data. Cause: while off, outn is held at vdd
+and outp sits near vdd through its diode load. As the tails come back, the side with no
+load current falls faster, and at the slow corners it falls past the other, so the latch
+settles high. At tt_27 and ff_1v32_m20 it settles low. A hysteresis comparator at zero
+input holds either state, and which one it wakes in is decided by this race and, on
+silicon, by its offset. Fix: none in the circuit. The link's protocol starts with one
+transition, and the datasheet says that rxd is not defined before it. The wake
+measurement times the first woken edge only where it moves rxd, and still counts every
+wrong bit; a pytest case covers each way (a receiver that woke high, a first edge that
+rxd misses). Runs: the wake bench at the four corners, at commit 8b87b83.
+
+**The off current was still settling after 30 ns.** Symptom: the wake bench's first
+version read 0.52 uA at tt_27 over the last 10 ns of a 30 ns off window, while the same
+cells' operating point with en low draws 49 nA. Cause: the nodes left floating by the
+off state (PA1's pair drains behind their cascodes, the comparator's outp behind its
+diode load) charge in weak inversion, with a current that falls as 1/t. Fix: the off
+current has its own deck (`benches/pd.sp`): 500 ns with steps of up to 2 ns and the mean
+over the last 100 ns, in about 4 s of CPU a corner. It reads 0.02 to 0.12 uA. The wake
+bench keeps its 30 ns off window, in which vbn and vcm fall to a few mV. Runs: the first
+wake bench at tt_27, a scratch deck with one supply a block, and `pd` at the four
+corners.
+
+The wake bench prints vbn's settling after en rises, to 1% of its value before en fell:
+43.0, 46.2, 52.6 and 35.7 ns at tt_27, ss_1v08_m20, ss_1v08_85 and ff_1v32_m20 (commit
+5f96ccd). It is set by vcm's 1 pF charged from 50 uA, which starts from vss after a
+power-down, so the 100 ns before the first bit leave about half of it as margin.
+
+## Speed per milliamp
+
+The buffer was the slowest stage, and its first stage drew about 0.2 mA at all times
+through the PMOS whose gate sat on the latch's low output. The figures below are
+`signoff sim signoff/aitrx.toml rx` at the four corners (tt_27 / ss_1v08_m20 /
+ss_1v08_85 / ff_1v32_m20), core extracted. The buffer's stage time is the delay less the
+comparator's crossing (delay_ps - arrival_cmp_ps, both the largest over the judged
+edges).
+
+| Figure | Before (budgeted run) | With en, old buffer (commit 640cd1e) | New buffer (commit 5f96ccd) |
+|---|---|---|---|
+| delay, ps | 273 / 318 / 413.5 / 217 | 277 / 323 / 420 / 219 | 272 / 324 / 392 / 214 |
+| width spread, ps | 33 / 52 / 79 / 34 | 31 / 56 / 85 / 33 | 23 / 67 / 64 / 36 |
+| buffer stage, ps | 107 / 138 / 170 / 85 | 110 / 143 / 176 / 87 | 105 / 143 / 146 / 81 |
+| supply at 1 Gb/s, tt_27, mA | 2.052 | 2.052 | 1.930 |
+| energy at 2 Gb/s, tt_27, pJ/bit | 1.242 | not run | 1.177 |
+| ss_1v08_85 at 45 uA: delay, spread, ps | not run | 458 / 119 | 411 / 87 |
+| ss_1v08_85 at 55 uA: delay, spread, ps | not run | 443 / 111 | 405 / 79 |
+
+The power-down's pull-ups and pull-downs first cost 7 ps of delay and 5 ps of spread at
+ss_1v08_85 on the old buffer. At 45 and 55 uA the old buffer failed the delay and width
+spread limits at ss_1v08_85: the comparator is slower on less current, and on more
+current its trips, and so the hysteresis at the input, grow with it, which leaves less
+overdrive. The new buffer meets the design targets of 400 ps and 70 ps at every corner
+and the bias-tolerance rows.
+
+**Energy attempt 1: a buffer with no static current (kept).** The first stage pulls y up
+through a 6 um PMOS on outp and down through a 4 um NMOS whose gate is charged by a 6 um
+PMOS on outn. Once y has fallen, a minimum inverter from y opens that PMOS's supply and
+clears the gate, and a weak keeper on rxd holds y low. Neither state of the latch draws a
+static current: it draws about 32 uA against 154 uA at tt_27 in the rx run. The output
+inverter is skewed so that rxd rises about 8 ps after it falls, which offsets the
+comparator's own later falling crossing. Figures in the table above; 0 bit errors at
+2 Gb/s and at 25 um at every corner, hysteresis within 0.03 mV of the old buffer's, the
+wake and pd rows met. Why kept: faster at ss_1v08_85 by 28 ps, 0.12 mA less at tt_27.
+Candidates screened on a replay of PA2's recorded outputs into the extracted comparator
+(which reproduces the full rx run within 0.4 ps) and dropped: the old topology at
+smaller sizes (stage 110 to 135 ps), a PMOS against a one-unit vbn sink (350 ps and a
+154 ps spread), a symmetric OTA on one or two tail units (stage about 250 ps: 50 to
+100 uA cannot slew the node capacitances), a cross-coupled level shifter (the PMOS at
+0.8 V of drive loses to the NMOS), speed-up capacitors from the latch (its outputs take
+about 180 ps to swing, so their kick is small) and a self-cut stage with two output
+inverters (the middle inverter costs about 55 ps). Runs: the rx, hyst, wake and pd
+benches at the four corners, at commit 5f96ccd.
+
+**Energy attempt 2: PA2 on 7 tail units (undone).** PA2's tail from 10 to 7 units, loads
+1.24 to 1.77 kohm, common-mode rppd 100 to 143 ohm, degeneration 253 to 400 ohm and boost
+0.7 to 0.45 pF, keeping its gain (1.67 to 1.77), output common mode and boost zero.
+Schematic, old buffer: delay 260 / 353 / 377 / 207 ps, spread 26 / 64 / 60 / 29 ps,
+hysteresis 34.5 / 27.2 / 34.6 / 34.4 mV, 1.908 mA, 1.155 pJ/bit, PA2's bandwidth 4.69 GHz
+at its slowest corner. Why undone: the pulse at the comparator fell by 7%, and with the
+comparator's drawn output wiring added to the schematic (10 fF a side, which gives
+397 ps and 77.5 ps for today's design at ss_1v08_85 against 413 and 79 extracted) the
+spread at ss_1v08_85 reached 154 ps.
+
+**Energy attempt 3: the comparator on 6 tail units a side (undone).** Tails 8 to 6 units
+a side, degeneration 183 to 245 ohm (the comparator's own hysteresis moved by less than
+3%). Cut alone it was 52 ps slower at ss_1v08_85, since the flip time goes as the tail
+current over the output capacitance; with the loads and pair scaled with the current
+(diodes 3 um, cross devices 7.5 um, pair 12 um) the schematic lost nothing: 245 / 336 /
+351 / 195 ps, spread 19 / 52 / 39 / 23 ps, 1.870 mA. Why undone: with the 10 fF of
+output wiring a side, which does not shrink with the devices, 425 ps and a 115 ps spread
+at ss_1v08_85.
+
+**Energy attempt 4: attempts 2 and 3 together (undone).** 1.727 mA at 1 Gb/s and
+1.046 pJ/bit at 2 Gb/s on the schematic, delay 255 / 350 / 372 / 204 ps, spread 23 / 59 /
+53 / 26 ps, offset sigma 2.17 mV at tt_27 and hold margin 8.8 mV at ss_1v08_m20 (50
+samples). Why undone: with the output wiring, 476 ps and a 242 ps spread at ss_1v08_85.
+
+Attempts 2 to 4 ran on the schematic with the old buffer, each at the four corners
+(about 85 CPU-minutes in all); the wiring case at ss_1v08_85 alone. What they teach: a
+leaner comparator keeps its speed only if its output wiring shrinks with it, so the
+energy row waits on the drawn core's repair. The best measured figure is attempt 1's,
+1.177 pJ/bit (1.962 mA at 2 Gb/s), and the row stays pending.
+
+**Budget.** The new rows cost about 8 rx runs: the wake bench about one a corner, the
+bias-tolerance rows two at ss_1v08_85, the pd bench a few seconds a corner. They were
+paid first: the ramp decks (hyst and mc) step up to 8 ns away from the flips, where
+they stepped 1 ns, and a mismatch sample runs 2.3 times faster; the trips moved by at
+most 0.012 mV over 8 samples at tt_27, 50 at ss_1v08_m20 and the hyst deck at the four
+corners. The note above ("The ramp's trip error") had found 2 ns moving trip_hi by
+-0.27 mV; that was with second-order gear, before the ramp decks went to order 1. The
+self-test bench steps up to 2 ns between events, where it stepped 0.5 ns: the same codes,
+the ramp's trips within 0.01 mV, in two thirds of the CPU time. Runs: `mc --corner tt_27
+--samples 8` and `mc --corner ss_1v08_m20 --samples 50` with each step, `hyst` at the four
+corners with each, `selftest --corner tt_27` with each.
+
 ## Sign-off cost
 
 CI runs every configuration whole (`make test`). Its budget is 220 CPU-minutes for all of
