@@ -120,7 +120,7 @@ layout-png: layout
 PLOTS      := build/plots
 PLOT_JOBS  ?= 2
 plots: setup layout
-	signoff sim $(CONFIG) rx --corner tt_27,ss_1v08_85 --at rate_gbps=1 --at spacing_um=50 -j $(PLOT_JOBS) --out $(PLOTS)/rx
+	signoff sim $(CONFIG) rx --corner tt_27,ss_1v08_85 --at rate_gbps=1 --at spacing_um=50 --at ibias_ua=50 -j $(PLOT_JOBS) --out $(PLOTS)/rx
 	signoff sim $(CONFIG) hyst --corner tt_27,ss_1v08_85,ff_1v32_m20 -j $(PLOT_JOBS) --out $(PLOTS)/hyst
 	signoff sim $(CONFIG) model --corner tt_27 -j $(PLOT_JOBS) --out $(PLOTS)/model
 	$(VENV)/bin/python doc/plots.py --runs $(PLOTS) --out doc

@@ -138,7 +138,7 @@ def plot_rx(runs, out, rev):
     fig, axes = plt.subplots(3, len(RX_CORNERS), figsize=(6.4, 4.4), sharex=True, sharey="row")
     notes = set()
     for col, corner in enumerate(RX_CORNERS):
-        d = run_dir(runs, "rx", corner, (("rate_gbps", 1), ("spacing_um", 50)))
+        d = run_dir(runs, "rx", corner, (("ibias_ua", 50), ("rate_gbps", 1), ("spacing_um", 50)))
         notes.add(netlist_note(d))
         meta = read_meta(os.path.join(d, "rx.meta"))
         if meta.get("rate_gbps") != 1:
