@@ -1,10 +1,10 @@
-* aitrx_buf: the comparator's outputs (vdd - 0.8 V low, vdd - 0.1 V high) to a rail-to-rail
+* aitrx_buf: the comparator's outputs (about vdd - 0.87 V low, vdd - 0.2 V high) to a rail-to-rail
 * rxd driving 20 fF. out is high when inp > inn. Stage 1 compares two currents: each
 * PMOS is on while its gate's output is low; inn's current, mirrored by N1/N2, pulls y
 * down against inp's PMOS pulling y up. One inverter restores and drives rxd.
 .subckt aitrx_buf inp inn out en vdd vss
-* P 3 um at minimum L: about 0.13 mA with its gate low and about 4 fF on each comparator
-* output; 5 um was 5 ps faster at ss_1v08_85 for 0.06 mA more
+* P 3 um at minimum L: about 0.12 mA with its gate low and about 4 fF on each comparator
+* output; 5 um was 7 ps faster at ss_1v08_85 for 0.06 mA more
 xp1 a inn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 xp2 y inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 * N mirror 1.5 : 1.6 um: the ratio balances rise against fall, which counts twice in the
