@@ -28,9 +28,10 @@ crxd rxd 0 20f
 .control
 set num_threads=1
 save v(coilp) v(coiln) v(rxd)
-* steps up to 8 ns (0.64 mV of ramp) away from the flips, whose own steps are a few ps:
-* the trips move by 0.01 mV at most against 1 ns, and a mismatch sample runs 2.3 times faster
-tran 1n $&tstopc 0 8n
+* steps up to 2 ns (0.16 mV of ramp) away from the flips, whose own steps are a few ps:
+* the trips move by 0.01 mV at most against 1 ns, with 40% fewer time points. At 4 and
+* 8 ns one sample in 150 stopped with 'timestep too small' at ss_1v08_85 as its latch flipped
+tran 1n $&tstopc 0 2n
 echo "vdd=$&vddc" > hyst.meta
 write hyst.raw v(coilp) v(coiln) v(rxd)
 .endc

@@ -420,13 +420,15 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - The comparator's tails and vcm give 0.15 to 0.24 mA within the delay
        margin at ss_1v08_85, against the 0.40 mA that 1 pJ/bit needs.
      - medium
-     - The buffer first: a first stage with no static current, 0.12 mA less and
-       28 ps faster at ss_1v08_85 (kept). PA2 on 7 units, the comparator on 6 a
-       side and both together reach 1.05 pJ/bit on the schematic but fail the
-       width spread at ss_1v08_85 with the comparator's output wiring counted
-       (undone). The energy row stays pending with its best figure.
-     - Design notes, "Speed per milliamp", energy attempts 1 to 4: rx at the four
-       corners, commit 5f96ccd, 1.177 pJ/bit at 2 Gb/s; attempts 2 to 4 on the
+     - The buffer first. A first stage with no static current was 28 ps faster at
+       ss_1v08_85 for 0.12 mA less, but oscillated with both latch outputs low
+       (undone); the static stage at 3 um is kept, 0.06 mA less. PA2 on 7 units,
+       the comparator on 6 a side and both together reach 1.05 pJ/bit on the
+       schematic but fail the width spread at ss_1v08_85 with the comparator's
+       output wiring counted (undone). The energy row stays pending with its best
+       figure.
+     - Design notes, "Speed per milliamp", energy attempts 1 to 5: rx at the four
+       corners, commit 31bdb9f, 1.204 pJ/bit at 2 Gb/s; attempts 2 to 4 on the
        schematic with a 10 fF a side wiring case at ss_1v08_85.
    * - P3 Wake-up judged by bit errors alone
      - A front end at 90% of its gain 100 ns after wake-up gives about 465 ps of
@@ -436,8 +438,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        taken before en fell, and holds them to the delay and width-spread limits
        (own rows wakeup_errors, wakeup_delay, wakeup_width_spread at every
        corner).
-     - wake at the four corners, commit 5f96ccd: 0 errors, 269 / 326 / 392 /
-       205 ps, spread 23 / 67 / 62 / 13 ps; pytest ``test_wake.py``, a woken
+     - wake at the four corners, commit 31bdb9f: 0 errors, 285 / 344 / 426 /
+       218 ps, spread 22 / 62 / 69 / 13 ps; pytest ``test_wake.py``, a woken
        latency of 900 ps against a steady 350 ps (and the reverse) counts errors.
    * - P4 en falling during a self-test
      - rxd held low reads as "not flipped": a true code 10 reports a valid-looking
@@ -456,8 +458,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - aitrx_bias opens the ibias path itself with a PMOS switch; the pd and wake
        benches feed ibias from a PMOS mirror output on its own supply, left on;
        the pd bench starts with rxd high and judges it from 1 ns after en falls.
-     - pd at the four corners, commit 5f96ccd: 0.02 to 0.12 uA with en low, rxd
-       at most 0.19% of vdd (own rows powerdown_supply, powerdown_rxd).
+     - pd at the four corners, commit 31bdb9f: 0.02 to 0.12 uA with en low, rxd
+       at most 0.001% of vdd (own rows powerdown_supply, powerdown_rxd).
    * - B7 The power-down bench's ideal source could not stop
      - With the ibias path open, an ideal 50 uA source drives ibias up until a
        junction conducts, and its current still flows.

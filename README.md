@@ -7,8 +7,8 @@ through a 5-bit capacitor array and finds the comparator's own trip points, for 
 production tester that has no coil. An enable (en) turns it off to about 0.1 uA with a shared
 bias generator left on, and it receives again 100 ns after en rises. Every binding row is
 met at the four locked corners and over mismatch, with PA1, PA2 and the comparator drawn
-and extracted, and so is every own row, bias currents of 45 and 55 uA at the slowest
-corner among them. A Verilog-A model, fitted from the blocks at each corner, follows the
+and extracted, and so is every own row but the delay at the slowest corner with a 45 uA
+bias current (458 ps against 450). A Verilog-A model, fitted from the blocks at each corner, follows the
 transistors' delay (see "Status" for what is not met).
 
 ```
@@ -142,12 +142,15 @@ layout-png`, but for `layout_aitrx_selftest.png`, the flow's GDS (design notes,
 The whole specification is built: the receiver, with PA1, PA2 and the comparator
 drawn and extracted; the self-test controller with its Icarus bench and reset test,
 and its stock OpenROAD flow; the Verilog-A model; the planted faults; and the datasheet.
-Beyond it, the power-down mode (en) with its pd and wake benches, and a buffer with no
-static current in its first stage. Every binding row is met at the four corners; offset
-is met over 50 fixed-seed mismatch samples on the schematics and extracted, and the hold
-margin at tt_27, ss_1v08_m20 and ss_1v08_85. `signoff/pending` lists what is not met or
-not built, each item with its best figure or its reason:
-- the energy stretch row, after four recorded attempts;
+Beyond it, the power-down mode (en) with its pd and wake benches. Every binding row is
+met at the four corners; offset is met over 50 fixed-seed mismatch samples on the
+schematics and extracted, and the hold margin at tt_27, ss_1v08_m20 and ss_1v08_85.
+`signoff/pending` lists what is not met or not built, each item with its best figure or
+its reason:
+- the own row bias_tolerance_delay, 458 ps at ss_1v08_85 with 45 uA, after three
+  recorded attempts;
+- the energy stretch row, after five recorded attempts;
+- the delay and width-spread design targets at ss_1v08_85;
 - the comparator's trip against its input common mode, a design target;
 - the layout findings of the drawn core's review (D5 to D8), open until the whole
   receiver is drawn.

@@ -24,7 +24,7 @@ production tester that has no coil. The core uses sg13_lv MOS, rppd and cap_cmim
   by rppd ratios.
 - CMP: a pair with diode and cross-coupled PMOS loads (ratio 2.5). Its trips are set
   by the tail current and an rppd.
-- BUF: differential to CMOS, with no static current in its first stage.
+- BUF: differential to CMOS.
 - BIAS: vbn for every tail, mirrored from the 50 uA bench current, and vcm. With en low
   it opens the ibias path and turns every tail and mirror off.
 - INJ: a 5-bit differential cap_cmim array on PA1's outputs.
@@ -125,7 +125,7 @@ With en low the receiver draws at most 0.12 uA from vdd and ibias together (the 
 bench over its last 100 ns of 500, at every corner, with the bias generator left on).
 aitrx_bias opens the ibias path with a PMOS switch, so a shared generator's output rises
 to vdd and its current stops; vbn, the PMOS mirror and vcm go to their rails, so every
-tail is off. The injector is isolated whatever its pins do. rxd is below 0.2% of vdd
+tail is off. The injector is isolated whatever its pins do. rxd is below 0.001% of vdd
 from 1 ns after en falls, also when it was high. The coil's common mode follows vcm to
 vss.
 
@@ -302,13 +302,18 @@ flow"):
 
 ## Not met
 
-Every binding row is met at every corner, and so is every own row. `signoff/pending`
+Every binding row is met at every corner, and every own row but one. `signoff/pending`
 holds the rest, each item with its best figure:
 
-- energy_2g (stretch): 1.18 pJ/bit at 2 Gb/s against 1 pJ/bit. The receiver draws
-  1.96 mA at 2 Gb/s; 1 pJ/bit needs 1.67 mA. Four recorded attempts (design notes,
+- energy_2g (stretch): 1.20 pJ/bit at 2 Gb/s against 1 pJ/bit. The receiver draws
+  2.01 mA at 2 Gb/s; 1 pJ/bit needs 1.67 mA. Five recorded attempts (design notes,
   "Speed per milliamp") found that PA2 and the comparator can give the rest only once
   the comparator's output wiring shrinks with its devices.
+- bias_tolerance_delay (own row): 458 ps at ss_1v08_85 with 45 uA against 450 ps, after
+  three recorded attempts; its bit errors and width spread, and all three at 55 uA, are
+  met.
+- Design targets, which are not rows: 400 ps of delay (426 ps at ss_1v08_85) and 70 ps
+  of width spread (73 ps at ss_1v08_85) at every corner.
 - The drawn core's layout findings are open until the whole receiver is drawn: p and n
   wiring whose capacitances differ by up to a quarter, PA2's supply stub past the kit's
   current density, part of PA1's pair row more than 20 um from a substrate tap, and

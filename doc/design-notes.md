@@ -363,12 +363,13 @@ times the routed design. Bench `flow` in the receiver's configuration; `make flo
 - `FILL_CELLS` sg13g2_fill_1 and sg13g2_fill_2, no decap. This ORFS places them after
   detailed routing (step 5_3_fillcell); the DRC deck finds them clean.
 - `CORE_UTILIZATION` 40%, `PLACE_DENSITY` 0.60: it routed with no violation on the first
-  run; denser floorplans were not tried. Die 141.78 um square, the core ring on
+  run; denser floorplans were not tried. Die 146.59 um square (141.78 before the
+  controller took en), the core ring on
   TopMetal1 and TopMetal2 in the platform's 17.5 um margin.
 - SDC: `clk` 20 ns; uncertainty 0.2 ns setup, 0.05 ns hold; derate 0.95 early and
   1.05 late on cell and net delays; a sg13g2_buf_4 drives each input, 10 fF loads each
   output; rst_n and st_start in, and every output out, 4 ns max (20% of the period)
-  and 0 min; rxd, asynchronous into the two-flip-flop synchroniser, a 5 ns
+  and 0 min; rxd and en, each asynchronous into its two-flip-flop synchroniser, a 5 ns
   `set_max_delay -ignore_clock_latency` and no hold check; fanout at most 8.
 - Figures. `route_violations`: the detailed router's DRC count and antenna nets (its
   metrics, `detailedroute__route__drc_errors` and
@@ -399,22 +400,22 @@ the max delay from rxd timed nothing. Fix: an input delay of 0 on rxd against th
 arrival, with the max delay and the hold false path. Run: the first run of `sh
 flow/run.sh`; clean on the second.
 
-**Figures** (`make flow`, 3 cores; the same figures on two earlier runs of `sh
-flow/run.sh` and `signoff sim signoff/aitrx.toml flow`):
+**Figures.** With en, from the whole sign-off at commit cb7a3fe (`signoff run`, the flow
+bench's command.log); before en, `make flow` at the controller's first flow:
 
-| Figure | Value |
-|---|---|
-| route_violations | 0 (0 detailed-routing DRC, 0 antenna nets, 0 KLayout items of 62 rules) |
-| slack_slow_ns | 0.2461: hold, rxd_m to rxd_s; setup 4.289 (the rxd max-delay path) |
-| slack_fast_ns | 0.0751: hold, rxd_m to rxd_s; setup 4.704 |
-| cells, less fill | 282: 54 flip-flops, 169 gates, 15 inverters, 33 buffers (port and fanout), 9 clock buffers, 2 clock inverters; 245 after synthesis |
-| die | 141.78 x 141.78 um; cells 4855 um2, 44.8% of the core |
-| wall time | 2 min 45 s for `make flow` (the flow 155 s, DRC and timing 9 s) |
+| Figure | With en | Before en |
+|---|---|---|
+| route_violations | 0 | 0 (0 detailed-routing DRC, 0 antenna nets, 0 KLayout items of 62 rules) |
+| slack_slow_ns | 0.2496 (hold; setup 4.248) | 0.2461: hold, rxd_m to rxd_s; setup 4.289 (the rxd max-delay path) |
+| slack_fast_ns | 0.0763 (hold; setup 4.684) | 0.0751: hold, rxd_m to rxd_s; setup 4.704 |
+| cells, less fill | 347 | 282: 54 flip-flops, 169 gates, 15 inverters, 33 buffers (port and fanout), 9 clock buffers, 2 clock inverters; 245 after synthesis |
+| die | 146.59 x 146.59 um | 141.78 x 141.78 um; cells 4855 um2, 44.8% of the core |
+| CPU time | 1.5 minutes | 2 min 45 s of wall time for `make flow` (the flow 155 s, DRC and timing 9 s) |
 
 The flow's own final report gave setup 4.292 ns and hold 0.074 ns, within 3 ps of the
 routed figures above. Repair after the tree and after global routing found no hold
-miss: the flow inserted no hold buffer. `doc/layout_aitrx_selftest.png` is the final
-GDS of this run through `layout/png.py` (size 400).
+miss: the flow inserted no hold buffer (first flow). `doc/layout_aitrx_selftest.png` is
+the final GDS of the run at commit cb7a3fe through `layout/png.py` (size 400).
 
 ## PA1's bandwidth, closed
 
@@ -826,7 +827,7 @@ rerun the whole model bench clean, ran those steps a second time in every whole 
 shared bias generator's output rises to vdd and its current stops, and pulls the
 reference diode, vbn, the PMOS mirror's gate and vcm to their rails, so every tail and
 mirror is off. The injector's test_en is gated by en. The buffer pulls the comparator's
-outn and its own inner node y to vdd and clears its pull-down's gate, so rxd sits low.
+outn and its own inner node y to vdd and its mirror's gate to vss, so rxd sits low.
 The benches feed ibias from what a bias generator is (a PMOS mirror output from its own
 supply at vdd), never from an ideal source. Runs here are `signoff sim` on the working
 tree of that step, core extracted.
@@ -849,8 +850,8 @@ edge. Cause: vbn drained through the filter's 1 kohm and the diode's pull-down, 
 every tail gate on it, and was still 0.33 V 1 ns after the edge at tt_27. The
 comparator's tails kept its high state for nanoseconds, and the buffer's mirror held y
 low against its 0.5 um pull-up. Fix: vbn has its own 2 um pull-down, and the buffer's
-pull-down gate is cleared while en is low. Then rxd is below 0.2% of vdd from 1 ns on at
-every corner. Runs: `pd --corner tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20` before and
+mirror gate is pulled to vss while en is low. Then rxd is below 0.001% of vdd from 1 ns on
+at every corner (commit 31bdb9f). Runs: `pd --corner tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20` before and
 after.
 
 **The comparator wakes in either state.** Symptom: the wake bench refused delay and width
@@ -879,7 +880,7 @@ corners.
 
 The wake bench prints vbn's settling after en rises, to 1% of its value before en fell:
 43.0, 46.2, 52.6 and 35.7 ns at tt_27, ss_1v08_m20, ss_1v08_85 and ff_1v32_m20 (commit
-5f96ccd). It is set by vcm's 1 pF charged from 50 uA, which starts from vss after a
+31bdb9f). It is set by vcm's 1 pF charged from 50 uA, which starts from vss after a
 power-down, so the 100 ns before the first bit leave about half of it as margin.
 
 ## Speed per milliamp
@@ -891,41 +892,47 @@ ss_1v08_85 / ff_1v32_m20), core extracted. The buffer's stage time is the delay 
 comparator's crossing (delay_ps - arrival_cmp_ps, both the largest over the judged
 edges).
 
-| Figure | Before (budgeted run) | With en, old buffer (commit 640cd1e) | New buffer (commit 5f96ccd) |
-|---|---|---|---|
-| delay, ps | 273 / 318 / 413.5 / 217 | 277 / 323 / 420 / 219 | 272 / 324 / 392 / 214 |
-| width spread, ps | 33 / 52 / 79 / 34 | 31 / 56 / 85 / 33 | 23 / 67 / 64 / 36 |
-| buffer stage, ps | 107 / 138 / 170 / 85 | 110 / 143 / 176 / 87 | 105 / 143 / 146 / 81 |
-| supply at 1 Gb/s, tt_27, mA | 2.052 | 2.052 | 1.930 |
-| energy at 2 Gb/s, tt_27, pJ/bit | 1.242 | not run | 1.177 |
-| ss_1v08_85 at 45 uA: delay, spread, ps | not run | 458 / 119 | 411 / 87 |
-| ss_1v08_85 at 55 uA: delay, spread, ps | not run | 443 / 111 | 405 / 79 |
+| Figure | Before (budgeted run) | With en, old buffer (commit 640cd1e) | Self-cut buffer (commit 5f96ccd, undone) | Static buffer at 3 um (commit 31bdb9f) |
+|---|---|---|---|---|
+| delay, ps | 273 / 318 / 413.5 / 217 | 277 / 323 / 420 / 219 | 272 / 324 / 392 / 214 | 287 / 342 / 426 / 224 |
+| width spread, ps | 33 / 52 / 79 / 34 | 31 / 56 / 85 / 33 | 23 / 67 / 64 / 36 | 27 / 64 / 73 / 31 |
+| buffer stage, ps | 107 / 138 / 170 / 85 | 110 / 143 / 176 / 87 | 105 / 143 / 146 / 81 | 124 / 165 / 189 / 95 |
+| supply at 1 Gb/s, tt_27, mA | 2.052 | 2.052 | 1.930 | 1.993 |
+| energy at 2 Gb/s, tt_27, pJ/bit | 1.242 | not run | 1.177 | 1.204 |
+| ss_1v08_85 at 45 uA: delay, spread, ps | not run | 458 / 119 | 411 / 87 | 458 / 93 |
+| ss_1v08_85 at 55 uA: delay, spread, ps | not run | 443 / 111 | 405 / 79 | 441 / 86 |
 
 The power-down's pull-ups and pull-downs first cost 7 ps of delay and 5 ps of spread at
 ss_1v08_85 on the old buffer. At 45 and 55 uA the old buffer failed the delay and width
 spread limits at ss_1v08_85: the comparator is slower on less current, and on more
 current its trips, and so the hysteresis at the input, grow with it, which leaves less
-overdrive. The new buffer meets the design targets of 400 ps and 70 ps at every corner
-and the bias-tolerance rows.
+overdrive. The kept buffer meets the spread at both bias currents and the supply target
+of 2.0 mA, and misses the delay at 45 uA by 8 ps and the 400 ps and 70 ps design
+targets at ss_1v08_85 (pending).
 
-**Energy attempt 1: a buffer with no static current (kept).** The first stage pulls y up
-through a 6 um PMOS on outp and down through a 4 um NMOS whose gate is charged by a 6 um
-PMOS on outn. Once y has fallen, a minimum inverter from y opens that PMOS's supply and
-clears the gate, and a weak keeper on rxd holds y low. Neither state of the latch draws a
-static current: it draws about 32 uA against 154 uA at tt_27 in the rx run. The output
-inverter is skewed so that rxd rises about 8 ps after it falls, which offsets the
-comparator's own later falling crossing. Figures in the table above; 0 bit errors at
-2 Gb/s and at 25 um at every corner, hysteresis within 0.03 mV of the old buffer's, the
-wake and pd rows met. Why kept: faster at ss_1v08_85 by 28 ps, 0.12 mA less at tt_27.
-Candidates screened on a replay of PA2's recorded outputs into the extracted comparator
-(which reproduces the full rx run within 0.4 ps) and dropped: the old topology at
-smaller sizes (stage 110 to 135 ps), a PMOS against a one-unit vbn sink (350 ps and a
-154 ps spread), a symmetric OTA on one or two tail units (stage about 250 ps: 50 to
-100 uA cannot slew the node capacitances), a cross-coupled level shifter (the PMOS at
-0.8 V of drive loses to the NMOS), speed-up capacitors from the latch (its outputs take
-about 180 ps to swing, so their kick is small) and a self-cut stage with two output
-inverters (the middle inverter costs about 55 ps). Runs: the rx, hyst, wake and pd
-benches at the four corners, at commit 5f96ccd.
+**Energy attempt 1: a buffer with no static current (undone).** The first stage pulled y
+up through a 6 um PMOS on outp and down through a 4 um NMOS whose gate was charged by a
+6 um PMOS on outn. Once y had fallen, a minimum inverter from y opened that PMOS's supply
+and cleared the gate, and a weak keeper on rxd held y low. In the rx run it drew about
+32 uA against 154 uA at tt_27. Figures in the table above; 0 bit errors at 2 Gb/s and at
+25 um at every corner, hysteresis within 0.03 mV of the old buffer's, the wake and pd
+rows met. Why undone: the self-cut loop is a relaxation oscillator whenever both latch
+outputs sit low, since both PMOS are then on and each state undoes the other. The planted
+comparator fault (alpha one, whose outputs drift through that region on the ramp)
+oscillated at about 1 GHz from 2.6 us of its hyst run, which ran past 25 CPU-minutes at
+tt_27 (7 s with a static buffer), and 3 of the 150 extracted mismatch ramps of the whole
+sign-off gave two rising and two falling rxd crossings, so their samples were refused. A
+latch that flips slowly past its trip, or one that wakes up undecided, meets the same
+region. Candidates screened before it, on a replay of PA2's recorded outputs into the
+extracted comparator (which reproduces the full rx run within 0.4 ps), and dropped: a
+PMOS against a one-unit vbn sink (350 ps and a 154 ps spread), a symmetric OTA on one or
+two tail units (stage about 250 ps: 50 to 100 uA cannot slew the node capacitances), a
+cross-coupled level shifter (the PMOS at 0.8 V of drive loses to the NMOS), speed-up
+capacitors from the latch (its outputs take about 180 ps to swing, so their kick is
+small) and a self-cut stage with two output inverters (the middle inverter costs about
+55 ps). Runs: the rx, hyst, wake and pd benches at the four corners at commit 5f96ccd;
+the fault's hyst deck by hand on a patched copy; the whole sign-off's run folders at
+commit 8f46a65 (stopped in its faults check).
 
 **Energy attempt 2: PA2 on 7 tail units (undone).** PA2's tail from 10 to 7 units, loads
 1.24 to 1.77 kohm, common-mode rppd 100 to 143 ohm, degeneration 253 to 400 ohm and boost
@@ -951,23 +958,59 @@ at ss_1v08_85.
 53 / 26 ps, offset sigma 2.17 mV at tt_27 and hold margin 8.8 mV at ss_1v08_m20 (50
 samples). Why undone: with the output wiring, 476 ps and a 242 ps spread at ss_1v08_85.
 
+**Energy attempt 5: the static buffer at smaller sizes (kept).** The current comparison
+of before, its PMOS 3 um (from 5), the mirror 1.5 : 1.6 um and the output inverter
+3 / 1.5 um, the power-down devices at 0.5 um: 0.06 mA less at tt_27, 1.204 pJ/bit, and
+the spread at ss_1v08_85 with 45 uA from 119 to 93 ps, for 5 ps more delay at
+ss_1v08_85. The same topology at ss_1v08_85 with 45 and 50 uA, and at tt_27 and 2 Gb/s:
+PMOS 5 um with the 0.5 um power-down devices 456 / 418 ps, spreads 118 / 84 ps,
+1.242 pJ/bit; PMOS 4 um 459 / 424 ps, 108 / 81 ps, 1.224 pJ/bit; PMOS 3 um with 1 um
+power-down devices 462 / 430 ps, 96 / 75 ps, 1.204 pJ/bit. Runs: `rx --corner ss_1v08_85
+--at ibias_ua=45,50` and `rx --corner tt_27 --at rate_gbps=2` on scratch copies, then
+the kept cell at the four corners (commit 31bdb9f).
+
 Attempts 2 to 4 ran on the schematic with the old buffer, each at the four corners
 (about 85 CPU-minutes in all); the wiring case at ss_1v08_85 alone. What they teach: a
 leaner comparator keeps its speed only if its output wiring shrinks with it, so the
-energy row waits on the drawn core's repair. The best measured figure is attempt 1's,
-1.177 pJ/bit (1.962 mA at 2 Gb/s), and the row stays pending.
+energy row waits on the drawn core's repair. The best measured figure of a kept design
+is attempt 5's, 1.204 pJ/bit (2.007 mA at 2 Gb/s), and the row stays pending.
 
-**Budget.** The new rows cost about 8 rx runs: the wake bench about one a corner, the
-bias-tolerance rows two at ss_1v08_85, the pd bench a few seconds a corner. They were
-paid first: the ramp decks (hyst and mc) step up to 8 ns away from the flips, where
-they stepped 1 ns, and a mismatch sample runs 2.3 times faster; the trips moved by at
-most 0.012 mV over 8 samples at tt_27, 50 at ss_1v08_m20 and the hyst deck at the four
-corners. The note above ("The ramp's trip error") had found 2 ns moving trip_hi by
--0.27 mV; that was with second-order gear, before the ramp decks went to order 1. The
-self-test bench steps up to 2 ns between events, where it stepped 0.5 ns: the same codes,
-the ramp's trips within 0.01 mV, in two thirds of the CPU time. Runs: `mc --corner tt_27
---samples 8` and `mc --corner ss_1v08_m20 --samples 50` with each step, `hyst` at the four
-corners with each, `selftest --corner tt_27` with each.
+**The bias-tolerance delay at 45 uA (three recorded attempts).** The row holds the delay
+at ss_1v08_85 with 45 uA to 450 ps. Attempt 1, the old buffer with the power-down
+devices: 458 ps. Attempt 2, the self-cut buffer: 411 ps, undone for its oscillation
+(energy attempt 1). Attempt 3, the static buffer at 5, 4 and 3 um (energy attempt 5):
+456 to 462 ps. Analysis: at 45 uA the comparator's crossing comes 255 ps after the
+pulse's peak and the static buffer takes another 200 ps, much of it spent while the
+comparator's outputs are still swinging towards the buffer's PMOS threshold. A static stage
+that draws more current is faster by a few ps a 0.05 mA; what the row needs is the
+comparator's swing sooner, which its output wiring sets (attempts 2 to 4). The row stays
+pending at 458 ps with the kept buffer; 441 ps at 55 uA, and the spreads and bit errors
+of both currents are met.
+
+**Budget.** The new rows cost about 7 rx runs: the wake bench about one a corner (its
+130 ns of quiet wake-up take as many 5 ps steps as data would), the bias-tolerance rows
+two at ss_1v08_85, the pd bench a few seconds a corner. They were paid first. The ramp
+decks (hyst and mc) step up to 2 ns away from the flips, where they stepped 1 ns: the
+trips moved by at most 0.012 mV at 4 and 8 ns over 8 samples at tt_27, 50 at
+ss_1v08_m20 and the hyst deck at the four corners, and the sample that failed at 8 ns
+(below) reads within 0.01 mV at 1, 2 and 4 ns. The note above ("The ramp's trip error")
+had found 2 ns moving trip_hi by -0.27 mV; that was with second-order gear, before the
+ramp decks went to order 1. The self-test bench steps up to 2 ns between events, where
+it stepped 0.5 ns: the same codes, the ramp's trips within 0.01 mV, in two thirds of the
+CPU time. Runs: `mc --corner tt_27 --samples 8` and `mc --corner ss_1v08_m20 --samples
+50` with each step, `hyst` at the four corners with each, `selftest --corner tt_27` with
+each.
+
+**Mismatch samples stopped again at longer steps.** Symptom: with 8 ns steps, sample 14
+of 50 at ss_1v08_85 stopped at 753 ns with 'timestep too small', trouble at ibias, as
+its latch flipped (the whole sign-off at commit cb7a3fe); with 4 ns, sample 2 there did
+the same. Cause: the numerics of "Mismatch samples stopped" above, now at ss_1v08_85,
+where ibias carries the PMOS switch and its well. The switch's well on vdd instead of
+ibias left the 4 ns failure in place (sample 4 stopped instead), so the well is not the
+cause. Fix: 2 ns steps; every one of the sign-off's 150 draws passes, and each failing
+sample passes at 1, 2 and 4 ns (sample 14) or at 1 and 2 ns (sample 2). Runs: the failing
+run folders by hand with each step, and `mc --corner tt_27,ss_1v08_m20,ss_1v08_85
+--samples 50` at 4 ns, at 4 ns with the well on vdd, and at 2 ns.
 
 ## Sign-off cost
 
