@@ -4,8 +4,7 @@ aitrx pd: supply current and rxd with en low, a live bias generator left on
 * 100 ns of 500; rxd is read from 1 ns after en falls. Nothing fast happens after the
 * first nanoseconds, so the step may grow to 2 ns.
 *
-* ibias comes from what a bias generator is: a PMOS mirror output from its own supply
-* at vdd, whose current stops as ibias rises to vdd once the receiver opens its path.
+* ibias comes from what a bias generator is (benches/biasgen.inc).
 
 .include $ROOT/benches/link.inc
 .include $ROOT/cells/aitrx_rx.spice
@@ -23,15 +22,8 @@ xdut coilp coiln rxd ibias en lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 .ic v(xdut.cp)={vdd-0.25} v(xdut.cn)=0.4
 
-* bias generator: 50 uA into a PMOS diode, mirrored 1:1 into ibias through vib, the
-* current that counts; w 40 um l 0.5 um, near weak inversion as aitrx_bias's own PMOS
-* mirror: the output stays saturated down to vdd - ibias = 0.15 V at ss_1v08_m20
-vgen vgen 0 {vdd}
-xgd gd gd vgen vgen sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-igen gd 0 50u
-xgo gout gd vgen vgen sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-vib gout ibias 0
-cib ibias 0 50f
+* bias generator
+.include $ROOT/benches/biasgen.inc
 
 .control
 set num_threads=1

@@ -5,8 +5,7 @@ aitrx wake: power-down and wake-up, from the steady state through en low and bac
 * comes 100 ns later (benches/wake_bits.inc). The woken bits are sampled with the steady
 * latency and judged as the rx bench judges its bits (aitrx.measure wake).
 *
-* ibias comes from what a bias generator is: a PMOS mirror output from its own supply
-* at vdd, whose current stops as ibias rises to vdd once the receiver opens its path.
+* ibias comes from what a bias generator is (benches/biasgen.inc).
 * k is set as in the rx bench: a probe over the lead-in makes the smaller pulse sign
 * 60 mV at 50 um.
 
@@ -43,14 +42,8 @@ xdut coilp coiln rxd ibias en lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 .ic v(xdut.cp)=0.4 v(xdut.cn)={vdd-0.25}
 
-* bias generator, as in the pd bench
-vgen vgen 0 {vdd}
-xgd gd gd vgen vgen sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-igen gd 0 50u
-xgo gout gd vgen vgen sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-vib gout ibias 0
-* the line from the generator: about 200 um of wire and a drain
-cib ibias 0 50f
+* bias generator
+.include $ROOT/benches/biasgen.inc
 
 .control
 set num_threads=1
