@@ -1014,68 +1014,63 @@ run folders by hand with each step, and `mc --corner tt_27,ss_1v08_m20,ss_1v08_8
 
 ## Sign-off cost
 
-CI runs every configuration whole (`make test`). Its budget is 220 CPU-minutes for all of
-them together, no run over 12, and about 30 minutes on 8 cores. The table is the
-clean-clone `.ci/run` at commit 2c87b38 (with `../shared` beside it, as CI has it), from
-`make cost` (`doc/cost.py`): each run's time from its run folder, with one
-single-threaded run a core, in CPU-minutes, and the number of runs in parentheses. The
-model bench's own count of its CPU time (`cpu_s`) reads 2 to 4% below its folder's time
-(7.7, 7.4, 6.9 and 8.0 minutes at tt_27, ss_1v08_m20, ss_1v08_85 and ff_1v32_m20). DRC,
-LVS and extraction are the checks' wall times in each configuration's report.
+CI runs every configuration whole (`make test`). Its budget is the whole sign-off at most
+46 times the CPU time of the rx run at tt_27 and 1 Gb/s in the same run, no run over 12
+CPU-minutes, and about 30 minutes on 8 cores. The table is the clean-clone `.ci/run` at
+commit a19f17f (with `../shared` beside it, as CI has it), from `make cost`
+(`doc/cost.py`): each run's time from its run folder, with one single-threaded run a
+core, in CPU-minutes, and the number of runs in parentheses. DRC, LVS and extraction are
+the checks' wall times in each configuration's report.
 
 | Configuration | Bench or check | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | CPU-min |
 |---|---|---|---|---|---|---|
-| aitrx | flow | 3.48 (1) |  |  |  | 3.5 |
-| aitrx | hyst | 0.69 (1) | 0.68 (1) | 0.61 (1) | 0.69 (1) | 2.7 |
-| aitrx | inj_lsb | 1.83 (1) | 1.89 (1) | 1.79 (1) | 1.68 (1) | 7.2 |
-| aitrx | mc | 21.19 (50) | 21.18 (50) | 19.36 (50) |  | 61.7 |
-| aitrx | model | 7.85 (1) | 7.61 (1) | 7.07 (1) | 8.32 (1) | 30.9 |
-| aitrx | preamp_ac | 0.04 (1) | 0.04 (1) | 0.02 (1) | 0.03 (1) | 0.1 |
-| aitrx | rx | 14.31 (3) | 14.76 (3) | 13.72 (3) | 15.23 (3) | 58.0 |
-| aitrx | selftest | 20.77 (2) |  |  |  | 20.8 |
+| aitrx | flow | 1.78 (1) |  |  |  | 1.8 |
+| aitrx | hyst | 0.21 (1) | 0.27 (1) | 0.22 (1) | 0.23 (1) | 0.9 |
+| aitrx | inj_lsb | 0.85 (1) | 0.92 (1) | 0.86 (1) | 0.75 (1) | 3.4 |
+| aitrx | mc | 7.34 (50) | 6.83 (50) | 6.47 (50) |  | 20.6 |
+| aitrx | model | 2.82 (1) | 2.71 (1) | 2.84 (1) | 2.87 (1) | 11.2 |
+| aitrx | pd | 0.05 (1) | 0.04 (1) | 0.03 (1) | 0.04 (1) | 0.2 |
+| aitrx | preamp_ac | 0.02 (1) | 0.02 (1) | 0.02 (1) | 0.02 (1) | 0.1 |
+| aitrx | rx | 6.24 (3) | 6.14 (3) | 10.47 (5) | 6.48 (3) | 29.3 |
+| aitrx | selftest | 7.21 (2) |  |  |  | 7.2 |
 | aitrx | tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx | fault comp_alpha_one: hyst | 0.61 (1) | 0.69 (1) | 0.53 (1) | 0.60 (1) | 2.4 |
-| aitrx | fault model_comp_alpha_one: model | 0.71 (1) | 0.83 (1) | 0.63 (1) | 0.73 (1) | 2.9 |
-| aitrx | fault pa1_load_short: hyst | 0.71 (1) | 0.71 (1) | 0.70 (1) | 0.68 (1) | 2.8 |
+| aitrx | wake | 2.49 (1) | 2.40 (1) | 2.65 (1) | 2.64 (1) | 10.2 |
+| aitrx | fault comp_alpha_one: hyst | 0.14 (1) | 0.16 (1) | 0.15 (1) | 0.15 (1) | 0.6 |
+| aitrx | fault model_comp_alpha_one: model | 0.18 (1) | 0.20 (1) | 0.23 (1) | 0.18 (1) | 0.8 |
+| aitrx | fault pa1_load_short: hyst | 0.16 (1) | 0.20 (1) | 0.16 (1) | 0.17 (1) | 0.7 |
 | aitrx | fault selftest_wrong_half: tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx_comp | comp_trip | 0.09 (1) | 0.08 (1) | 0.10 (1) | 0.09 (1) | 0.4 |
-| aitrx_comp | drc |  |  |  |  | 0.3 |
+| aitrx_comp | comp_trip | 0.05 (1) | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.2 |
+| aitrx_comp | drc |  |  |  |  | 0.1 |
 | aitrx_comp | lvs |  |  |  |  | 0.0 |
 | aitrx_comp | pex |  |  |  |  | 0.0 |
-| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
-| aitrx_pa1 | drc |  |  |  |  | 0.3 |
+| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_pa1 | drc |  |  |  |  | 0.1 |
 | aitrx_pa1 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa1 | pex |  |  |  |  | 0.0 |
-| aitrx_pa2 | pa2_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
-| aitrx_pa2 | drc |  |  |  |  | 0.2 |
+| aitrx_pa2 | pa2_ac | 0.01 (1) | 0.01 (1) | 0.00 (1) | 0.01 (1) | 0.0 |
+| aitrx_pa2 | drc |  |  |  |  | 0.1 |
 | aitrx_pa2 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa2 | pex |  |  |  |  | 0.0 |
-| aitrx_schematic | mc | 15.45 (50) |  |  |  | 15.5 |
-| all | |  |  |  |  | 209.8 |
+| aitrx_schematic | mc | 4.80 (50) |  |  |  | 4.8 |
+| all | |  |  |  |  | 92.4 |
 
-209.8 CPU-minutes in all; 26.2 minutes on 8 cores at best.
+92.4 CPU-minutes in all; 11.6 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
+took 150 s, so the sign-off costs 36.9 rx runs against the budget's 46. The whole
+`.ci/run`, under `/usr/bin/time`: 771 s of wall time on 8 cores, 5561 s of user and
+63 s of system CPU time, 93.7 CPU-minutes (37.4 rx runs), pip, KLayout and Icarus
+included. On 2 cores that is about 47 minutes.
 
-The whole `.ci/run`, under `/usr/bin/time`: 1756 s of wall time on 8 cores (the
-receiver's spec check 1403 s and its faults 107 s, the three drawn blocks about 25 s
-each, the schematic configuration 131 s, set-up, layout, pytest and the Icarus bench
-the rest), and 12329 s of user and 197 s of system CPU time: 209 CPU-minutes in all,
-pip, KLayout and Icarus included. On 2 cores that is about 105 minutes.
+This machine is the faster of the two seen: the run at commit 2c87b38 took 209
+CPU-minutes with an rx run of 4.6 to 5 CPU-minutes (44 to 46 rx runs). What changed since
+then, in rx runs: the new wake bench (4.1), the bias-tolerance runs at ss_1v08_85 (1.8)
+and the pd bench (0.1) were added; the ramp decks' 2 ns steps (mc 17.4 rx runs before,
+10.2 now) and the self-test's 2 ns steps (5.3 before, 2.9 now) paid for them. The model
+bench takes 1.1 rx runs a corner (2.7 to 2.9 CPU-minutes against the rx run's 2.5), under
+the plan's 4.5 CPU-minutes against its 2.6 (1.7 rx runs). Its fault and the circuit
+faults together take 0.8 rx runs.
 
-The machine's speed moves from one run to the next: the same benches took 214
-CPU-minutes in the run at commit 2708d6e (which also ran the separate fit bench, 3.4
-CPU-minutes), and 171 at commit 42b04ee (which failed on two mismatch samples, see
-"Mismatch samples" above), with every unchanged bench 15 to 25% faster there: rx 4.0
-CPU-minutes a run against 4.8 here, the self-test 9.4 against 10.4. So the budget has
-about 5% of room on a slow run. Where the time goes: the mismatch runs (mc, 200 runs)
-77 CPU-minutes, rx 58, the model bench 31 and its fault 3, the self-test 21 (two runs of
-about 10.4, close to the 12-minute bound), the injector 7. The plan's "about 4.5
-CPU-minutes a corner" for the model bench was set from a machine on which rx took about
-2.6 minutes a run; here the bench takes 6.9 to 8.0 (pending, `budget_model_bench`). Of
-its folder's 7.9 minutes at tt_27, the two transistor rx runs take 3.3, the PRBS-15 2.6,
-the AC fit, the trips and the model's own hysteresis 0.9, the latch's block run and its
-bisection 0.8, the Tx model's fit 0.25 and the model's four rx runs 0.1.
-
-Faults cost 2 minutes of wall time: their rows rerun the hyst deck and the model bench,
-which stops after its fit once the fitted hysteresis lies outside the window (0.6 to 0.8
-CPU-minutes a corner); the clean figures come from the spec check. The model's fault had
-cost 46 CPU-minutes when it reran the whole model bench at four corners.
+The mismatch figures moved between these two runs (offset sigma 2.25 against 2.16 mV
+extracted and 2.31 against 2.43 mV on the schematics, the least hold margin 10.3 against
+8.1 mV) although the hyst rows did not. A likely cause, not separated by a run: the
+power-down added device instances to the bias, injector and buffer, so the same seeds
+give the devices other draws.
