@@ -987,7 +987,7 @@ comparator's swing sooner, which its output wiring sets (attempts 2 to 4). The r
 pending at 458 ps with the kept buffer; 441 ps at 55 uA, and the spreads and bit errors
 of both currents are met.
 
-**Budget.** The new rows cost about 7 rx runs: the wake bench about one a corner (its
+**Budget.** The new rows cost about 6 rx runs in the run at a19f17f (4.1, 1.8 and 0.1): the wake bench about one a corner (its
 130 ns of quiet wake-up take as many 5 ps steps as data would), the bias-tolerance rows
 two at ss_1v08_85, the pd bench a few seconds a corner. They were paid first. The ramp
 decks (hyst and mc) step up to 2 ns away from the flips, where they stepped 1 ns: the
