@@ -36,6 +36,20 @@ resistance alone; the contacts add about 66 ohm um. Fix: w = 4 um, l = 0.82 um
 (141 ohm differential at tt_27, 131 to 151 over corners). Run: fe_char tt_27 (a
 device characterisation deck used while designing).
 
+**A tail unit carries 42 to 47 uA, not 50.** Symptom: bias_vbn read 45.3 uA at tt_27,
+42.2 at ss_1v08_m20, 43.5 at ss_1v08_85 and 47.2 at ff_1v32_m20 against the
+unit_current row's 45 to 55 uA, while the generator gave 48.9 to 52.5 uA. Cause: the
+reference diode runs at its own Vgs (0.43 to 0.52 V on vbn) and the tails at 0.20 to
+0.25 V (PA1's tail node), and a 0.5 um unit loses 30 to 41 uA/V of drain current below
+the diode's Vds. Every tail in the receiver carries 0.86 to 0.90 times the bias current,
+and the receiver's rows were run that way. Not fixed yet. A reference of 3.6 um for xm0
+and for xm1 (vcm's feed, so that vcm stays put) gives 48.0 to 53.3 uA and moves vcm by
+3 mV at most, but raises the resting supply current by 5 to 10% (2.05 to 2.25 mA at
+tt_27) and takes 13 mV off PA1's tail, so every receiver row would need a rerun. Runs:
+bias_vbn at the four corners on a copy of signoff/aitrx_bias.toml without its layout
+key (commit 57e8c72), the same with a scratch copy of the cell, and a 200 ns scratch
+transient of the whole receiver fed by the bench's generator, before and after.
+
 **PA1 bandwidth 2.54 GHz with a1 = 1.42.** Cause: PA1's output carried its own
 80 um of drain with Miller, and PA2's input (46 fF a side with a cascoded 36 um pair).
 Fix: a cascode on PA1 with its gate at vdd, and a smaller PA2 pair (24 um x 0.18 um).
