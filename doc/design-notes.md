@@ -89,6 +89,34 @@ at 1 and 2 Gb/s, and at 25 um at ss_1v08_85. Run: `signoff sim signoff/aitrx.tom
 rx --corner ss_1v08_m20,ss_1v08_85,ff_1v32_m20`. Cause and fix: see "Corners and
 mismatch" below.
 
+**The buffer alone misses its 80 ps.** The buffer's own row (`signoff/aitrx_buf.toml`)
+holds `buf_delay` to 80 ps, the 60 ps budgeted at tt scaled by 400/300. The bench drives
+each input with a ramp through the comparator's output resistance into its capacitance
+(about 50 fF) and the 4 fF wire, and loads rxd with 20 fF. The ramps' 10-90% times are
+the median over the judged bits of `signoff sim signoff/aitrx.toml rx --corner
+tt_27,ss_1v08_m20,ss_1v08_85,ff_1v32_m20 --at rate_gbps=1 --at spacing_um=50 --at
+ibias_ua=50` (core extracted, commit e3bb58a). The resistance is the mean of the two
+held states, read at 1 MHz from an AC current into each output of the drawn comparator
+alone at zero input, with nodesets on the held state (the capacitance is Im(Y)/(2 pi f) at
+2.5 GHz). On the schematic (`signoff sim` of `buf_delay` at the four corners, on a copy
+of the configuration without its layout key) the buffer misses the row at every corner:
+
+| Corner | Edge rise / fall, ps | Resistance, ohm | Delay rise / fall, ps | Delta, ps | Supply out high / low, uA | Stage in rx, rise / fall, ps |
+|---|---|---|---|---|---|---|
+| tt_27 | 129 / 128 | 694 | 166 / 146 | 20 | 173 / 1.0 | 129 / 118 |
+| ss_1v08_m20 | 126 / 117 | 837 | 249 / 201 | 48 | 104 / 0.7 | 177 / 147 |
+| ss_1v08_85 | 270 / 183 | 937 | 217 / 187 | 30 | 114 / 1.1 | 201 / 180 |
+| ff_1v32_m20 | 101 / 117 | 560 | 128 / 118 | 11 | 256 / 1.0 | 100 / 95 |
+
+The last column is the same stage in that rx run, from the comparator's output crossing
+to rxd at mid-supply, largest over the judged edges. It misses 80 ps too, so the miss is
+the buffer's. The bench reads 7 to 72 ps above it for two reasons. The ramp is filtered
+again by the source's RC (30 to 50 ps), which turns the 129 ps edge at tt into 158 ps at
+the pins. The real outputs cross 0.11 to 0.15 V below mid-swing because the falling one
+leads, while the bench's cross at mid-swing, so the bench starts its clock earlier.
+Ramps made faster until the pins saw the recorded 10-90% times (a scratch copy of the
+bench) still gave 160, 234, 207 and 128 ps. The limit and the buffer's sizes are kept, and the row is open.
+
 ## Corners and mismatch (the corner closure)
 
 Scratch runs here are of two kinds, both outside the repository: the chain (coil, PA1,
