@@ -19,10 +19,12 @@ xm2 d2 inn s2 vss sg13_lv_nmos w=120u l=0.3u ng=12 ad=22.8p as=25.8p pd=124.6u p
 * since its mismatch times the side current is offset
 xrs1 s1 tl vss rppd w=4e-6 l=2.25e-6 b=0 m=1
 xrs2 s2 tl vss rppd w=4e-6 l=2.25e-6 b=0 m=1
-* boost: 4 pF (51.6 um square), zero at 1/(2 pi 4 pF 326 ohm) = 122 MHz: the 70 ps coil
+* boost: 4 pF in two 36.47 um halves, anti-parallel so each side gets one bottom plate; zero at
+* 1/(2 pi 4 pF 326 ohm) = 122 MHz: the 70 ps coil
 * pulse sees gm*RL, the slow ramp RL/(Rs + 1/gm); a low zero spreads the undershoot thin;
 * before the injector, so the self-test steps see the flat gain
-xcs s1 s2 cap_cmim w=51.6e-6 l=51.6e-6
+xcs1 s1 s2 cap_cmim w=36.47e-6 l=36.47e-6
+xcs2 s2 s1 cap_cmim w=36.47e-6 l=36.47e-6
 * tail: 12 units of w 4 um l 0.5 um from vbn, about 0.5 mA
 xt tl vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 .ends aitrx_pa1

@@ -16,9 +16,10 @@ xm2 outp inn s2 vss sg13_lv_nmos w=24u l=0.22u ng=4 ad=4.56p as=6.36p pd=25.52u 
 * degeneration: 253 ohm a side to one tail (tail mismatch stays common mode)
 xrs1 s1 tl vss rppd w=2e-6 l=1.69e-6 b=0 m=1
 xrs2 s2 tl vss rppd w=2e-6 l=1.69e-6 b=0 m=1
-* boost: 0.7 pF (21.6 um square), zero near 450 MHz; kept small, since the self-test steps
+* boost: 0.7 pF in two 15.26 um halves, anti-parallel; zero near 450 MHz; kept small, since the self-test steps
 * pass through it
-xcs s1 s2 cap_cmim w=21.6e-6 l=21.6e-6
+xcs1 s1 s2 cap_cmim w=15.26e-6 l=15.26e-6
+xcs2 s2 s1 cap_cmim w=15.26e-6 l=15.26e-6
 * tail: 10 units of w 4 um l 0.5 um from vbn, about 0.46 mA
 xt tl vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 .ends aitrx_pa2

@@ -1,10 +1,15 @@
-# aitrx core layout: PA1, PA2 and the comparator, each to build/gds/{cell}.gds.
+# aitrx layout: every drawn block to build/gds/{cell}.gds, and its wires with the devices
+# whose current each carries to build/gds/{cell}.wires.json (aitrx.density reads them).
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/aitrx_core.py
-# Devices are the kit's PCells (SG13_dev). Each block is rows of devices; every
-# terminal drops a Metal1 stub onto a Metal2 track of its net beside the row, and
-# Metal3 spines in side channels join a net's tracks across rows. Ports are
-# labelled on the spines. A ptap ring (vss) closes each block.
+# Devices are the kit's PCells (SG13_dev). A block is rows of devices centred on one
+# axis; every terminal drops a Metal1 stub onto a Metal2 track of its net beside the
+# row, and Metal3 spines in two side channels join a net's tracks across rows. The p
+# and n nets of a pair take mirrored slots (p left, n right), their tracks span the
+# same length, and shared nets have a spine on either side. A ptap bar runs between
+# every two rows and a ptap ring closes the block.
+import json
 import os
+
 import klayout.db as db
 
 LIB = "SG13_dev"
@@ -12,34 +17,59 @@ OUT = os.environ.get("AITRX_GDS", "build/gds")
 
 # layer: (number, datatype)
 L = {"poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0),
-     "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "m3lbl": (30, 25),
+     "m2": (10, 0), "m2pin": (10, 2), "m2lbl": (10, 25), "v2": (29, 0), "m3": (30, 0), "m3pin": (30, 2), "m3lbl": (30, 25),
      "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
      "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0)}
 
-TW = 0.38       # Metal2 track and Metal3 spine width (under the 0.39 um wide-metal rule)
-TP = 0.80       # track and spine pitch
-STUB = 0.16     # Metal1 stub width
-PAD = (0.26, 0.34)  # Metal1 landing under a Via1
+TW = 0.38       # Metal2 track and Metal3 spine width of a signal net
+SPACE = 0.42    # between tracks, and between spines
+WIDE = 0.80     # supplies and tails: Metal2/Metal3 at 2 mA/um, 2 x 2 vias (0.4 mA each)
+STUB = 0.16     # Metal1 stub on a MOS strip (the strip's own width)
+VIA, VIA_PITCH, VIA_END = 0.19, 0.41, 0.05
 GAP_MOS = 0.50  # between neighbouring MOS instances
 GAP_RES = 1.00  # between neighbouring resistors
-ROWSEP = 1.20   # between one row's last track and the next row's first
+TAP = 1.00      # ptap bar height
+TAPSEP = 0.60   # ptap bar to the nearest track edge
+TRACK0 = 0.51   # device edge to its first track's edge
 
 
 def snap(v):
     return round(v / 0.005) * 0.005
 
 
+def vias_across(length):
+    """Vias of one row that fit across a wire (end enclosure on both sides)."""
+    return max(1, int((length - 2 * VIA_END - VIA) / VIA_PITCH + 1e-6) + 1)
+
+
 class Block:
-    def __init__(self, name):
+    def __init__(self, name, pairs=(), ports=("inp", "inn", "outp", "outn", "vbn", "vdd", "vss"),
+                 balanced=None):
         self.ly = db.Layout()
         self.ly.dbu = 0.001
         self.top = self.ly.create_cell(name)
         self.name = name
         self.cell = self.top
         self.rows = 0
-        self.tracks = {}    # net -> list of (y, x0, x1)
-        self.y = 0.0        # next row's base
-        self.xmax = 0.0
+        self.mirror = {}
+        for p, n in pairs:
+            self.mirror[p], self.mirror[n] = n, p
+        self.right = {n for _, n in pairs}       # nets drawn on the right of the axis
+        self.balanced = list(pairs if balanced is None else balanced)   # differential nodes
+        self.ports = list(ports)
+        self.width = {"vdd": WIDE, "vss": WIDE}    # net -> track and spine width, where WIDE
+        self.spine_width = {}   # net -> spine width, where only the spine is wide
+        self.tracks = {}    # net -> list of [y, x0, x1, loads]
+        self.spines = {}    # net -> list of x
+        self.wires = []     # for the density check
+        self.taps = []      # ptap bars' lower edges
+        self.y = 0.0        # top of what is placed
+        self.half = 0.0     # widest row's half width
+        self.labelled = set()
+        self.devices = []   # every device's box, for the tap distance
+
+    def w(self, net):
+        return self.width.get(net, TW)
 
     def layer(self, key):
         return self.ly.layer(*L[key])
@@ -51,6 +81,11 @@ class Block:
     def via(self, key, x, y, size):
         h = size / 2
         self.box(key, x - h, y - h, x + h, y + h)
+
+    def vias(self, key, x, y, nx, ny):
+        for i in range(nx):
+            for j in range(ny):
+                self.via(key, x + (i - (nx - 1) / 2) * VIA_PITCH, y + (j - (ny - 1) / 2) * VIA_PITCH, VIA)
 
     def pcell(self, kind, params, x, y):
         cell = self.ly.create_cell(kind, LIB, params)
@@ -68,18 +103,33 @@ class Block:
             it.next()
         return sorted(set((b.left, b.bottom, b.right, b.top) for b in out))
 
-    # ---- devices: each returns its stubs (x, y, 'up'|'dn', net) and its box ----
+    # ---- devices: each returns its stubs (x, y, 'up'|'dn', net, width, loads) and its box.
+    # loads: (instance, share of its current) that the stub carries; name is the
+    # schematic's instance, fingers its total finger count
 
-    def mos(self, x, y, kind, w, l, ng, g, d, s, flip=False):
+    def mos(self, x, y, kind, w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB,
+            drain=STUB):
         """One MOS instance; strips alternate s, d, s, ... from the left (from the right if
-        flip, which mirrors the device); gates joined below."""
+        flip, which mirrors the device); gates joined below. strip and drain widen the
+        source and the drain strips' Metal1 and stubs, for current."""
         cell, tr = self.pcell(kind, {"w": w, "l": l, "ng": ng}, x, y)
-        strips = [b for b in self.shapes_of(cell, "m1", tr)]
-        gates = [b for b in self.shapes_of(cell, "poly", tr)]
+        strips = self.shapes_of(cell, "m1", tr)
+        n = len(strips) - 1
+        for i, b in enumerate(strips):
+            width = strip if (n - i if flip else i) % 2 == 0 else drain
+            if width > STUB:
+                xc = (b[0] + b[2]) / 2
+                self.box("m1", xc - width / 2, b[1], xc + width / 2, b[3])
+        gates = self.shapes_of(cell, "poly", tr)
         top = max(b[3] for b in strips)
         n = len(strips) - 1
-        stubs = [((b[0] + b[2]) / 2, top, "up", s if (n - i if flip else i) % 2 == 0 else d)
-                 for i, b in enumerate(strips)]
+        total = fingers or ng
+        stubs = []
+        for i, b in enumerate(strips):
+            net = s if (n - i if flip else i) % 2 == 0 else d
+            near = 1 if i in (0, n) else 2
+            loads = [(name, near / total)] if name else []
+            stubs.append(((b[0] + b[2]) / 2, top, "up", net, strip if net == s else drain, loads))
         # gate bar: poly below the fingers, a contact on each, Metal1 over
         gx0, gx1 = gates[0][0] - 0.15, gates[-1][2] + 0.15
         gy = gates[0][1]                       # finger ends, 0.18 below the active
@@ -88,89 +138,230 @@ class Block:
             self.via("cont", (b[0] + b[2]) / 2, gy - 0.20, 0.16)
         cx = [(b[0] + b[2]) / 2 for b in gates]
         self.box("m1", cx[0] - 0.13, gy - 0.33, cx[-1] + 0.13, gy - 0.07)
-        stubs.append(((cx[0] + cx[-1]) / 2, gy - 0.33, "dn", g))
+        if g == d == s:
+            # a dummy: its gate bar tied to its first strip, so no gate track is needed
+            b = strips[0]
+            self.box("m1", b[0], gy - 0.33, cx[0], gy - 0.07)
+            self.box("m1", b[0], gy - 0.33, b[2], b[1] + 0.3)
+        else:
+            stubs.append(((cx[0] + cx[-1]) / 2, gy - 0.33, "dn", g, STUB, [], (cx[0], cx[-1], True)))
         bb = cell.dbbox().transformed(tr)
         return stubs, db.DBox(bb.left, gy - 0.40, bb.right, bb.top)
 
-    def rppd(self, x, y, w, l, top, bot):
+    def rppd(self, x, y, w, l, top, bot, name=None, stub=STUB):
         """An rppd standing upright: its upper contact bar to top, its lower one to bot."""
         cell, tr = self.pcell("rppd", {"w": w, "l": l, "b": 0}, x, y)
         bars = self.shapes_of(cell, "m1", tr)
         lo, hi = bars[0], bars[-1]
         xc = (lo[0] + lo[2]) / 2
-        return [(xc, hi[3], "up", top), (xc, lo[1], "dn", bot)], cell.dbbox().transformed(tr)
+        loads = [(name, 1.0)] if name else []
+        slide = (lo[0] + stub / 2 + 0.05, lo[2] - stub / 2 - 0.05, False)
+        return [(xc, hi[3], "up", top, stub, loads), (xc, lo[1], "dn", bot, stub, loads, slide)], \
+            cell.dbbox().transformed(tr)
+
+    def ntap(self, x, y, l, net="vdd"):
+        """An ntap1 bar (1 um wide, NBL.a) standing beside a PMOS row; its stub goes up to net."""
+        cell, tr = self.pcell("ntap1", {"w": "1u", "l": l}, x, y)
+        m = self.shapes_of(cell, "m1", tr)[0]
+        return [((m[0] + m[2]) / 2, m[3], "up", net, STUB, [])], cell.dbbox().transformed(tr)
 
     # ---- rows ----
 
-    def row(self, devices, x0=0.0, dn=None, up=None):
-        """devices: list of (function, kwargs, gap after). The row is its own cell; a net's
-        stubs end on its track, below the row for 'dn' stubs and above it for 'up' ones.
-        dn and up, if given, order the tracks from the devices outwards; None leaves a slot."""
+    def slots(self, nets, edge, sign):
+        """Track centres from edge outwards (sign -1 down, +1 up); None leaves a slot, and a
+        (p, n) tuple puts a pair whose stubs lie on either side of the axis in one slot."""
+        out = {}
+        for net in nets:
+            both = net if isinstance(net, tuple) else (net,)
+            w = max(self.w(n.rstrip("+")) for n in both) if net else TW
+            for n in both if net else ():
+                out[n] = edge + sign * w / 2
+            edge += sign * (w + SPACE)
+        return out, edge - sign * SPACE
+
+    def row(self, devices, dn=None, up=None, tap=True):
+        """devices: list of (function, gap after). The row is its own cell, centred on the
+        block's axis, with a ptap bar below it unless tap is False. dn and up, if given,
+        order the tracks from the devices outwards; None leaves a slot. dn "shared" puts the
+        row right above the previous one, its dn stubs on that row's up tracks."""
         self.rows += 1
         self.cell = self.ly.create_cell(f"{self.name}_row{self.rows}")
-        placed, x = [], x0
-        for fn, kw, gap in devices:
-            stubs, bb = fn(x=x, y=0.0, **kw)
+        placed, x = [], 0.0
+        for fn, gap in devices:
+            stubs, bb = fn(self, x, 0.0)
             placed.append((stubs, bb))
             x = bb.right + gap
         stubs = [s for st, _ in placed for s in st]
         boxes = [bb for _, bb in placed]
-        dn = dn or list(dict.fromkeys(s[3] for s in stubs if s[2] == "dn"))
+        shared = dn == "shared"
+        dn = [] if shared else dn or list(dict.fromkeys(s[3] for s in stubs if s[2] == "dn"))
         up = up or list(dict.fromkeys(s[3] for s in stubs if s[2] == "up"))
-        bottom = min(b.bottom for b in boxes)
-        top = max(b.top for b in boxes)
-        ydn = {n: bottom - 0.70 - i * TP for i, n in enumerate(dn) if n}
-        yup = {n: top + 0.70 + i * TP for i, n in enumerate(up) if n}
-        low = min(ydn.values()) if ydn else bottom
-        shift = snap(self.y - low)
-        for sx, sy, side, net in stubs:
+        left, right = min(b.left for b in boxes), max(b.right for b in boxes)
+        bottom, top = min(b.bottom for b in boxes), max(b.top for b in boxes)
+        ydn, low = self.slots(dn, bottom - TRACK0, -1)
+        yup, high = self.slots(up, top + TRACK0, 1)
+        dx = snap(-(left + right) / 2)
+        if shared:
+            dy = snap(self.y + TRACK0 - bottom)
+            ydn = {net: y - dy for net, y in self.last_up.items()}
+            stubs = [self.clear(st, dx) for st in stubs]
+        elif tap:
+            self.taps.append(snap(self.y + TAPSEP))
+            dy = snap(self.y + 2 * TAPSEP + TAP - low)
+        else:
+            dy = snap(self.y + 2 * TAPSEP - low)
+        for sx, sy, side, net, width, loads, *_ in stubs:
             ty = (yup if side == "up" else ydn)[net]
-            self.box("m1", sx - STUB / 2, sy, sx + STUB / 2, ty)
-            self.box("m1", sx - PAD[0] / 2, ty - PAD[1] / 2, sx + PAD[0] / 2, ty + PAD[1] / 2)
-            self.via("v1", sx, ty, 0.19)
-            self.tracks.setdefault(net, []).append([snap(ty + shift), sx, sx])
-        self.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(0, shift))))
+            tw = self.w(net)
+            nx, ny = vias_across(width), vias_across(tw)
+            pw = max(0.26, (nx - 1) * VIA_PITCH + VIA + 2 * VIA_END, width)
+            ph = max(0.34, (ny - 1) * VIA_PITCH + VIA + 2 * VIA_END)
+            self.box("m1", sx - width / 2, sy, sx + width / 2, ty)
+            self.box("m1", sx - pw / 2, ty - ph / 2, sx + pw / 2, ty + ph / 2)
+            self.vias("v1", sx, ty, nx, ny)
+            x_abs, y_abs = snap(sx + dx), snap(ty + dy)
+            self.wires.append({"net": net, "layer": "Metal1", "width": width, "via": "Via1",
+                               "vias": nx * ny, "loads": loads, "at": [x_abs, y_abs]})
+            track = self.track(net, y_abs)
+            track[1], track[2] = min(track[1], x_abs), max(track[2], x_abs)
+            track[3].extend(loads)
+        # a net+ slot is a shield: a track of net that no stub of this row needs
+        for net, ty in list(ydn.items()) + list(yup.items()):
+            if net.endswith("+"):
+                t = self.track(net[:-1], snap(ty + dy))
+                t[1], t[2] = min(t[1], left + dx), max(t[2], right + dx)
+        self.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        self.devices += [bb.moved(db.DVector(dx, dy)) for bb in boxes]
         self.cell = self.top
-        high = max(yup.values()) if yup else top
-        self.y = snap(high + shift + ROWSEP)
-        self.xmax = max(self.xmax, max(b.right for b in boxes))
-        return {"left": min(b.left for b in boxes), "right": max(b.right for b in boxes),
-                "bottom": bottom + shift, "top": top + shift, "shift": shift}
+        self.y = snap(high + dy)
+        self.last_up = {net: snap(y + dy) for net, y in yup.items() if not net.endswith("+")}
+        self.last_stubs = [(snap(st[0] + dx), yup[st[3]] + dy, st[4]) for st in stubs if st[2] == "up"]
+        self.half = max(self.half, (right - left) / 2)
+        return {"left": left + dx, "right": right + dx, "bottom": bottom + dy, "top": top + dy}
 
-    # ---- tracks and spines ----
+    def clear(self, stub, dx):
+        """A gate stub that drops onto the previous row's tracks, slid along its gate bar
+        (to the free place nearest the bar's centre, then nearest the axis) so that it
+        misses that row's stubs where they overlap in height."""
+        if len(stub) < 7 or stub[2] != "dn":
+            return stub
+        x, y, side, net, width, loads, (lo, hi, grow) = stub
+        end = self.last_up[net]
 
-    def spine(self, net, x, label=None, extra=()):
-        """A Metal3 spine at x over every track of net (and the heights in extra); tracks reach it."""
-        ys = sorted(set(t[0] for t in self.tracks.get(net, [])) | set(extra))
-        for t in self.tracks.get(net, []):
-            t[1], t[2] = min(t[1], x), max(t[2], x)
-        for t in self.tracks.get(net, []):
-            if abs(t[1] - x) < 1e-6 or abs(t[2] - x) < 1e-6 or t[1] <= x <= t[2]:
-                self.via("v2", x, t[0], 0.19)
-        self.box("m3", x - TW / 2, ys[0] - 0.30, x + TW / 2, ys[-1] + 0.30)
-        if label:
-            ym = (ys[0] + ys[-1]) / 2
-            self.box("m3pin", x - TW / 2, ym - 0.3, x + TW / 2, ym + 0.3)
-            self.top.shapes(self.layer("m3lbl")).insert(db.DText(label, db.DTrans(db.DVector(x, ym))))
-        return ys
+        def free(xc):
+            return all(abs(xc + dx - px) >= 0.18 + (max(0.34, width) + max(0.34, pw)) / 2 or py < end - 0.5
+                       for px, py, pw in self.last_stubs)
+
+        # a gate bar may grow by 0.3 um either way, into the gap between devices
+        grow = 0.3 if grow else 0.0
+        cands = sorted({snap(lo - grow + k * 0.01) for k in range(int((hi - lo + 2 * grow) / 0.01 + 1e-6) + 1)},
+                       key=lambda c: (abs(c - (lo + hi) / 2), abs(c + dx)))
+        for c in cands:
+            if free(c):
+                if grow:
+                    self.box("m1", min(c, lo) - 0.13, y, max(c, hi) + 0.13, y + 0.26)
+                return (c, y, side, net, width, loads)
+        raise RuntimeError(f"{self.name}: no free place for the {net} gate stub at {x + dx:.2f}")
+
+    def track(self, net, y):
+        for t in self.tracks.setdefault(net, []):
+            if abs(t[0] - y) < 1e-6:
+                return t
+        t = [y, 1e9, -1e9, []]
+        self.tracks[net].append(t)
+        return t
+
+    # ---- spines, caps, ring ----
+
+    def channels(self, nets, margin=1.0):
+        """Spine slots for nets (listed from the outside in) in the left channel, and
+        their mirror images in the right one. Returns the channels' outer half width."""
+        edge = -(self.half + margin)
+        for net in reversed(nets):
+            w = self.w(net) if net else TW
+            if net:
+                x = snap(edge - w / 2)
+                self.spines.setdefault(net, []).append(x)
+                self.spines.setdefault(self.mirror.get(net, net), []).append(-x)
+            edge -= w + SPACE
+        return -edge
+
+    def draw_spines(self, extra=None):
+        """Each track reaches its spines and the mirror image of its counterpart's span
+        (the twin net's track in the same row), so p and n tracks are equally long; Metal3
+        spines join them, with Via2 arrays where they cross."""
+        extra = extra or {}
+        for net, xs in self.spines.items():
+            for t in self.tracks.get(net, []):
+                for x in xs:
+                    t[1], t[2] = min(t[1], x), max(t[2], x)
+        span = {}
+        for net, ts in self.tracks.items():
+            twin = self.mirror.get(net, net)
+            for t in ts:
+                u = next((v for v in self.tracks.get(twin, []) if abs(v[0] - t[0]) < 1e-6), t)
+                if u is not t and min(t[2], u[2]) < max(t[1], u[1]):
+                    span[id(t)] = (t[1], t[2])     # a pair split across the axis in one slot
+                else:
+                    span[id(t)] = (min(t[1], -u[2]), max(t[2], -u[1]))
+        for net, ts in self.tracks.items():
+            for t in ts:
+                t[1], t[2] = span[id(t)]
+        for net, xs in self.spines.items():
+            ts = self.tracks.get(net, [])
+            ys = sorted(set(t[0] for t in ts) | set(extra.get(net, [])))
+            sw = self.spine_width.get(net, self.w(net))
+            # a net with no DC current at its port: what one track brings the others take
+            share = 1.0 if net in SUPPLIES else 0.5
+            current = [(inst, share * part) for t in ts for inst, part in t[3]]
+            for x in xs:
+                for t in ts:
+                    nx, ny = vias_across(sw), vias_across(self.w(net))
+                    self.vias("v2", x, t[0], nx, ny)
+                    self.wires.append({"net": net, "layer": None, "width": None, "via": "Via2",
+                                       "vias": nx * ny, "loads": t[3], "at": [x, t[0]]})
+                self.box("m3", x - sw / 2, ys[0] - 0.45, x + sw / 2, ys[-1] + 0.45)
+                self.wires.append({"net": net, "layer": "Metal3", "width": sw, "via": None,
+                                   "vias": 0, "loads": current, "at": [x, ys[0]]})
+                if net in self.ports and net not in self.labelled:
+                    self.labelled.add(net)
+                    ym = (ys[0] + ys[-1]) / 2
+                    self.box("m3pin", x - sw / 2, ym - 0.3, x + sw / 2, ym + 0.3)
+                    self.top.shapes(self.layer("m3lbl")).insert(db.DText(net, db.DTrans(db.DVector(x, ym))))
 
     def draw_tracks(self):
-        """Metal2 tracks, each from its leftmost to its rightmost stub or spine."""
-        merged = {}
         for net, ts in self.tracks.items():
-            for y, x0, x1 in ts:
-                a, b = merged.get((net, y), (x0, x1))
-                merged[(net, y)] = (min(a, x0), max(b, x1))
-        for (net, y), (x0, x1) in merged.items():
-            self.box("m2", x0 - 0.25, y - TW / 2, x1 + 0.25, y + TW / 2)
+            tw = self.w(net)
+            for y, x0, x1, loads in ts:
+                self.box("m2", x0 - 0.45, y - tw / 2, x1 + 0.45, y + tw / 2)
+                self.wires.append({"net": net, "layer": "Metal2", "width": tw, "via": None,
+                                   "vias": 0, "loads": loads, "at": [x0, y]})
 
-    def ring(self, margin=1.5, width=1.0):
-        """ptap1 bars round the block, Metal1 joined at the corners; vss tracks reach it."""
+    def cmim(self, x, y, w, top, bot, xs_top, xs_bot, y_top, y_wire, x_bot):
+        """cap_cmim at (x, y): the top plate (TopMetal1) by a tab and TopVia1 to the spine
+        at xs_top, level y_top; the bottom plate (Metal5) by a tab down at x_bot to a Metal4
+        wire at y_wire that runs to the spine at xs_bot."""
+        self.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y)
+        self.box("m5", x_bot - 0.4, y_wire - 0.4, x_bot + 0.4, y)
+        self.via("v4", x_bot, y_wire, VIA)
+        self.box("m4", min(x_bot, xs_bot) - 0.25, y_wire - 0.25, max(x_bot, xs_bot) + 0.25, y_wire + 0.25)
+        self.via("v3", xs_bot, y_wire, VIA)
+        inner = x + 1.0 if xs_top < x else x + w - 1.0
+        self.box("tm1", xs_top, y_top - 0.82, inner, y_top + 0.82)
+        self.box("tm1", xs_top - 0.9, y_top - 0.82, xs_top + 0.9, y_top + 0.82)
+        self.via("tv1", xs_top, y_top, 0.42)
+        self.via("m5", xs_top, y_top, 0.80)
+        for k in ("v4", "v3"):
+            self.via(k, xs_top, y_top, VIA)
+        self.via("m4", xs_top, y_top, 0.50)
+
+    def ring(self, xv, margin=1.5, width=1.0):
+        """ptap1 bars round the block, and across it between the vss spines (at +-xv) at
+        each reserved bar."""
         bb = self.top.dbbox()
         x0, y0 = snap(bb.left - margin - width), snap(bb.bottom - margin - width)
         x1, y1 = snap(bb.right + margin), snap(bb.top + margin)
         wl = f"{width}u"
-        self.cell = self.top
         h = snap(x1 + width - x0)
         v = snap(y1 - y0 - 2 * width - 0.6)
         self.pcell("ptap1", {"w": f"{h}u", "l": wl}, x0, y0)
@@ -181,58 +372,112 @@ class Block:
             self.box("m1", xx + 0.1, y0 + 0.1, xx + width - 0.1, y1 + width - 0.1)
             for yy in (y0 + width, y1 - 0.3):       # pSD across the corner gaps
                 self.box("psd", xx - 0.03, yy - 0.03, xx + width + 0.03, yy + 0.33)
+        taps = [db.DBox(x0, y0, x1 + width, y0 + width), db.DBox(x0, y1, x1 + width, y1 + width),
+                db.DBox(x0, y0, x0 + width, y1 + width), db.DBox(x1, y0, x1 + width, y1 + width)]
+        for yb in self.taps:
+            half = snap(-xv + 0.6)
+            self.pcell("ptap1", {"w": f"{2 * half}u", "l": f"{TAP}u"}, -half, yb)
+            taps.append(db.DBox(-half, yb, half, yb + TAP))
+        # latch-up: every device within 20 um of a ptap (the kit's LU.b)
+        def gap(a, b):
+            dx = max(0.0, a.left - b.right, b.left - a.right)
+            dy = max(0.0, a.bottom - b.top, b.bottom - a.top)
+            return (dx * dx + dy * dy) ** 0.5
+        self.tap_distance = max(min(gap(d, t) for t in taps) for d in self.devices)
         return x0, y0, x1 + width, y1 + width
 
     def write(self):
+        print(f"{self.name}: farthest device from a ptap {self.tap_distance:.1f} um")
+        if self.tap_distance > 20:
+            raise RuntimeError(f"{self.name}: a device lies {self.tap_distance:.1f} um from a ptap (LU.b: 20 um)")
         os.makedirs(OUT, exist_ok=True)
         self.ly.write(os.path.join(OUT, f"{self.name}.gds"))
-
-    def ntap(self, x, y, l):
-        """An ntap1 bar (1 um wide, NBL.a) standing beside a PMOS row; its stub goes up to vdd."""
-        cell, tr = self.pcell("ntap1", {"w": "1u", "l": l}, x, y)
-        m = self.shapes_of(cell, "m1", tr)[0]
-        return [((m[0] + m[2]) / 2, m[3], "up", "vdd")], cell.dbbox().transformed(tr)
-
-    def cmim(self, x, y, w, top, bot, xs_top, xs_bot, y_top, y_bot):
-        """cap_cmim at (x, y): the bottom plate (Metal5) by a tab to the spine at xs_bot,
-        the top plate (TopMetal1) by a tab and TopVia1 to the spine at xs_top."""
-        self.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, y)
-        # bottom plate: Metal5 tab, Via4, Metal4, Via3 onto the spine
-        self.box("m5", xs_bot - 0.6, y_bot - 0.6, x - 0.6, y_bot + 0.6)
-        for k in ("v4", "v3"):
-            self.via(k, xs_bot, y_bot, 0.19)
-        self.via("m4", xs_bot, y_bot, 0.50)
-        # top plate: TopMetal1 tab, TopVia1, Metal5 island, Via4, Metal4, Via3
-        self.box("tm1", xs_top - 0.9, y_top - 0.82, x + 1.0, y_top + 0.82)
-        self.via("tv1", xs_top, y_top, 0.42)
-        self.via("m5", xs_top, y_top, 0.80)
-        for k in ("v4", "v3"):
-            self.via(k, xs_top, y_top, 0.19)
-        self.via("m4", xs_top, y_top, 0.50)
+        with open(os.path.join(OUT, f"{self.name}.wires.json"), "w") as f:
+            json.dump({"cell": self.name, "pairs": self.balanced, "wires": self.wires}, f, indent=0)
 
 
-def nmos(w, l, ng, g, d, s, flip=False):
-    return lambda b, x, y: b.mos(x, y, "nmos", w, l, ng, g, d, s, flip)
+def nmos(w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB, drain=STUB):
+    return lambda b, x, y: b.mos(x, y, "nmos", w, l, ng, g, d, s, flip, name, fingers, strip, drain)
 
 
-def pmos(w, l, ng, g, d, s):
-    return lambda b, x, y: b.mos(x, y, "pmos", w, l, ng, g, d, s)
+def pmos(w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB):
+    return lambda b, x, y: b.mos(x, y, "pmos", w, l, ng, g, d, s, flip, name, fingers, strip)
 
 
-def res(w, l, top, bot):
-    return lambda b, x, y: b.rppd(x, y, w, l, top, bot)
+def res(w, l, top, bot, name=None, stub=STUB):
+    return lambda b, x, y: b.rppd(x, y, w, l, top, bot, name, stub)
 
 
-def ntap(l):
-    return lambda b, x, y: b.ntap(x, y, l)
+def ntap(l, net="vdd"):
+    return lambda b, x, y: b.ntap(x, y, l, net)
 
 
-def place(b, devs, gap, dn=None, up=None, x0=0.0):
-    return b.row([(lambda x, y, f=f: f(b, x, y), {}, gap) for f in devs], x0=x0, dn=dn, up=up)
+def place(b, devs, gap, dn=None, up=None, tap=True):
+    return b.row([(f, gap) for f in devs], dn=dn, up=up, tap=tap)
+
+
+def finish(b, left, local=(), cap=None, caps=()):
+    """Spines in both channels (left listed from the outside in, after vss; None leaves a
+    slot), local spines just beside the rows for the nets in local (p side listed), the
+    boost cap as two halves connected anti-parallel outside the channels (or up to two caps
+    to vss, (size, net), one each side), the ring, and the ptap bars tied to the vss spines. A port with one track and no spine is labelled
+    on its track."""
+    for k, net in enumerate(local):
+        twin = b.mirror.get(net, net)
+        reach = min([t[1] for t in b.tracks[net]] + [-t[2] for t in b.tracks[twin]])
+        x = snap(reach - 1.0 - k * (TW + SPACE))
+        b.spines.setdefault(net, []).append(x)
+        b.spines.setdefault(twin, []).append(-x)
+        b.half = max(b.half, -x + 1.0)
+    outer = b.channels(["vss"] + left)
+    xv = b.spines["vss"][0]
+    extra = {"vss": [b.taps[0] - 3.0, b.y + 3.0]}
+    if cap:
+        w, top, bot = cap
+        xs = [x for x in b.spines[top] if x < 0][0]     # top's spine, left; bot's mirrors it
+        xc = snap(outer + 1.5)                           # caps' inner edge
+        cy = snap(b.taps[0])
+        y_top = snap(cy + w / 2)
+        y_wires = (snap(cy - 1.6), snap(cy - 2.6))
+        # left half: top plate to top (left), bottom plate to bot (right); the right half mirrors it
+        b.cmim(snap(-xc - w), cy, w, top, bot, xs, -xs, y_top, y_wires[0], snap(-xc - 1.0))
+        b.cmim(xc, cy, w, bot, top, -xs, xs, y_top, y_wires[1], snap(xc + 1.0))
+        extra.update({top: [y_top, y_wires[1]], bot: [y_top, y_wires[0]]})
+        extra["vss"] = [min(y_wires) - 1.5, max(b.y, cy + w) + 1.5]
+    cy, tops = snap(b.taps[0]), []
+    for side, (w, top) in zip((-1, 1), caps):
+        xs = [x for x in b.spines[top] if x * side > 0][0]
+        xc = snap(outer + 1.5)
+        x = snap(-xc - w) if side < 0 else xc
+        y_top, y_wire = snap(cy + w / 2), snap(cy - 1.6)
+        b.cmim(x, cy, w, top, "vss", xs, side * -xv, y_top, y_wire, snap(side * (xc + 1.0)))
+        extra.setdefault(top, []).append(y_top)
+        tops.append(cy + w)
+        extra["vss"] = [y_wire - 1.5, max([b.y] + tops) + 1.5]
+    b.draw_spines(extra)
+    for net in b.ports:
+        if net in b.tracks and net not in b.spines:
+            y, xa, xb = b.tracks[net][0][:3]
+            xl = snap(xb) if net in b.right else snap(xa)
+            b.box("m2pin", xl - 0.3, y - b.w(net) / 2, xl + 0.3, y + b.w(net) / 2)
+            b.top.shapes(b.layer("m2lbl")).insert(db.DText(net, db.DTrans(db.DVector(xl, y))))
+    x0, y0, x1, y1 = b.ring(xv)
+    # vss spines down and up to the ring, Via1 and Via2 at each ptap bar
+    for x in (xv, -xv):
+        b.box("m3", x - WIDE / 2, y0 + 0.1, x + WIDE / 2, y1 - 0.1)
+        for y in [y0 + 0.5, y1 - 0.5] + [yb + TAP / 2 for yb in b.taps]:
+            b.box("m2", x - WIDE / 2, y - 0.4, x + WIDE / 2, y + 0.4)
+            b.vias("v1", x, y, 2, 2)
+            b.vias("v2", x, y, 2, 2)
+    b.draw_tracks()
+
+
+SUPPLIES = ["vdd", "vss"]
 
 
 def pa1():
-    b = Block("aitrx_pa1")
+    b = Block("aitrx_pa1", [("inp", "inn"), ("d1", "d2"), ("s1", "s2"), ("outn", "outp")])
+    b.width.update({n: WIDE for n in ("vdd", "vss", "tl")})
     # sizes as cells/aitrx_pa1.spice
     pair = ("60u", "0.3u", 6)         # one half of xm1 or xm2 (120u, ng 12)
     dum_pair = ("10u", "0.3u", 1)
@@ -240,25 +485,33 @@ def pa1():
     dum_tail = ("4u", "0.5u", 1)
     casc = ("12u", "0.13u", 4)
     rl, rs = ("2u", "6.66u"), ("4u", "2.25u")
-    cap = 51.6
-    x0 = 10 * TP                       # left channel: nine spines
-    place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
-              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
+    cap = 36.47                       # each half of the 4 pF boost cap (um square)
+    place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss", name="xt"),
+              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS,
+          dn=["vss", "vbn"], up=["vss", None, "tl"])
     # input pair, common centroid A B B A (the right B A mirrored), dummies at the ends
     place(b, [nmos(*dum_pair, "vss", "vss", "vss"),
-              nmos(*pair, "inp", "d1", "s1"), nmos(*pair, "inn", "d2", "s2"),
-              nmos(*pair, "inn", "d2", "s2", True), nmos(*pair, "inp", "d1", "s1", True),
-              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0)
-    place(b, [nmos(*casc, "vdd", "outn", "d1"), nmos(*casc, "vdd", "outp", "d2")], GAP_MOS, x0=x0)
-    place(b, [res(*rl, "vdd", "outn"), res(*rl, "vdd", "outp"),
-              res(*rs, "s1", "tl"), res(*rs, "s2", "tl")], GAP_RES, x0=x0)
-    finish(b, ["vbn", "inp", "inn", "tl", "d1", "d2", "outn", "outp", "vdd"],
-           cap=(cap, "s1", "s2"))
+              nmos(*pair, "inp", "d1", "s1", name="xm1", fingers=12),
+              nmos(*pair, "inn", "d2", "s2", name="xm2", fingers=12),
+              nmos(*pair, "inn", "d2", "s2", True, name="xm2", fingers=12),
+              nmos(*pair, "inp", "d1", "s1", True, name="xm1", fingers=12),
+              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS,
+          dn=["inp", None, "inn"], up=["vss", None, "s1", "s2", None, "d1", "d2"])
+    place(b, [nmos(*casc, "vdd", "outn", "d1", name="xc1"),
+              nmos(*casc, "vdd", "outp", "d2", True, name="xc2")], GAP_MOS,
+          dn=["vdd"], up=["d1", "d2", None, "outn", None, "outp", None, "tl", "vss"])
+    # loads and degeneration mirrored, dummies of the loads' size at the ends
+    place(b, [res(*rl, "vss", "vss"), res(*rl, "vdd", "outn", "xrl1", WIDE),
+              res(*rs, "s1", "tl", "xrs1", WIDE), res(*rs, "s2", "tl", "xrs2", WIDE),
+              res(*rl, "vdd", "outp", "xrl2", WIDE), res(*rl, "vss", "vss")], GAP_RES,
+          dn="shared", up=["s1", "s2", None, "vdd", "vss"])
+    finish(b, ["vdd", "vbn", "tl", "s1"], local=["d1"], cap=(cap, "s1", "s2"))
     return b
 
 
 def pa2():
-    b = Block("aitrx_pa2")
+    b = Block("aitrx_pa2", [("inp", "inn"), ("s1", "s2"), ("outn", "outp")])
+    b.width.update({n: WIDE for n in ("vdd", "vss", "tl", "ptop")})
     # sizes as cells/aitrx_pa2.spice
     pair = ("12u", "0.22u", 2)        # one half of xm1 or xm2 (24u, ng 4)
     dum_pair = ("6u", "0.22u", 1)
@@ -266,88 +519,153 @@ def pa2():
     dum_tail = ("4u", "0.5u", 1)
     rl, rs = ("2u", "9.28u"), ("2u", "1.69u")
     rcm = ("4u", "1.3u")               # common-mode rppd from vdd to the loads' top
-    cap = 21.6
-    x0 = 9 * TP                        # left channel: eight slots
-    place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss"),
-              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
-    # input pair interdigitated A B A B, dummies at the ends
+    cap = 15.26                        # each half of the 0.7 pF boost cap (um square)
+    place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss", name="xt"),
+              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS,
+          dn=["vss", "vbn"], up=["vss", None, "tl"])
+    # input pair, common centroid A B B A (the right B A mirrored), dummies at the ends
     place(b, [nmos(*dum_pair, "vss", "vss", "vss"),
-              nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
-              nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
-              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0)
-    place(b, [res(*rl, "ptop", "outn"), res(*rl, "ptop", "outp"), res(*rs, "s1", "tl"),
-              res(*rs, "s2", "tl"), res(*rcm, "vdd", "ptop")], GAP_RES, x0=x0)
-    finish(b, ["vbn", "inp", "inn", "tl", "outn", "outp", "ptop", "vdd"],
-           cap=(cap, "s1", "s2"))
+              nmos(*pair, "inp", "outn", "s1", name="xm1", fingers=4),
+              nmos(*pair, "inn", "outp", "s2", name="xm2", fingers=4),
+              nmos(*pair, "inn", "outp", "s2", True, name="xm2", fingers=4),
+              nmos(*pair, "inp", "outn", "s1", True, name="xm1", fingers=4),
+              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS,
+          dn=["inp", None, "inn"], up=["vss", None, "s1", "s2", None, "outn", None, "outp", None, "ptop", "tl"])
+    place(b, [res(*rl, "vss", "vss"), res(*rl, "ptop", "outn", "xrl1", WIDE),
+              res(*rs, "s1", "tl", "xrs1", WIDE), res(*rcm, "vdd", "ptop", "xrcm", WIDE),
+              res(*rs, "s2", "tl", "xrs2", WIDE), res(*rl, "ptop", "outp", "xrl2", WIDE),
+              res(*rl, "vss", "vss")], GAP_RES,
+          dn="shared", up=["s1", "s2", None, "ptop", "vdd", "vss"])
+    finish(b, ["vdd", "vbn", "tl", "ptop", "s1"], cap=(cap, "s1", "s2"))
     return b
 
 
 def comp():
-    b = Block("aitrx_comp")
+    b = Block("aitrx_comp", [("inp", "inn"), ("s1", "s2"), ("outn", "outp")])
+    b.width.update({n: WIDE for n in ("vdd", "vss", "s1", "s2")})
+    b.spine_width.update({n: WIDE for n in ("outn", "outp")})
     # sizes as cells/aitrx_comp.spice
     pair = ("8u", "0.18u", 2)         # one half of xm1 or xm2 (16u, ng 4)
     dum_pair = ("4u", "0.18u", 1)
     tail = ("16u", "0.5u", 4)         # one half of xt1 or xt2 (32u, ng 8)
     dum_tail = ("4u", "0.5u", 1)
-    rd = ("1.07u", "0.5u")
-    diode = ("4u", "0.13u", 1)
+    rd = ("2.14u", "0.5u")            # each half of the degeneration
+    diode = ("4u", "0.13u", 2)
     cross = ("10u", "0.13u", 2)
     dum_p = ("4u", "0.13u", 1)
-    cap = 11.55                        # cap_cmim across the degeneration (um square)
-    x0 = 11 * TP                       # left channel: ten slots
-    # tails interdigitated, dummies at the ends
+    cap = 8.15                         # each half of the 200 fF bypass (um square)
+    # tails in two rows, A B over B A, dummies at the ends
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"),
-              nmos(*tail, "vbn", "s1", "vss"), nmos(*tail, "vbn", "s2", "vss"),
-              nmos(*tail, "vbn", "s1", "vss"), nmos(*tail, "vbn", "s2", "vss"),
-              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS, x0=x0)
-    place(b, [res(*rd, "s1", "s2")], GAP_RES, x0=x0 + 4.0)
-    # pair interdigitated, dummies at the ends
+              nmos(*tail, "vbn", "s1", "vss", name="xt1", fingers=8),
+              nmos(*tail, "vbn", "s2", "vss", True, name="xt2", fingers=8),
+              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS,
+          dn=["vss", "vbn"], up=["vss", None, "s1", "s2"])
+    place(b, [nmos(*dum_tail, "vss", "vss", "vss"),
+              nmos(*tail, "vbn", "s2", "vss", name="xt2", fingers=8),
+              nmos(*tail, "vbn", "s1", "vss", True, name="xt1", fingers=8),
+              nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS,
+          dn=["vss", "vbn"], up=["vss", None, "s1", "s2"], tap=False)
+    place(b, [res(*rd, "vss", "vss"), res(*rd, "s1", "sm", "xrd1"), res(*rd, "s2", "sm", "xrd2"),
+              res(*rd, "vss", "vss")], GAP_RES, dn=["sm", "vss"], up=["s1", "s2", None, "vss"])
+    # pair A B B A, dummies at the ends
     place(b, [nmos(*dum_pair, "vss", "vss", "vss"),
-              nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
-              nmos(*pair, "inp", "outn", "s1"), nmos(*pair, "inn", "outp", "s2"),
-              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS, x0=x0, up=APART_UP)
-    # PMOS loads in one well, ntap bars at its ends
+              nmos(*pair, "inp", "outn", "s1", name="xm1", fingers=4),
+              nmos(*pair, "inn", "outp", "s2", name="xm2", fingers=4),
+              nmos(*pair, "inn", "outp", "s2", True, name="xm2", fingers=4),
+              nmos(*pair, "inp", "outn", "s1", True, name="xm1", fingers=4),
+              nmos(*dum_pair, "vss", "vss", "vss")], GAP_MOS,
+          dn=["inp", None, "inn"], up=["s1", "s2", None, "outn", None, None, "outp", None, "vdd", "vss"])
+    # PMOS loads in one well, mirrored, ntap bars at its ends
     r = place(b, [ntap("4u"), pmos(*dum_p, "vdd", "vdd", "vdd"),
-                  pmos(*diode, "outn", "outn", "vdd"), pmos(*cross, "outp", "outn", "vdd"),
-                  pmos(*cross, "outn", "outp", "vdd"), pmos(*diode, "outp", "outp", "vdd"),
-                  pmos(*dum_p, "vdd", "vdd", "vdd"), ntap("4u")], 0.8, x0=x0,
-              dn=["outn", None, "vdd", None, "outp"], up=["outn", None, "vdd", None, "outp"])
+                  pmos(*diode, "outn", "outn", "vdd", name="xd1", strip=0.26),
+                  pmos(*cross, "outp", "outn", "vdd", name="xx1", strip=0.26),
+                  pmos(*cross, "outn", "outp", "vdd", True, name="xx2", strip=0.26),
+                  pmos(*diode, "outp", "outp", "vdd", True, name="xd2", strip=0.26),
+                  pmos(*dum_p, "vdd", "vdd", "vdd"), ntap("4u")], 0.8,
+              dn="shared", up=["vdd", None, "outn", None, None, "outp"])
     b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
-    finish(b, ["vbn", "inp", "inn", "s1", "s2", "vdd", None, "outn", None, "outp"],
-           cap=(cap, "s1", "s2"))
+    finish(b, ["vdd", "vbn", "s1"], local=["outn"], cap=(cap, "s1", "s2"))
     return b
 
 
-def finish(b, left, cap=None):
-    """Spines in the left channel (None leaves a slot), the cap and its two spines to the
-    right, the ring."""
-    for i, net in enumerate(left):
-        if net:
-            b.spine(net, snap((i + 1) * TP), label=net if net in PORTS else None)
-    if cap:
-        w, top, bot = cap
-        cx = snap(b.xmax + 6.0)
-        ys = [t[0] for t in b.tracks[top] + b.tracks[bot]]
-        cy = snap(min(ys))
-        xs_top, xs_bot = snap(cx - 3.6), snap(cx - 1.6)
-        y_bot, y_top = snap(cy + 1.5), snap(cy + w - 1.5)
-        b.spine(top, xs_top, extra=[y_top])
-        b.spine(bot, xs_bot, extra=[y_bot])
-        b.cmim(cx, cy, w, top, bot, xs_top, xs_bot, y_top, y_bot)
-    x0, y0, x1, y1 = b.ring()
-    xv = snap(x0 + 0.5)
-    b.spine("vss", xv, label="vss")
-    for t in b.tracks["vss"]:
-        b.via("v1", xv, t[0], 0.19)
-    b.draw_tracks()
+def term():
+    b = Block("aitrx_term", [("coilp", "coiln")], ports=["coilp", "coiln", "vcm", "vss"])
+    # sizes as cells/aitrx_term.spice; halves mirrored, dummies of their size at the ends
+    half = ("4u", "0.82u")
+    place(b, [res(*half, "vss", "vss"), res(*half, "coilp", "vcm", "xrp"),
+              res(*half, "coiln", "vcm", "xrn"), res(*half, "vss", "vss")], GAP_RES,
+          dn=["vcm", None, "vss"], up=[("coilp", "coiln"), None, "vss"])
+    finish(b, [])
+    return b
 
 
-# comparator's pair row: an empty slot either side of each output track (outn to outp
-# coupling counts twice in the differential mode; it slowed the latch most)
-APART_UP = ["vss", "s1", "s2", None, "outn", None, "outp"]
+def buf():
+    b = Block("aitrx_buf", [("inn", "inp"), ("a", "y")], ports=["inp", "inn", "out", "en", "vdd", "vss"],
+              balanced=[("inn", "inp")])
+    # sizes as cells/aitrx_buf.spice
+    place(b, [nmos("0.5u", "0.13u", 1, "enb", "a", "vss", name="xeda"),
+              nmos("1.5u", "0.13u", 2, "a", "a", "vss", name="xn1", drain=0.26),
+              nmos("1.6u", "0.13u", 2, "a", "y", "vss", True, name="xn2", drain=0.26),
+              nmos("1.5u", "0.13u", 1, "y", "out", "vss", True, name="xin"),
+              nmos("0.5u", "0.13u", 1, "en", "enb", "vss", True, name="xien")], GAP_MOS,
+          dn=["a", "enb", "y", "en"], up=["vss", None, "a", "y", "enb", "out"])
+    # the inverter and the enable's PMOS
+    r = place(b, [ntap("2u"), pmos("3u", "0.13u", 1, "y", "out", "vdd", name="xip"),
+                  pmos("1u", "0.13u", 1, "en", "enb", "vdd", name="xiep"),
+                  pmos("0.5u", "0.13u", 1, "en", "y", "vdd", name="xeuy"), ntap("2u")], GAP_MOS,
+              tap=False)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+    # the input pair mirrored, each with its enable device's drain (or that one's dummy) beside it;
+    # inn and inp, a and y share slots, one each side of the axis
+    r = place(b, [ntap("2u"), pmos("0.5u", "0.13u", 1, "en", "inn", "vdd", name="xeun"),
+                  pmos("3u", "0.13u", 2, "inn", "a", "vdd", name="xp1"),
+                  pmos("3u", "0.13u", 2, "inp", "y", "vdd", True, name="xp2"),
+                  pmos("0.5u", "0.13u", 1, "vdd", "inp", "vdd", True, name="xdup"), ntap("2u")], GAP_MOS,
+              dn=[("inn", "inp"), None, "en", "vdd"], up=[("inn", "inp"), None, ("a", "y"), None, "vdd"],
+              tap=False)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+    finish(b, ["vdd", "en", "enb", "out", "a"], local=["inn"])
+    return b
 
-PORTS = ["inp", "inn", "outp", "outn", "vbn", "vdd", "vss"]
+
+def bias():
+    b = Block("aitrx_bias", ports=["ibias", "en", "vbn", "vcm", "vdd", "vss"])
+    # sizes as cells/aitrx_bias.spice
+    unit = ("4u", "0.5u", 1)
+    small = ("0.5u", "0.13u", 1)
+    dum = ("4u", "0.5u", 1)
+    # the NMOS mirror side by side between dummies, then the switches
+    place(b, [nmos(*dum, "vss", "vss", "vss"), nmos(*unit, "nd", "nd", "vss", name="xm0"),
+              nmos(*unit, "nd", "np", "vss", True, name="xm1"), nmos(*dum, "vss", "vss", "vss"),
+              nmos(*small, "enb", "nd", "vss", name="xpd"),
+              nmos("2u", "0.13u", 1, "enb", "vbn", "vss", name="xpv"),
+              nmos(*small, "enb", "vcm", "vss", name="xvd"),
+              nmos(*small, "en", "enb", "vss", name="xien_n")], GAP_MOS)
+    # vcm's replica and the two resistors
+    place(b, [nmos("23u", "0.3u", 3, "vcm", "vcm", "xs", name="xrep"),
+              res("1u", "3.6u", "nd", "vbn", "xrvb"), res("1u", "18.8u", "xs", "vss", "xrh")], GAP_RES)
+    # the PMOS mirror A B B A in one well with the enable devices
+    half = ("20u", "0.5u", 4)
+    r = place(b, [ntap("4u"), pmos(*half, "np", "np", "vdd", name="xp0", fingers=8),
+                  pmos(*half, "np", "vcm", "vdd", name="xp1", fingers=8),
+                  pmos(*half, "np", "vcm", "vdd", True, name="xp1", fingers=8),
+                  pmos(*half, "np", "np", "vdd", True, name="xp0", fingers=8),
+                  pmos(*small, "en", "np", "vdd", name="xpu"),
+                  pmos("1u", "0.13u", 1, "en", "enb", "vdd", name="xien_p"), ntap("4u")], GAP_MOS, tap=False)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+    # the ibias switch in its own well, tied to ibias
+    r = place(b, [ntap("4u", "ibias"), pmos("8u", "0.13u", 2, "enb", "nd", "ibias", name="xsw"),
+                  ntap("4u", "ibias")], GAP_MOS)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+    finish(b, ["vdd", "ibias", "en", "enb", "nd", "np", "vbn", "vcm", "xs"],
+           caps=[(18.3, "vbn"), (25.8, "vcm")])
+    return b
+
+
+BLOCKS = {"aitrx_term": term, "aitrx_bias": bias, "aitrx_pa1": pa1, "aitrx_pa2": pa2, "aitrx_comp": comp, "aitrx_buf": buf}
 
 if __name__ == "__main__":
-    for make in (pa1, pa2, comp):
-        make().write()
+    only = os.environ.get("AITRX_CELLS")
+    for name, make in BLOCKS.items():
+        if not only or name in only.split():
+            make().write()
