@@ -14,8 +14,11 @@
 #                                               transistors, 2^15-1 PRBS over 25 to 50 um
 #   make flow                                   the controller through the stock OpenROAD flow:
 #                                               violations, slack at slow and fast Liberty
-#   make test                                   pytest, the Icarus bench, then signoff run
-#                                               on each configuration in signoff/, whole
+#   make test                                   pytest, the Icarus bench, the drawn blocks' p/n
+#                                               capacitance, then signoff run on each
+#                                               configuration in signoff/, whole
+#   make layout                                 every drawn block to build/gds (make pex: each
+#                                               block's own sign-off; make layout-png: pictures)
 #   make plots                                  the datasheet's plots into doc/ (doc/plots.py)
 #   make datasheet RUN="..."                    its results table and plots from the last
 #                                               whole sign-off in build/signoff
@@ -89,7 +92,7 @@ signoff: setup layout
 	done; \
 	exit $$bad
 
-test: pytest selftest signoff
+test: pytest selftest pncap signoff
 
 # one step at a time, in the order written
 .NOTPARALLEL:
@@ -100,17 +103,21 @@ generated: setup
 	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
 	$(VENV)/bin/python -m aitrx.prbs wake > benches/wake_bits.inc
 
-# the drawn core: PA1, PA2 and the comparator from one klayout.db script, then each
-# block's DRC, LVS, C-only extraction and row (signoff/aitrx_{pa1,pa2,comp}.toml)
-BLOCKS   := aitrx_pa1 aitrx_pa2 aitrx_comp
+# the drawn blocks from one klayout.db script (with each one's wires for the current-density
+# bench), then each block's DRC, LVS, C-only extraction and row (signoff/aitrx_{block}.toml)
+BLOCKS   := aitrx_term aitrx_bias aitrx_pa1 aitrx_pa2 aitrx_comp aitrx_buf
 PEXFLAGS ?=
 # each klayout gets its own TMPDIR: the kit's PCell library writes fixed-name files there,
 # and signoff builds the planted faults' layouts at once
 KLAYOUT  := TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KTMP     := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT
-.PHONY: layout-png
+.PHONY: layout-png pncap
 layout:
 	$(KTMP) && $(KLAYOUT) -r layout/aitrx_core.py
+# the extracted p and n capacitance of every differential node, side by side; fails above 5%
+pncap: layout
+	for b in $(BLOCKS); do signoff extract signoff/$$b.toml $$b >/dev/null || exit 1; done
+	$(PYTHON) layout/pncap.py --limit 5 $(BLOCKS)
 pex: layout
 	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout

@@ -9,7 +9,8 @@ xien_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.
 * the generator's headroom only (vbn is taken behind it)
 xsw nd enb ibias ibias sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * reference: the bench's 50 uA into one unit, w 4 um l 0.5 um; every tail is k of these
-* units (same L), so every current is k x 50 uA
+* units (same L), so it carries k times a unit's current, 0.86 to 0.90 of ibias at the tails'
+* 0.2 to 0.25 V of Vds (bias_vbn)
 xm0 nd nd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xpd nd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * vbn filter: 1 kohm and 0.5 pF, a 320 MHz low-pass that keeps the tails' kick-back off

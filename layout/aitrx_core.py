@@ -56,6 +56,7 @@ class Block:
             self.mirror[p], self.mirror[n] = n, p
         self.right = {n for _, n in pairs}       # nets drawn on the right of the axis
         self.balanced = list(pairs if balanced is None else balanced)   # differential nodes
+        self.single = {}        # net -> side (-1 left, 1 right) of its one spine; no mirrored span
         self.ports = list(ports)
         self.width = {"vdd": WIDE, "vss": WIDE}    # net -> track and spine width, where WIDE
         self.spine_width = {}   # net -> spine width, where only the spine is wide
@@ -108,45 +109,59 @@ class Block:
     # schematic's instance, fingers its total finger count
 
     def mos(self, x, y, kind, w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB,
-            drain=STUB):
+            drain=STUB, down=False, tie=False, join=False, gate=True):
         """One MOS instance; strips alternate s, d, s, ... from the left (from the right if
-        flip, which mirrors the device); gates joined below. strip and drain widen the
-        source and the drain strips' Metal1 and stubs, for current."""
-        cell, tr = self.pcell(kind, {"w": w, "l": l, "ng": ng}, x, y)
+        flip, which mirrors the device). Its strips' stubs go up and its gate bar lies below,
+        or the other way round if down. strip and drain widen the source and the drain
+        strips' Metal1 and stubs, for current. tie joins the gate bar to the first drain
+        strip (a diode); join runs the gate bar left into the previous device's; gate False
+        leaves the gate bar without a stub (joined by the next device)."""
+        mirror = db.DTrans.M0 if down else db.DTrans.R0
+        cell = self.ly.create_cell(kind, LIB, {"w": w, "l": l, "ng": ng})
+        if cell is None:
+            raise RuntimeError(f"{kind}: no PCell in {LIB} (KLAYOUT_PATH unset?)")
+        tr = db.DTrans(mirror, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), tr))
         strips = self.shapes_of(cell, "m1", tr)
         n = len(strips) - 1
+        nets = [s if (n - i if flip else i) % 2 == 0 else d for i in range(n + 1)]
         for i, b in enumerate(strips):
-            width = strip if (n - i if flip else i) % 2 == 0 else drain
+            width = strip if nets[i] == s else drain
             if width > STUB:
                 xc = (b[0] + b[2]) / 2
                 self.box("m1", xc - width / 2, b[1], xc + width / 2, b[3])
         gates = self.shapes_of(cell, "poly", tr)
-        top = max(b[3] for b in strips)
-        n = len(strips) - 1
+        sg = -1 if down else 1                  # the gate bar's side: below (-1 from here on) or above
+        end = min(b[1] for b in strips) if down else max(b[3] for b in strips)
         total = fingers or ng
         stubs = []
         for i, b in enumerate(strips):
-            net = s if (n - i if flip else i) % 2 == 0 else d
             near = 1 if i in (0, n) else 2
             loads = [(name, near / total)] if name else []
-            stubs.append(((b[0] + b[2]) / 2, top, "up", net, strip if net == s else drain, loads))
-        # gate bar: poly below the fingers, a contact on each, Metal1 over
+            stubs.append(((b[0] + b[2]) / 2, end, "dn" if down else "up", nets[i],
+                          strip if nets[i] == s else drain, loads))
+        # gate bar: poly beyond the fingers' ends, a contact on each, Metal1 over
         gx0, gx1 = gates[0][0] - 0.15, gates[-1][2] + 0.15
-        gy = gates[0][1]                       # finger ends, 0.18 below the active
-        self.box("poly", gx0, gy - 0.40, gx1, gy)
+        gy = gates[0][3] if down else gates[0][1]          # finger ends, 0.18 off the active
+        self.box("poly", gx0, gy, gx1, gy - sg * 0.40)
         for b in gates:
-            self.via("cont", (b[0] + b[2]) / 2, gy - 0.20, 0.16)
+            self.via("cont", (b[0] + b[2]) / 2, gy - sg * 0.20, 0.16)
         cx = [(b[0] + b[2]) / 2 for b in gates]
-        self.box("m1", cx[0] - 0.13, gy - 0.33, cx[-1] + 0.13, gy - 0.07)
-        if g == d == s:
-            # a dummy: its gate bar tied to its first strip, so no gate track is needed
-            b = strips[0]
-            self.box("m1", b[0], gy - 0.33, cx[0], gy - 0.07)
-            self.box("m1", b[0], gy - 0.33, b[2], b[1] + 0.3)
-        else:
-            stubs.append(((cx[0] + cx[-1]) / 2, gy - 0.33, "dn", g, STUB, [], (cx[0], cx[-1], True)))
+        m1 = (gy - sg * 0.33, gy - sg * 0.07)
+        self.box("m1", cx[0] - 0.13, m1[0], cx[-1] + 0.13, m1[1])
+        if join:
+            self.box("m1", x - GAP_MOS - 0.45, m1[0], cx[0], m1[1])
+        tied = strips[0] if g == d == s else strips[nets.index(d)] if tie else None
+        if tied:
+            # the gate bar joined to a strip: a dummy's first one, or a diode's drain
+            edge = tied[1] + 0.3 if not down else tied[3] - 0.3
+            self.box("m1", min(tied[0], cx[0]), m1[0], max(tied[2], cx[0]), m1[1])
+            self.box("m1", tied[0], m1[0], tied[2], edge)
+        elif gate and not join:
+            stubs.append(((cx[0] + cx[-1]) / 2, m1[0], "up" if down else "dn", g, STUB, [],
+                          (cx[0], cx[-1], True)))
         bb = cell.dbbox().transformed(tr)
-        return stubs, db.DBox(bb.left, gy - 0.40, bb.right, bb.top)
+        return stubs, db.DBox(bb.left, min(bb.bottom, gy - 0.40), bb.right, max(bb.top, gy + 0.40))
 
     def rppd(self, x, y, w, l, top, bot, name=None, stub=STUB):
         """An rppd standing upright: its upper contact bar to top, its lower one to bot."""
@@ -237,7 +252,8 @@ class Block:
         self.last_up = {net: snap(y + dy) for net, y in yup.items() if not net.endswith("+")}
         self.last_stubs = [(snap(st[0] + dx), yup[st[3]] + dy, st[4]) for st in stubs if st[2] == "up"]
         self.half = max(self.half, (right - left) / 2)
-        return {"left": left + dx, "right": right + dx, "bottom": bottom + dy, "top": top + dy}
+        return {"left": left + dx, "right": right + dx, "bottom": bottom + dy, "top": top + dy,
+                "boxes": [x.moved(db.DVector(dx, dy)) for x in boxes]}
 
     def clear(self, stub, dx):
         """A gate stub that drops onto the previous row's tracks, slid along its gate bar
@@ -282,7 +298,8 @@ class Block:
             if net:
                 x = snap(edge - w / 2)
                 self.spines.setdefault(net, []).append(x)
-                self.spines.setdefault(self.mirror.get(net, net), []).append(-x)
+                if net not in self.single:
+                    self.spines.setdefault(self.mirror.get(net, net), []).append(-x)
             edge -= w + SPACE
         return -edge
 
@@ -300,7 +317,7 @@ class Block:
             twin = self.mirror.get(net, net)
             for t in ts:
                 u = next((v for v in self.tracks.get(twin, []) if abs(v[0] - t[0]) < 1e-6), t)
-                if u is not t and min(t[2], u[2]) < max(t[1], u[1]):
+                if net in self.single or u is not t and min(t[2], u[2]) < max(t[1], u[1]):
                     span[id(t)] = (t[1], t[2])     # a pair split across the axis in one slot
                 else:
                     span[id(t)] = (min(t[1], -u[2]), max(t[2], -u[1]))
@@ -396,12 +413,12 @@ class Block:
             json.dump({"cell": self.name, "pairs": self.balanced, "wires": self.wires}, f, indent=0)
 
 
-def nmos(w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB, drain=STUB):
-    return lambda b, x, y: b.mos(x, y, "nmos", w, l, ng, g, d, s, flip, name, fingers, strip, drain)
+def nmos(w, l, ng, g, d, s, flip=False, **kw):
+    return lambda b, x, y: b.mos(x, y, "nmos", w, l, ng, g, d, s, flip, **kw)
 
 
-def pmos(w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB):
-    return lambda b, x, y: b.mos(x, y, "pmos", w, l, ng, g, d, s, flip, name, fingers, strip)
+def pmos(w, l, ng, g, d, s, flip=False, **kw):
+    return lambda b, x, y: b.mos(x, y, "pmos", w, l, ng, g, d, s, flip, **kw)
 
 
 def res(w, l, top, bot, name=None, stub=STUB):
@@ -422,12 +439,25 @@ def finish(b, left, local=(), cap=None, caps=()):
     boost cap as two halves connected anti-parallel outside the channels (or up to two caps
     to vss, (size, net), one each side), the ring, and the ptap bars tied to the vss spines. A port with one track and no spine is labelled
     on its track."""
-    for k, net in enumerate(local):
+    def reach(net):
         twin = b.mirror.get(net, net)
-        reach = min([t[1] for t in b.tracks[net]] + [-t[2] for t in b.tracks[twin]])
-        x = snap(reach - 1.0 - k * (TW + SPACE))
+        if net in b.single:
+            side = b.single[net]
+            return max(side * v for t in b.tracks[net] for v in (t[1], t[2]))
+        return max([-t[1] for t in b.tracks[net]] + [t[2] for t in b.tracks[twin]])
+
+    last = {-1: -1e9, 1: -1e9}
+    for net in sorted(local, key=reach):
+        side = b.single.get(net, -1)
+        sides = (side,) if net in b.single else (-1, 1)
+        u = snap(max([reach(net) + 1.0] + [last[k] + TW + SPACE for k in sides]))
+        for k in sides:
+            last[k] = u
+        x = side * u
+        twin = b.mirror.get(net, net)
         b.spines.setdefault(net, []).append(x)
-        b.spines.setdefault(twin, []).append(-x)
+        if net not in b.single:
+            b.spines.setdefault(twin, []).append(-x)
         b.half = max(b.half, -x + 1.0)
     outer = b.channels(["vss"] + left)
     xv = b.spines["vss"][0]
@@ -600,31 +630,31 @@ def term():
 
 
 def buf():
-    b = Block("aitrx_buf", [("inn", "inp"), ("a", "y")], ports=["inp", "inn", "out", "en", "vdd", "vss"],
-              balanced=[("inn", "inp")])
-    # sizes as cells/aitrx_buf.spice
-    place(b, [nmos("0.5u", "0.13u", 1, "enb", "a", "vss", name="xeda"),
-              nmos("1.5u", "0.13u", 2, "a", "a", "vss", name="xn1", drain=0.26),
-              nmos("1.6u", "0.13u", 2, "a", "y", "vss", True, name="xn2", drain=0.26),
-              nmos("1.5u", "0.13u", 1, "y", "out", "vss", True, name="xin"),
-              nmos("0.5u", "0.13u", 1, "en", "enb", "vss", True, name="xien")], GAP_MOS,
-          dn=["a", "enb", "y", "en"], up=["vss", None, "a", "y", "enb", "out"])
-    # the inverter and the enable's PMOS
-    r = place(b, [ntap("2u"), pmos("3u", "0.13u", 1, "y", "out", "vdd", name="xip"),
-                  pmos("1u", "0.13u", 1, "en", "enb", "vdd", name="xiep"),
-                  pmos("0.5u", "0.13u", 1, "en", "y", "vdd", name="xeuy"), ntap("2u")], GAP_MOS,
-              tap=False)
-    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
-    # the input pair mirrored, each with its enable device's drain (or that one's dummy) beside it;
-    # inn and inp, a and y share slots, one each side of the axis
-    r = place(b, [ntap("2u"), pmos("0.5u", "0.13u", 1, "en", "inn", "vdd", name="xeun"),
-                  pmos("3u", "0.13u", 2, "inn", "a", "vdd", name="xp1"),
-                  pmos("3u", "0.13u", 2, "inp", "y", "vdd", True, name="xp2"),
-                  pmos("0.5u", "0.13u", 1, "vdd", "inp", "vdd", True, name="xdup"), ntap("2u")], GAP_MOS,
-              dn=[("inn", "inp"), None, "en", "vdd"], up=[("inn", "inp"), None, ("a", "y"), None, "vdd"],
-              tap=False)
-    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
-    finish(b, ["vdd", "en", "enb", "out", "a"], local=["inn"])
+    b = Block("aitrx_buf", [("inn", "inp")], ports=["inp", "inn", "out", "en", "vdd", "vss"])
+    # sizes as cells/aitrx_buf.spice. One row, so that y and a each stay on one short track:
+    # devices whose gate is on y, out, inn, inp or enb face down, the rest up; the mirror's
+    # gates are joined under the row and tied to xn1's drain
+    small = ("0.5u", "0.13u", 1)
+    devices = [(ntap("2u"), GAP_MOS),
+               (pmos("1u", "0.13u", 1, "en", "enb", "vdd", name="xiep", down=True), GAP_MOS),
+               (pmos(*small, "en", "inn", "vdd", name="xeun", down=True), GAP_MOS),
+               (pmos("3u", "0.13u", 2, "inn", "a", "vdd", name="xp1"), GAP_MOS),
+               (pmos("3u", "0.13u", 2, "inp", "y", "vdd", True, name="xp2"), GAP_MOS),
+               (pmos(*small, "vdd", "inp", "vdd", True, name="xdup", down=True), GAP_MOS),
+               (pmos(*small, "en", "y", "vdd", name="xeuy"), GAP_MOS),
+               (pmos("3u", "0.13u", 1, "y", "out", "vdd", name="xip", down=True), 1.5),
+               (nmos("1.5u", "0.13u", 1, "y", "out", "vss", name="xin", down=True), GAP_MOS),
+               (nmos("1.6u", "0.13u", 2, "a", "y", "vss", name="xn2", drain=0.26, gate=False), GAP_MOS),
+               (nmos("1.5u", "0.13u", 2, "a", "a", "vss", name="xn1", drain=0.26, tie=True, join=True), GAP_MOS),
+               (nmos(*small, "enb", "a", "vss", name="xeda"), GAP_MOS),
+               (nmos(*small, "en", "enb", "vss", name="xien", down=True), GAP_MOS)]
+    r = b.row(devices, dn=[("inn", "inp"), None, "out", "enb", "en", "vss", "vdd"],
+              up=["y", None, "a", None, "en", "vss", "vdd"])
+    well = r["boxes"][:8]
+    b.box("nwell", well[0].left - 0.4, min(x.bottom for x in well) - 0.3,
+          well[-1].right + 0.4, max(x.top for x in well) + 0.3)
+    b.single["en"] = -1
+    finish(b, ["vdd"], local=["en"])
     return b
 
 

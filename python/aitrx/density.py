@@ -105,7 +105,10 @@ def device_kinds(devs, root):
 def parse_currents(text, devs):
     cur = {}
     for m in re.finditer(r"^current (\S+) (\S+) (\S+)\s*$", text, re.M):
-        cur[(m.group(1), m.group(2))] = float(m.group(3)) * 1e3     # mA
+        try:
+            cur[(m.group(1), m.group(2))] = float(m.group(3)) * 1e3     # mA
+        except ValueError:
+            raise MeasureError(f"unparsed current: {m.group(0)}") from None
     missing = [d for d in devs if d not in cur]
     if missing:
         raise MeasureError(f"no operating-point current for {missing[:3]}")
