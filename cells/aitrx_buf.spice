@@ -3,14 +3,14 @@
 * PMOS is on while its gate's output is low; inn's current, mirrored by N1/N2, pulls y
 * down against inp's PMOS pulling y up. One inverter restores and drives rxd.
 .subckt aitrx_buf inp inn out en vdd vss
-* P 3 um at minimum L: about 0.12 mA with its gate low and about 4 fF on each comparator
-* output; 5 um was 7 ps faster at ss_1v08_85 for 0.06 mA more
-xp1 a inn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-xp2 y inp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-* N mirror 1.5 : 1.6 um: the ratio balances rise against fall, which counts twice in the
-* width spread (R2)
-xn1 a a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u
-xn2 y a vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
+* P 4 um at minimum L: about 0.15 mA with its gate low and about 5 fF on each comparator
+* output; sized with the buffer's own wiring extracted (y and a carry 4 to 5 fF)
+xp1 a inn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xp2 y inp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* N mirror 2 : 2.2 um: the ratio balances rise against fall, which counts twice in the
+* width spread (R2); 1.0 and 1.2 spread the widths more at ss_1v08_85 with 45 uA
+xn1 a a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xn2 y a vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u
 * output inverter: P twice N for a mid-supply threshold, 20 fF in about 35 ps
 xip out y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xin out y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u

@@ -194,15 +194,17 @@ class Block:
             edge += sign * (w + SPACE)
         return out, edge - sign * SPACE
 
-    def row(self, devices, dn=None, up=None, tap=True):
+    def row(self, devices, dn=None, up=None, tap=True, centre=True):
         """devices: list of (function, gap after). The row is its own cell, centred on the
         block's axis, with a ptap bar below it unless tap is False. dn and up, if given,
         order the tracks from the devices outwards; None leaves a slot. dn "shared" puts the
-        row right above the previous one, its dn stubs on that row's up tracks."""
+        row right above the previous one, its dn stubs on that row's up tracks. A device
+        given as (function, gap, x) is placed at x; centre False keeps the row's own x."""
         self.rows += 1
         self.cell = self.ly.create_cell(f"{self.name}_row{self.rows}")
         placed, x = [], 0.0
-        for fn, gap in devices:
+        for fn, gap, *at in devices:
+            x = at[0] if at else x
             stubs, bb = fn(self, x, 0.0)
             placed.append((stubs, bb))
             x = bb.right + gap
@@ -215,7 +217,7 @@ class Block:
         bottom, top = min(b.bottom for b in boxes), max(b.top for b in boxes)
         ydn, low = self.slots(dn, bottom - TRACK0, -1)
         yup, high = self.slots(up, top + TRACK0, 1)
-        dx = snap(-(left + right) / 2)
+        dx = snap(-(left + right) / 2) if centre else 0.0
         if shared:
             dy = snap(self.y + TRACK0 - bottom)
             ydn = {net: y - dy for net, y in self.last_up.items()}
@@ -250,7 +252,7 @@ class Block:
         self.cell = self.top
         self.y = snap(high + dy)
         self.last_up = {net: snap(y + dy) for net, y in yup.items() if not net.endswith("+")}
-        self.last_stubs = [(snap(st[0] + dx), yup[st[3]] + dy, st[4]) for st in stubs if st[2] == "up"]
+        self.last_stubs = [(snap(st[0] + dx), yup[st[3]] + dy, st[4], st[3]) for st in stubs if st[2] == "up"]
         self.half = max(self.half, (right - left) / 2)
         return {"left": left + dx, "right": right + dx, "bottom": bottom + dy, "top": top + dy,
                 "boxes": [x.moved(db.DVector(dx, dy)) for x in boxes]}
@@ -265,8 +267,12 @@ class Block:
         end = self.last_up[net]
 
         def free(xc):
-            return all(abs(xc + dx - px) >= 0.18 + (max(0.34, width) + max(0.34, pw)) / 2 or py < end - 0.5
-                       for px, py, pw in self.last_stubs)
+            def ok(px, py, pw, pn):
+                gap = abs(xc + dx - px)
+                if pn == net:       # the same track: vias coincide or keep their spacing
+                    return abs(py - end) > 0.5 or gap < 0.005 or gap >= VIA_PITCH + 0.1
+                return gap >= 0.18 + (max(0.34, width) + max(0.34, pw)) / 2 or py < end - 0.5
+            return all(ok(*st) for st in self.last_stubs)
 
         # a gate bar may grow by 0.3 um either way, into the gap between devices
         grow = 0.3 if grow else 0.0
@@ -631,30 +637,44 @@ def term():
 
 def buf():
     b = Block("aitrx_buf", [("inn", "inp")], ports=["inp", "inn", "out", "en", "vdd", "vss"])
-    # sizes as cells/aitrx_buf.spice. One row, so that y and a each stay on one short track:
-    # devices whose gate is on y, out, inn, inp or enb face down, the rest up; the mirror's
-    # gates are joined under the row and tied to xn1's drain
+    # sizes as cells/aitrx_buf.spice
     small = ("0.5u", "0.13u", 1)
-    devices = [(ntap("2u"), GAP_MOS),
-               (pmos("1u", "0.13u", 1, "en", "enb", "vdd", name="xiep", down=True), GAP_MOS),
-               (pmos(*small, "en", "inn", "vdd", name="xeun", down=True), GAP_MOS),
-               (pmos("3u", "0.13u", 2, "inn", "a", "vdd", name="xp1"), GAP_MOS),
-               (pmos("3u", "0.13u", 2, "inp", "y", "vdd", True, name="xp2"), GAP_MOS),
-               (pmos(*small, "vdd", "inp", "vdd", True, name="xdup", down=True), GAP_MOS),
-               (pmos(*small, "en", "y", "vdd", name="xeuy"), GAP_MOS),
-               (pmos("3u", "0.13u", 1, "y", "out", "vdd", name="xip", down=True), 1.5),
-               (nmos("1.5u", "0.13u", 1, "y", "out", "vss", name="xin", down=True), GAP_MOS),
-               (nmos("1.6u", "0.13u", 2, "a", "y", "vss", name="xn2", drain=0.26, gate=False), GAP_MOS),
-               (nmos("1.5u", "0.13u", 2, "a", "a", "vss", name="xn1", drain=0.26, tie=True, join=True), GAP_MOS),
-               (nmos(*small, "enb", "a", "vss", name="xeda"), GAP_MOS),
-               (nmos(*small, "en", "enb", "vss", name="xien", down=True), GAP_MOS)]
-    r = b.row(devices, dn=[("inn", "inp"), None, "out", "enb", "en", "vss", "vdd"],
-              up=["y", None, "a", None, "en", "vss", "vdd"])
-    well = r["boxes"][:8]
-    b.box("nwell", well[0].left - 0.4, min(x.bottom for x in well) - 0.3,
-          well[-1].right + 0.4, max(x.top for x in well) + 0.3)
-    b.single["en"] = -1
-    finish(b, ["vdd"], local=["en"])
+    pair = ("4u", "0.13u", 2)          # xp1, xp2
+    n1, n2 = ("2u", "0.13u", 2), ("2.2u", "0.13u", 2)
+    inv_p, inv_n = ("3u", "0.13u", 1), ("1.5u", "0.13u", 1)
+    # NMOS below, PMOS above, in columns at the same x, so that a and y each stay on one
+    # short track between the rows (the strips facing it, the mirror's gates joined and tied
+    # to xn1's drain); the input pair's columns sit either side of the axis
+    one, two, gap = 0.81, 1.32, GAP_MOS
+    xs = {"p1": -gap / 2 - two}
+    xs["eun"] = xs["p1"] - gap - one
+    xs["iep"] = xs["eun"] - gap - one
+    xs["p2"] = gap / 2
+    xs["dup"] = xs["p2"] + two + gap
+    xs["euy"] = xs["dup"] + one + gap
+    xs["ip"] = xs["euy"] + one + gap
+    b.row([(nmos(*small, "en", "enb", "vss", name="xien", down=True), gap, xs["iep"]),
+           (nmos(*small, "enb", "a", "vss", name="xeda"), gap, xs["eun"]),
+           (nmos(*n1, "a", "a", "vss", name="xn1", drain=0.26, tie=True), gap, xs["p1"]),
+           (nmos(*n2, "a", "y", "vss", True, name="xn2", drain=0.26, join=True), gap, xs["p2"]),
+           (nmos(*inv_n, "y", "out", "vss", name="xin", down=True), gap, xs["ip"])],
+          dn=["enb", "out", "vss"], up=["vss", "a", None, "y", "en", "vdd"],
+          centre=False)
+    r = b.row([(ntap("2u"), gap, xs["iep"] - 1.0 - gap),
+               (pmos("1u", "0.13u", 1, "en", "enb", "vdd", name="xiep"), gap, xs["iep"]),
+               (pmos(*small, "en", "inn", "vdd", name="xeun"), gap, xs["eun"]),
+               (pmos(*pair, "inn", "a", "vdd", name="xp1", down=True), gap, xs["p1"]),
+               (pmos(*pair, "inp", "y", "vdd", True, name="xp2", down=True), gap, xs["p2"]),
+               (pmos(*small, "vdd", "inp", "vdd", True, name="xdup"), gap, xs["dup"]),
+               (pmos(*small, "en", "y", "vdd", name="xeuy", down=True), gap, xs["euy"]),
+               (pmos(*inv_p, "y", "out", "vdd", name="xip"), gap, xs["ip"])],
+              dn="shared", up=[("inn", "inp"), None, "enb", "en", "out", "vdd"], centre=False)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] - 0.3, r["right"] + 0.4, r["top"] + 0.4)
+    # one pSD over the PMOS, where devices facing either way would leave notches between them
+    pm = r["boxes"][1:]
+    b.box("psd", pm[0].left, min(x.bottom for x in pm), pm[-1].right, max(x.top for x in pm))
+    b.single.update({"en": -1, "enb": -1, "out": 1})
+    finish(b, ["vdd"], local=["en", "enb", "out"])
     return b
 
 
