@@ -14,7 +14,8 @@ xn2 y a vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps
 * output inverter: P twice N for a mid-supply threshold, 20 fF in about 35 ps
 xip out y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xin out y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* off (en low): inn (the comparator's outn) and y pulled to vdd and the mirror's gate a to
+* off (en low): inn (the comparator's outn) and y pulled to vdd (y by 1 um: it must beat xn2 while
+* the comparator still holds, within 1 ns at ss_1v08_85) and the mirror's gate a to
 * vss, so rxd falls at once, even while the comparator still holds its high state, and
 * no stage-1 path conducts once it has let go; outp rises to a PMOS threshold below vdd
 * through its own diode load. A dummy of the same size (gate at vdd) keeps the two latch
@@ -23,6 +24,6 @@ xiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps
 xien enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xeun inn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xdup inp vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xeuy y en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xeuy y en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xeda a enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 .ends aitrx_buf

@@ -23,7 +23,8 @@ three extracted (C only), the other blocks schematic. "The model's run" is the
 clean-clone ``.ci/run`` at commit 66bc68a, once the model, the controller's reset test
 and flow, and the datasheet were built. "The budgeted run" is the clean-clone
 ``.ci/run`` at commit 2c87b38, after the findings D1 to D4 and D9 to D11 were
-answered, on the same views. The crossings come from ``design/aitrx_cross.toml``; the
+answered, on the same views. "The drawn blocks' run" is the clean-clone ``.ci/run`` at
+commit CICOMMIT, with six of the seven blocks drawn and extracted. The crossings come from ``design/aitrx_cross.toml``; the
 first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
 .. list-table::
@@ -360,30 +361,43 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        outp 1.07 fF to its tail against 0.12 fF, each boost cap's bottom plate on
        one side, PA2's and the comparator's pairs A B A B.
      - medium
-     - open: answered when the whole receiver is drawn
-       (``layout_pn_symmetry``).
-     - None yet.
+     - Each pair's p net takes the left channel and its n net the mirrored slot on
+       the right, with tracks of equal length; A B B A for PA2's and the
+       comparator's pairs, the comparator's tails A B over B A in two rows; each
+       boost cap in two halves connected anti-parallel; dummies' gates tied to
+       their own strips. ``make pncap`` prints every differential node's p and n
+       capacitance side by side and fails above 5%.
+     - The drawn blocks' run (``make pncap``): at most 4.9% apart (PA1's cascode
+       nodes 23.7 / 24.9 fF); outputs PA1 5.09 / 5.32, PA2 6.84 / 6.93, comparator
+       12.86 / 12.85 fF; PA1's s1 / s2 65.2 / 65.1 fF.
    * - D6 Currents through narrow stubs and single vias
      - PA2's 0.46 mA through one 0.16 um Metal1 stub (2.9 mA/um against the
        kit's 1 mA/um) and single vias.
      - medium
-     - open: answered when the whole receiver is drawn
-       (``layout_current_density``).
-     - None yet.
+     - Supplies and tails drawn 0.8 um wide with 2 x 2 via arrays, resistor
+       stubs carrying current 0.8 um wide, the comparator's load sources 0.26 um.
+       The density bench (own row current_density) holds every wire and via of
+       vdd, vss, the tails, ptop, s1 and s2 to the kit's limits, with the
+       devices' currents at rest and 55 uA of bias. The comparator's drain strips
+       (0.5 mA in a held state) are listed (``layout_comparator_drain_density``).
+     - The drawn blocks' run: current_density at most RATIO of the limit
+       (the comparator's vdd strips at ff_1v32_m20).
    * - D7 Devices far from a substrate tap
      - 35.5 um2 of PA1's pair row lies more than 20 um from a ptap (the kit's
        rule LU.b).
      - medium
-     - open: answered when the whole receiver is drawn
-       (``layout_substrate_taps``).
-     - None yet.
+     - A ptap bar under every NMOS row; the layout script measures each device's
+       distance to the nearest ptap and stops above 20 um.
+     - ``make layout``: farthest 17.6 um (PA2), 12.8 um in PA1.
    * - D8 Resistor rows without dummies
      - PA1's rows read rl1 rl2 rs1 rs2 with one open edge each on rl1 and rs2;
        1% of load mismatch is about 1.1 mV at the input.
      - medium
-     - open: answered when the whole receiver is drawn
-       (``layout_resistor_dummies``).
-     - None yet.
+     - Rows D rl1 rs1 rs2 rl2 D (PA2 D rl1 rs1 rcm rs2 rl2 D, the comparator's
+       degeneration in two halves D rd1 rd2 D, the termination D xrp xrn D), the
+       dummies of the loads' size with both ends on vss.
+     - The drawn blocks' run: DRC and LVS clean in all six block configurations;
+       offset_sigma OFFSET mV extracted, OFFSETS mV on the schematic.
    * - D9 Block decks without the top's wire loads
      - preamp_ac and pa1_ac left out the 11 fF a side of PA1-to-PA2 wiring that
        the top carries; with it PA1's bandwidth at ss_1v08_85 falls.

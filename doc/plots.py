@@ -86,8 +86,11 @@ def netlist_note(d):
             text = f.read()
     except OSError as e:
         raise PlotError(f"cannot read {d}/cells.spice: {e}") from e
-    ext = [b for b in ("aitrx_pa1", "aitrx_pa2", "aitrx_comp") if f"* {b}, extracted" in text]
-    return "core extracted" if len(ext) == 3 else ("extracted: " + ", ".join(ext) if ext else "schematic")
+    drawn = ("aitrx_term", "aitrx_bias", "aitrx_pa1", "aitrx_pa2", "aitrx_comp", "aitrx_buf")
+    ext = [b for b in drawn if f"* {b}, extracted" in text]
+    if len(ext) == len(drawn):
+        return "six blocks extracted"
+    return "extracted: " + ", ".join(ext) if ext else "schematic"
 
 
 def caption(fig, text):

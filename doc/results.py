@@ -2,8 +2,8 @@
 
     python3 doc/results.py --run "TEXT" [--runs build/signoff] FILE...
 
-Reads each configuration's spec/values.csv under --runs (aitrx, aitrx_schematic,
-aitrx_pa1, aitrx_pa2, aitrx_comp) and the rows of signoff/*.toml, and writes the table between the lines
+Reads each configuration's spec/values.csv under --runs (aitrx, aitrx_schematic and the
+drawn blocks' own) and the rows of signoff/*.toml, and writes the table between the lines
 "<!-- results: begin -->" and "<!-- results: end -->" of each FILE. Every row at every
 corner, the worst value of a corner where a row has several (mismatch samples, 'at'
 points), and the netlist it ran on. Between "<!-- model: begin -->" and
@@ -19,7 +19,8 @@ import sys
 import tomllib
 
 CORNERS = ("tt_27", "ss_1v08_m20", "ss_1v08_85", "ff_1v32_m20")
-CONFIGS = ("aitrx", "aitrx_schematic", "aitrx_pa1", "aitrx_pa2", "aitrx_comp")
+CONFIGS = ("aitrx", "aitrx_schematic", "aitrx_term", "aitrx_bias", "aitrx_pa1", "aitrx_pa2",
+           "aitrx_comp", "aitrx_buf")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 MBEGIN, MEND = "<!-- model: begin -->", "<!-- model: end -->"
 # the model table: (label, figure, scale, format)
@@ -55,6 +56,7 @@ NETLIST = {
     "model.hysteresis_mv": "model, fitted on extracted",
     "tb_selftest": "RTL (Icarus)",
     "flow": "routed (ORFS)",
+    "density": "drawn wires, schematic currents",
 }
 NETLIST_DEFAULT = "extracted"
 

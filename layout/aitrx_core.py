@@ -666,7 +666,7 @@ def buf():
                (pmos(*pair, "inn", "a", "vdd", name="xp1", down=True), gap, xs["p1"]),
                (pmos(*pair, "inp", "y", "vdd", True, name="xp2", down=True), gap, xs["p2"]),
                (pmos(*small, "vdd", "inp", "vdd", True, name="xdup"), gap, xs["dup"]),
-               (pmos(*small, "en", "y", "vdd", name="xeuy", down=True), gap, xs["euy"]),
+               (pmos("1u", "0.13u", 1, "en", "y", "vdd", name="xeuy", down=True), gap, xs["euy"]),
                (pmos(*inv_p, "y", "out", "vdd", name="xip"), gap, xs["ip"])],
               dn="shared", up=[("inn", "inp"), None, "enb", "en", "out", "vdd"], centre=False)
     b.box("nwell", r["left"] - 0.4, r["bottom"] - 0.3, r["right"] + 0.4, r["top"] + 0.4)

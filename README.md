@@ -28,9 +28,9 @@ transistors' delay (see "Status" for what is not met).
 The datasheet (`doc/datasheet.md`) has the pins, conditions, test mode, the model,
 noise, bias settling and plots. Its results table, the same as below, comes from one
 whole sign-off, the run named in the table's first line, made into both files by
-`doc/results.py` (`make datasheet` does it from the local `build/signoff`). "extracted": PA1, PA2 and the comparator
-extracted by Magic from `layout/aitrx_core.py` (C only); the termination, bias,
-injector and buffer, and the wiring between blocks (marked estimates), schematic.
+`doc/results.py` (`make datasheet` does it from the local `build/signoff`). "extracted": the termination, bias,
+PA1, PA2, comparator and buffer extracted by Magic from `layout/aitrx_core.py` (C
+only); the injector and the wiring between blocks (marked estimates) schematic.
 "schematic": every block as drawn in `cells/`, the view that the specification names
 for the offset row (`signoff/aitrx_schematic.toml`).
 Limits are the specification's; own rows are the project's. An empty cell is a corner
@@ -96,9 +96,9 @@ with the core drawn and extracted):
 
     make rx CORNER=tt_27 RATE=1G
 
-Run the tests (pytest, the controller's Icarus bench, then `signoff run` on each
-configuration in `signoff/`, whole; it fails unless each ends SIGNOFF PASS or
-SIGNOFF OPEN):
+Run the tests (pytest, the controller's Icarus bench, the drawn blocks' p and n
+capacitances, then `signoff run` on each configuration in `signoff/`, whole; it fails
+unless each ends SIGNOFF PASS or SIGNOFF OPEN):
 
     make test
 
@@ -109,6 +109,7 @@ first transition comes 100 ns after en rises),
 for the core extracted), `make selftest` (the controller's Icarus
 bench), `make rx ... SPACING=25` (the 25 um spacing), `make rx ... IBIAS=45` (the bias current in uA), `make layout` (build/gds/ from
 `layout/aitrx_core.py`), `make pex` (each drawn block's DRC, LVS, extraction and row),
+`make pncap` (the extracted p and n capacitance of every differential node),
 `make layout-png` (the layout pictures in `doc/`), `make flow` (the controller through
 the stock OpenROAD flow: violations, and slack at the slow and fast Liberty corners),
 `make model CORNER=tt_27` (the Verilog-A model fitted at the corner: its delay against
@@ -121,17 +122,18 @@ bench's CPU time at each corner in that sign-off, from its run folders).
 
 `cells/` one SPICE subcircuit a block (aitrx_term, aitrx_bias, aitrx_pa1, aitrx_pa2,
 aitrx_inj, aitrx_comp, aitrx_buf, and the top aitrx_rx) · `layout/aitrx_core.py` the
-klayout.db script that draws PA1, PA2 and the comparator with the kit's PCells, and
-`layout/png.py` its pictures · `rtl/aitrx_selftest.sv` · `tb/` its Icarus bench ·
+klayout.db script that draws the termination, bias, PA1, PA2, the comparator and the
+buffer with the kit's PCells, `layout/pncap.py` the p and n capacitance report, and
+`layout/png.py` the pictures · `rtl/aitrx_selftest.sv` · `tb/` its Icarus bench ·
 `flow/` its OpenROAD flow (`config.mk`, `constraint.sdc`, `run.sh`) ·
 `model/` the Verilog-A model (`aitrx_rx.va`) and its wiring as aitrx_rx ·
 `benches/` ngspice decks (rx, hyst and mc on the ramp of `ramp.inc`, selftest with
 d_cosim, preamp_ac, inj_lsb, pd and wake for the power-down; the model bench's model_ac, model_latch, model_cmp,
 model_tx, model_txfit and model_prbs15 with the Tx model `tx_model.inc`; the drawn
-blocks' pa1_ac, pa2_ac and comp_trip; and the design-time comp_hyst, fe_offset,
+blocks' term_r, bias_vbn, pa1_ac, pa2_ac, comp_trip and buf_delay; and the design-time comp_hyst, fe_offset,
 fe_char, fe_noise and vbn_settle) · `python/aitrx/` the link model (`coil.py`), PRBS (`prbs.py`),
-measurements (`measure.py`), the model bench (`model.py`) and the noise and settling
-posts (`noise.py`, `settle.py`) · `tests/` pytest, and in `tests/cases/` the test inputs
+measurements (`measure.py`), the model bench (`model.py`), the noise and settling
+posts (`noise.py`, `settle.py`) and the current-density bench (`density.py`) · `tests/` pytest, and in `tests/cases/` the test inputs
 that the project writes itself: the planted faults (`tests/cases/faults/`, patches applied
 to a copy by signoff) · `signoff/` the sign-off configurations (each run whole by CI:
 `aitrx.toml` for the receiver, `aitrx_schematic.toml` for the offset row on the

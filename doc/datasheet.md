@@ -141,9 +141,9 @@ in steady operation (wakeup_errors, wakeup_delay, wakeup_width_spread).
 Every row of the specification and the project's own rows, at every corner where the
 row runs, from the clean-clone `.ci/run` named in the table's first line. The Netlist
 column says what was simulated:
-- extracted: PA1, PA2 and the comparator extracted by Magic from their layout (C
-  only), the termination, bias, injector and buffer schematic, and the wiring between
-  blocks as marked estimates;
+- extracted: the termination, bias, PA1, PA2, comparator and buffer extracted by Magic
+  from their layout (C only), the injector schematic, and the wiring between blocks as
+  marked estimates;
 - schematic: every block as drawn in `cells/`, for the offset row, whose view the
   specification names (`signoff/aitrx_schematic.toml`);
 - model against extracted: the Verilog-A model against the same transistors;
@@ -304,7 +304,8 @@ because the 50 uA also charges vcm's 1 pF and every gate on vbn.
 
 Layouts of the drawn blocks (`make layout-png`, from `layout/aitrx_core.py`):
 
-![PA1](layout_aitrx_pa1.png) ![PA2](layout_aitrx_pa2.png) ![Comparator](layout_aitrx_comp.png)
+![Termination](layout_aitrx_term.png) ![Bias](layout_aitrx_bias.png) ![PA1](layout_aitrx_pa1.png)
+![PA2](layout_aitrx_pa2.png) ![Comparator](layout_aitrx_comp.png) ![Buffer](layout_aitrx_buf.png)
 
 The controller after the stock OpenROAD flow (`make flow`; design notes, "Controller
 flow"):

@@ -314,6 +314,115 @@ capacitances read from that run's cells.spice; the block decks' common modes fol
 final bias (PA1's replica, PA1's output at vdd - 0.24 V): `signoff run
 signoff/aitrx_pa1.toml` and `signoff sim signoff/aitrx_pa1.toml pa1_ac --schematic`.
 
+## The drawn blocks
+
+Six of the seven blocks are drawn by `layout/aitrx_core.py`: the termination, the
+bias, PA1, PA2, the comparator and the buffer. A block is rows of devices centred on one
+axis. Each terminal drops a Metal1 stub onto a Metal2 track beside its row, and Metal3
+spines join a net's tracks across rows. The p net of a pair takes the left channel and
+the n net the mirrored slot on the right, and their tracks are drawn equally long. A
+ptap bar runs under every NMOS row and a ptap ring closes the block. Supplies and tails
+are drawn 0.8 um wide with 2 x 2 via arrays, resistor stubs carrying current 0.8 um
+wide. The script writes each block's wires, with the devices whose current each
+carries, to `build/gds/CELL.wires.json`, and checks that no device lies more than
+20 um from a ptap (the kit's LU.b). It prints the farthest, 17.6 um in PA2.
+
+`make pncap` extracts each block and prints the p and n capacitance of every
+differential node side by side (`layout/pncap.py`, which fails above 5%). The density
+bench (`python/aitrx/density.py`, own row current_density) takes every device's current
+from the receiver's schematic at rest with the comparator held in each state, 55 uA of
+bias, and holds each wire and via array of the supplies and tails to the kit's DC
+limits (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via).
+
+**Mirrored tracks doubled the outputs' wiring.** Symptom: the first repaired layout
+extracted PA1's outputs at 14.7 / 15.0 fF, PA2's at 16.0 / 16.1 fF and the comparator's
+at 17.0 / 17.8 fF (6.3 / 5.0, 7.9 / 6.9 and 11.9 / 10.2 before). rx at ss_1v08_85 gave
+548 ps of delay and 231 ps of width spread. Cause: the two halves of the boost caps sat
+below the rows and set the channels 40 um off the axis, so every track crossed the
+block, and adjacent p and n tracks coupled 3 to 6 fF. Fix: the cap halves outside the
+channels; a pair's tracks never adjacent; a row may land its stubs on the previous
+row's tracks ("shared"); a net with one track gets no spine and is labelled on its
+track; a net with tracks in two rows gets a local spine beside the rows; the
+comparator's tails in two rows, A B over B A. Then PA1's outputs read 5.1 / 5.3 fF,
+PA2's 6.8 / 6.9 fF and the comparator's 12.8 / 12.9 fF, and rx at ss_1v08_85 gave
+428 ps and 76 ps (the buffer still schematic). Runs: `make pncap` and rx at
+ss_1v08_85, on scratch builds of the layout script before commit e14cf20.
+
+**The comparator's loads in a held state.** Symptom: the density bench's first cut, an
+operating point, found the latch at its metastable point (both loads 0.30 mA). With the
+latch held (an .ic and 3 ns at rest), one load device carries a side's 0.35 to 0.50 mA
+at ff_1v32_m20 with 55 uA, through one drain strip and one source strip. Fix tried:
+four and six fingers a device, so that no strip carries more than a third. The outputs'
+wiring rose from 16 to 19 and 23 fF, and with four fingers rx at tt_27 was about 40 ps
+slower. Fix kept: two fingers with the sources outside, drawn 0.26 um wide, so vdd's
+strips carry 0.25 mA (96% of the limit at ff_1v32_m20). The drain strips (outn, outp)
+still carry 0.5 mA in 0.16 um, 3.1 times the limit. The bench judges the supplies and
+tails (vdd, vss, tl, s1, s2, ptop) and prints the signal nets marked "not judged"; this
+one is on the pending list. Runs: density at ff_1v32_m20; `make pncap`.
+
+**The input pairs' outer halves carried more wiring.** Symptom: the comparator's inp
+2.71 fF against inn 2.35 fF, PA1's 11.2 against 10.3 fF. Cause: in A B B A the A halves
+sit beside the dummies, whose gate stubs and vss track ran along the A gates. Fix: each
+dummy's gate tied to its own first strip (no gate track), and an empty slot between the
+two gate tracks: 1.93 / 1.90 fF and 9.99 / 9.61 fF. Run: `make pncap`.
+
+**The buffer's own wiring.** Symptom: drawn with the other blocks' rows and channels, the
+buffer's internal node y carried 23 fF and the mirror's node a 13 fF (the schematic's
+estimate was 1 fF on y). buf_delay gave 227 to 476 ps and rx at ss_1v08_85 527 ps.
+Fix: all devices in one row, each facing so that y and a land on one track each (y
+4 fF); then two rows in columns, NMOS below and PMOS above at the same x, the strips of
+both facing the tracks between them, the mirror's gates joined under the row and tied
+to xn1's drain (y 5.2 fF, a 4.3 fF, and shorter supply tracks). buf_delay then read
+165 / 148 ps at tt_27, the schematic's 166 / 146 ps. With the schematic's sizes rx at
+ss_1v08_85 still gave 456 ps and 102 ps. The input pair went to 4 um and the mirror to
+2 : 2.2 um. rx then gave 438 ps and 78 ps at ss_1v08_85, 345 ps and 65 ps at
+ss_1v08_m20, and 290 ps and 26 ps at tt_27, with 2.02 mA of supply. Runs: buf_delay
+(`signoff run signoff/aitrx_buf.toml`) and rx at the three corners, on scratch builds
+before commit 075fd28.
+
+**Width spread with 45 uA at ss_1v08_85 (three recorded attempts).** Symptom:
+bias_tolerance_width_spread, met at 93 ps while the buffer was schematic, read 128 ps
+with the buffer drawn. Cause, from each edge's timing in the rx runs: the comparator
+stage (coil peak to the comparator's crossing) spreads over the same range as before
+(215 to 244 ps rising, 225 to 255 ps falling). The buffer stage now spreads over 24 and
+22 ps against 20 and 17 ps, and its rise-to-fall offset no longer cancels the
+comparator's. Attempts, rx at ss_1v08_85 with 45 uA each:
+
+| Attempt | Buffer | Width spread | Delay |
+|---|---|---|---|
+| schematic buffer (before) | P 3 um, mirror 1.5 : 1.6 um, 1 fF on y | 93 ps | 458 ps |
+| 1: input pair and mirror | P 3 um, mirror 1.5 : 1.8 | 114 ps | 475 ps |
+| | P 3.5 um, 1.75 : 2.1 | 121 ps | 469 ps |
+| | P 4 um, 2 : 2 | 139 ps | 480 ps |
+| | P 4 um, 2 : 2.2 (kept) | 104 ps | 468 ps |
+| | P 4 um, 2 : 2.4 | 128 ps | 465 ps |
+| | P 4.5 um, 2.25 : 2.5 | 108 ps | 464 ps |
+| 2: the output inverter | P 4 um, 2 : 2.2, inverter 2 / 1 um | 109 ps | 476 ps |
+| | inverter 4 / 2 um | 115 ps | 469 ps |
+| 3: layout | one row (y 4 fF), P 4 um, 2 : 2.4 | 125 ps | 460 ps |
+| | two rows (y 5 fF), P 4 um, 2 : 2.4 | 128 ps | 465 ps |
+
+The best is 104 ps against 100. The row stays on the pending list with that figure.
+With 55 uA the spread is 95 ps and with 50 uA 78 ps. The lever left is the comparator
+stage's pattern spread, which the front end's boost sets; none of these runs moved it.
+Runs: rx at ss_1v08_85 with `--at ibias_ua=45`, on scratch builds of the cells and the
+layout script (sizes as in the table) before commit 075fd28, one ngspice run each.
+
+**rxd held high after en fell.** Symptom: powerdown_rxd read 61% of vdd at ss_1v08_85
+(6.3% at ss_1v08_m20) in the clean-clone `.ci/run` at commit 075fd28. Cause: rxd fell
+2.3 ns after en instead of within 1 ns. While the comparator still holds its high state
+(its tails die with vbn over about 1.5 ns), the 4 um xp1 keeps a up and the 2.2 um xn2
+keeps y low, and the 0.5 um xeuy could not pull y up against it. Fix: xeuy 1 um:
+0.065% at ss_1v08_85 and at most 0.005% elsewhere. Runs: pd at the four corners, the
+node voltages from a copy of the ss_1v08_85 run folder.
+
+**The buffer's own delay row.** With the buffer extracted, buf_delay reads 165 / 148 ps
+at tt_27, 217 / 194 ps at ss_1v08_85, 250 / 207 ps at ss_1v08_m20 and 127 / 118 ps at
+ff_1v32_m20 (rise / fall, P 4 um), against the plan's 80 ps. The plan's 60 ps at tt was
+a first-cut figure; the stage takes 176 to 205 ps of the receiver's delay at
+ss_1v08_85. The row is kept and listed. Run: `signoff run signoff/aitrx_buf.toml` at
+commit 075fd28.
+
 ## Injector and self-test
 
 **Switched current source dumped charge.** Symptom: code 31 read 171 mV with a
