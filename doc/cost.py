@@ -57,7 +57,8 @@ def rows_of(runs):
     for conf in sorted(os.listdir(runs)):
         cdir = os.path.join(runs, conf)
         rpath = os.path.join(cdir, "report.json")
-        if not os.path.isdir(cdir) or conf.endswith(".sim"):
+        # flow runs and the p/n report's extractions (seconds each, no report) are not configurations
+        if not os.path.isdir(cdir) or conf.endswith(".sim") or ".extract." in conf:
             continue
         if not os.path.exists(rpath):
             raise SystemExit(f"cost: no {rpath}")

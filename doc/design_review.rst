@@ -24,7 +24,7 @@ clean-clone ``.ci/run`` at commit 66bc68a, once the model, the controller's rese
 and flow, and the datasheet were built. "The budgeted run" is the clean-clone
 ``.ci/run`` at commit 2c87b38, after the findings D1 to D4 and D9 to D11 were
 answered, on the same views. "The drawn blocks' run" is the clean-clone ``.ci/run`` at
-commit CICOMMIT, with six of the seven blocks drawn and extracted. The crossings come from ``design/aitrx_cross.toml``; the
+commit aff4742, with six of the seven blocks drawn and extracted. The crossings come from ``design/aitrx_cross.toml``; the
 first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
 .. list-table::
@@ -380,8 +380,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        vdd, vss, the tails, ptop, s1 and s2 to the kit's limits, with the
        devices' currents at rest and 55 uA of bias. The comparator's drain strips
        (0.5 mA in a held state) are listed (``layout_comparator_drain_density``).
-     - The drawn blocks' run: current_density at most RATIO of the limit
-       (the comparator's vdd strips at ff_1v32_m20).
+     - The drawn blocks' run: current_density at most 0.963 of the limit
+       (the comparator's vdd strips at ff_1v32_m20), 0.706 to 0.899 elsewhere.
    * - D7 Devices far from a substrate tap
      - 35.5 um2 of PA1's pair row lies more than 20 um from a ptap (the kit's
        rule LU.b).
@@ -397,7 +397,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        degeneration in two halves D rd1 rd2 D, the termination D xrp xrn D), the
        dummies of the loads' size with both ends on vss.
      - The drawn blocks' run: DRC and LVS clean in all six block configurations;
-       offset_sigma OFFSET mV extracted, OFFSETS mV on the schematic.
+       offset_sigma 2.08 mV extracted, 2.00 mV on the schematic (2.25 and
+       2.31 mV before).
    * - D9 Block decks without the top's wire loads
      - preamp_ac and pa1_ac left out the 11 fF a side of PA1-to-PA2 wiring that
        the top carries; with it PA1's bandwidth at ss_1v08_85 falls.

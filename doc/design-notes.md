@@ -332,7 +332,10 @@ differential node side by side (`layout/pncap.py`, which fails above 5%). The de
 bench (`python/aitrx/density.py`, own row current_density) takes every device's current
 from the receiver's schematic at rest with the comparator held in each state, 55 uA of
 bias, and holds each wire and via array of the supplies and tails to the kit's DC
-limits (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via).
+limits (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via). In the clean-clone
+`.ci/run` at commit aff4742 the nodes agree within 4.85% (PA1's cascode nodes, 23.7
+against 24.9 fF; the outputs within 4.2%), and the worst wire carries 0.963 of its
+limit (the comparator's vdd strips at ff_1v32_m20).
 
 **Mirrored tracks doubled the outputs' wiring.** Symptom: the first repaired layout
 extracted PA1's outputs at 14.7 / 15.0 fF, PA2's at 16.0 / 16.1 fF and the comparator's
@@ -376,9 +379,11 @@ to xn1's drain (y 5.2 fF, a 4.3 fF, and shorter supply tracks). buf_delay then r
 165 / 148 ps at tt_27, the schematic's 166 / 146 ps. With the schematic's sizes rx at
 ss_1v08_85 still gave 456 ps and 102 ps. The input pair went to 4 um and the mirror to
 2 : 2.2 um. rx then gave 438 ps and 78 ps at ss_1v08_85, 345 ps and 65 ps at
-ss_1v08_m20, and 290 ps and 26 ps at tt_27, with 2.02 mA of supply. Runs: buf_delay
-(`signoff run signoff/aitrx_buf.toml`) and rx at the three corners, on scratch builds
-before commit 075fd28.
+ss_1v08_m20, and 290 ps and 26 ps at tt_27, with 2.02 mA of supply (scratch builds
+before commit 075fd28). With xeuy at 1 um (see below) the clean-clone `.ci/run` at commit
+aff4742 gives 440, 347, 292 and 225 ps and 79, 66, 26 and 28 ps at ss_1v08_85,
+ss_1v08_m20, tt_27 and ff_1v32_m20, and 2.02 mA. Runs: buf_delay (`signoff run
+signoff/aitrx_buf.toml`) and rx at the three corners.
 
 **Width spread with 45 uA at ss_1v08_85 (three recorded attempts).** Symptom:
 bias_tolerance_width_spread, met at 93 ps while the buffer was schematic, read 128 ps
@@ -402,8 +407,9 @@ comparator's. Attempts, rx at ss_1v08_85 with 45 uA each:
 | 3: layout | one row (y 4 fF), P 4 um, 2 : 2.4 | 125 ps | 460 ps |
 | | two rows (y 5 fF), P 4 um, 2 : 2.4 | 128 ps | 465 ps |
 
-The best is 104 ps against 100. The row stays on the pending list with that figure.
-With 55 uA the spread is 95 ps and with 50 uA 78 ps. The lever left is the comparator
+The best is 104 ps against 100; the clean-clone `.ci/run` at commit aff4742, with xeuy
+at 1 um, reads 105 ps (96 ps with 55 uA, 79 ps with 50 uA). The row stays on the
+pending list with that figure. The lever left is the comparator
 stage's pattern spread, which the front end's boost sets; none of these runs moved it.
 Runs: rx at ss_1v08_85 with `--at ibias_ua=45`, on scratch builds of the cells and the
 layout script (sizes as in the table) before commit 075fd28, one ngspice run each.
@@ -416,12 +422,13 @@ keeps y low, and the 0.5 um xeuy could not pull y up against it. Fix: xeuy 1 um:
 0.065% at ss_1v08_85 and at most 0.005% elsewhere. Runs: pd at the four corners, the
 node voltages from a copy of the ss_1v08_85 run folder.
 
-**The buffer's own delay row.** With the buffer extracted, buf_delay reads 165 / 148 ps
-at tt_27, 217 / 194 ps at ss_1v08_85, 250 / 207 ps at ss_1v08_m20 and 127 / 118 ps at
-ff_1v32_m20 (rise / fall, P 4 um), against the plan's 80 ps. The plan's 60 ps at tt was
-a first-cut figure; the stage takes 176 to 205 ps of the receiver's delay at
-ss_1v08_85. The row is kept and listed. Run: `signoff run signoff/aitrx_buf.toml` at
-commit 075fd28.
+**The buffer's own delay row.** With the buffer extracted, buf_delay reads 171 / 146 ps
+at tt_27, 225 / 191 ps at ss_1v08_85, 258 / 204 ps at ss_1v08_m20 and 131 / 116 ps at
+ff_1v32_m20 (rise / fall), against the plan's 80 ps. The plan's 60 ps at tt was a
+first-cut figure; inside the receiver the stage takes 175 to 211 ps at ss_1v08_85, of
+a delay that meets its 450 ps. The row is kept and listed. Run: the clean-clone
+`.ci/run` at commit aff4742 (`signoff/aitrx_buf.toml`, and the edges of its rx run at
+ss_1v08_85).
 
 ## Injector and self-test
 
@@ -1171,60 +1178,80 @@ run folders by hand with each step, and `mc --corner tt_27,ss_1v08_m20,ss_1v08_8
 CI runs every configuration whole (`make test`). Its budget is the whole sign-off at most
 46 times the CPU time of the rx run at tt_27 and 1 Gb/s in the same run, no run over 12
 CPU-minutes, and about 30 minutes on 8 cores. The table is the clean-clone `.ci/run` at
-commit a19f17f (with `../shared` beside it, as CI has it), from `make cost`
+commit aff4742 (with `../shared` beside it, as CI has it), from `make cost`
 (`doc/cost.py`): each run's time from its run folder, with one single-threaded run a
 core, in CPU-minutes, and the number of runs in parentheses. DRC, LVS and extraction are
-the checks' wall times in each configuration's report.
+the checks' wall times in each configuration's report. `make pncap`'s six extractions
+(a few seconds each) are not in it.
 
 | Configuration | Bench or check | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | CPU-min |
 |---|---|---|---|---|---|---|
-| aitrx | flow | 1.78 (1) |  |  |  | 1.8 |
-| aitrx | hyst | 0.21 (1) | 0.27 (1) | 0.22 (1) | 0.23 (1) | 0.9 |
-| aitrx | inj_lsb | 0.85 (1) | 0.92 (1) | 0.86 (1) | 0.75 (1) | 3.4 |
-| aitrx | mc | 7.34 (50) | 6.83 (50) | 6.47 (50) |  | 20.6 |
-| aitrx | model | 2.82 (1) | 2.71 (1) | 2.84 (1) | 2.87 (1) | 11.2 |
-| aitrx | pd | 0.05 (1) | 0.04 (1) | 0.03 (1) | 0.04 (1) | 0.2 |
-| aitrx | preamp_ac | 0.02 (1) | 0.02 (1) | 0.02 (1) | 0.02 (1) | 0.1 |
-| aitrx | rx | 6.24 (3) | 6.14 (3) | 10.47 (5) | 6.48 (3) | 29.3 |
-| aitrx | selftest | 7.21 (2) |  |  |  | 7.2 |
+| aitrx | density | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.2 |
+| aitrx | flow | 1.60 (1) |  |  |  | 1.6 |
+| aitrx | hyst | 0.18 (1) | 0.17 (1) | 0.18 (1) | 0.18 (1) | 0.7 |
+| aitrx | inj_lsb | 0.63 (1) | 0.63 (1) | 0.61 (1) | 0.61 (1) | 2.5 |
+| aitrx | mc | 6.01 (50) | 5.71 (50) | 6.50 (50) |  | 18.2 |
+| aitrx | model | 3.04 (1) | 2.89 (1) | 2.88 (1) | 2.89 (1) | 11.7 |
+| aitrx | pd | 0.04 (1) | 0.04 (1) | 0.03 (1) | 0.04 (1) | 0.1 |
+| aitrx | preamp_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
+| aitrx | rx | 5.79 (3) | 5.81 (3) | 9.67 (5) | 6.05 (3) | 27.3 |
+| aitrx | selftest | 6.72 (2) |  |  |  | 6.7 |
 | aitrx | tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx | wake | 2.49 (1) | 2.40 (1) | 2.65 (1) | 2.64 (1) | 10.2 |
-| aitrx | fault comp_alpha_one: hyst | 0.14 (1) | 0.16 (1) | 0.15 (1) | 0.15 (1) | 0.6 |
-| aitrx | fault model_comp_alpha_one: model | 0.18 (1) | 0.20 (1) | 0.23 (1) | 0.18 (1) | 0.8 |
-| aitrx | fault pa1_load_short: hyst | 0.16 (1) | 0.20 (1) | 0.16 (1) | 0.17 (1) | 0.7 |
+| aitrx | wake | 2.47 (1) | 2.41 (1) | 2.36 (1) | 2.38 (1) | 9.6 |
+| aitrx | fault comp_alpha_one: hyst | 0.14 (1) | 0.15 (1) | 0.15 (1) | 0.14 (1) | 0.6 |
+| aitrx | fault model_comp_alpha_one: model | 0.18 (1) | 0.19 (1) | 0.19 (1) | 0.19 (1) | 0.8 |
+| aitrx | fault pa1_load_short: hyst | 0.16 (1) | 0.17 (1) | 0.17 (1) | 0.17 (1) | 0.7 |
 | aitrx | fault selftest_wrong_half: tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx_comp | comp_trip | 0.05 (1) | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.2 |
+| aitrx_bias | bias_vbn | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
+| aitrx_bias | drc |  |  |  |  | 0.1 |
+| aitrx_bias | lvs |  |  |  |  | 0.0 |
+| aitrx_bias | pex |  |  |  |  | 0.0 |
+| aitrx_buf | buf_delay | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_buf | drc |  |  |  |  | 0.1 |
+| aitrx_buf | lvs |  |  |  |  | 0.0 |
+| aitrx_buf | pex |  |  |  |  | 0.0 |
+| aitrx_comp | comp_trip | 0.03 (1) | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.1 |
 | aitrx_comp | drc |  |  |  |  | 0.1 |
 | aitrx_comp | lvs |  |  |  |  | 0.0 |
 | aitrx_comp | pex |  |  |  |  | 0.0 |
-| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.01 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
 | aitrx_pa1 | drc |  |  |  |  | 0.1 |
 | aitrx_pa1 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa1 | pex |  |  |  |  | 0.0 |
-| aitrx_pa2 | pa2_ac | 0.01 (1) | 0.01 (1) | 0.00 (1) | 0.01 (1) | 0.0 |
+| aitrx_pa2 | pa2_ac | 0.00 (1) | 0.01 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
 | aitrx_pa2 | drc |  |  |  |  | 0.1 |
 | aitrx_pa2 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa2 | pex |  |  |  |  | 0.0 |
-| aitrx_schematic | mc | 4.80 (50) |  |  |  | 4.8 |
-| all | |  |  |  |  | 92.4 |
+| aitrx_schematic | mc | 3.46 (50) |  |  |  | 3.5 |
+| aitrx_term | term_r | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
+| aitrx_term | drc |  |  |  |  | 0.1 |
+| aitrx_term | lvs |  |  |  |  | 0.0 |
+| aitrx_term | pex |  |  |  |  | 0.0 |
+| all | |  |  |  |  | 85.0 |
 
-92.4 CPU-minutes in all; 11.6 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
-took 150 s, so the sign-off costs 36.9 rx runs against the budget's 46. The whole
-`.ci/run`, under `/usr/bin/time`: 771 s of wall time on 8 cores, 5561 s of user and
-63 s of system CPU time, 93.7 CPU-minutes (37.4 rx runs), pip, KLayout and Icarus
-included. On 2 cores that is about 47 minutes.
+85.0 CPU-minutes in all; 10.6 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
+took 136 s, so the sign-off costs 37.6 rx runs against the budget's 46. The whole
+`.ci/run`, under `/usr/bin/time`: 719 s of wall time on 8 cores, 5133 s of user and 56 s
+of system CPU time, 86.5 CPU-minutes (38.2 rx runs), pip, KLayout and Icarus included.
+On 2 cores that is about 44 minutes. The drawn blocks' own configurations cost under
+0.2 CPU-minutes each, the density bench 0.2; with six blocks extracted the rx run at
+tt_27 took 136 s against 150 s with three at commit a19f17f (the machine's load differs
+between runs, so this is no saving).
 
 This machine is the faster of the two seen: the run at commit 2c87b38 took 209
 CPU-minutes with an rx run of 4.6 to 5 CPU-minutes (44 to 46 rx runs). What changed since
 then, in rx runs: the new wake bench (4.1), the bias-tolerance runs at ss_1v08_85 (1.8)
 and the pd bench (0.1) were added; the ramp decks' 2 ns steps (mc 17.4 rx runs before,
-10.2 now) and the self-test's 2 ns steps (5.3 before, 2.9 now) paid for them. The model
-bench takes 1.1 rx runs a corner (2.7 to 2.9 CPU-minutes against the rx run's 2.5), under
-the plan's 4.5 CPU-minutes against its 2.6 (1.7 rx runs). Its fault and the circuit
-faults together take 0.8 rx runs.
+10.2 at commit a19f17f) and the self-test's 2 ns steps (5.3 before, 2.9 then) paid for
+them. At commit aff4742 the model bench takes 1.3 rx runs a corner (2.9 to 3.0
+CPU-minutes against the rx run's 2.3), under the plan's 4.5 CPU-minutes against its 2.6
+(1.7 rx runs). Its fault and the circuit faults together take 0.9 rx runs.
 
 The mismatch figures moved between these two runs (offset sigma 2.25 against 2.16 mV
 extracted and 2.31 against 2.43 mV on the schematics, the least hold margin 10.3 against
 8.1 mV) although the hyst rows did not. A likely cause, not separated by a run: the
 power-down added device instances to the bias, injector and buffer, so the same seeds
-give the devices other draws.
+give the devices other draws. They moved again at commit aff4742 (offset sigma 2.08 mV
+extracted, 2.00 mV on the schematics, the least hold margin 8.66 mV at ss_1v08_m20), where
+the boost caps and the comparator's degeneration became two devices each and the buffer
+was resized.
