@@ -386,8 +386,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - 35.5 um2 of PA1's pair row lies more than 20 um from a ptap (the kit's
        rule LU.b).
      - medium
-     - A ptap bar under every NMOS row; the layout script measures each device's
-       distance to the nearest ptap and stops above 20 um.
+     - A ptap bar under every NMOS row or pair of rows; the layout script
+       measures each device's distance to the nearest ptap and stops above 20 um.
      - ``make layout``: farthest 17.6 um (PA2), 12.8 um in PA1.
    * - D8 Resistor rows without dummies
      - PA1's rows read rl1 rl2 rs1 rs2 with one open edge each on rl1 and rs2;

@@ -5,8 +5,8 @@
 # axis; every terminal drops a Metal1 stub onto a Metal2 track of its net beside the
 # row, and Metal3 spines in two side channels join a net's tracks across rows. The p
 # and n nets of a pair take mirrored slots (p left, n right), their tracks span the
-# same length, and shared nets have a spine on either side. A ptap bar runs between
-# every two rows and a ptap ring closes the block.
+# same length, and shared nets have a spine on either side. A ptap bar runs under each
+# row that needs one and a ptap ring closes the block.
 import json
 import os
 
@@ -88,11 +88,12 @@ class Block:
             for j in range(ny):
                 self.via(key, x + (i - (nx - 1) / 2) * VIA_PITCH, y + (j - (ny - 1) / 2) * VIA_PITCH, VIA)
 
-    def pcell(self, kind, params, x, y):
+    def pcell(self, kind, params, x, y, mirror=False):
+        """A kit PCell at (x, y), mirrored about the x axis if mirror."""
         cell = self.ly.create_cell(kind, LIB, params)
         if cell is None:
             raise RuntimeError(f"{kind}: no PCell in {LIB} (KLAYOUT_PATH unset?)")
-        trans = db.DTrans(db.DVector(x, y))
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell, trans
 
@@ -109,19 +110,14 @@ class Block:
     # schematic's instance, fingers its total finger count
 
     def mos(self, x, y, kind, w, l, ng, g, d, s, flip=False, name=None, fingers=None, strip=STUB,
-            drain=STUB, down=False, tie=False, join=False, gate=True):
+            drain=STUB, down=False, tie=False, join=False):
         """One MOS instance; strips alternate s, d, s, ... from the left (from the right if
         flip, which mirrors the device). Its strips' stubs go up and its gate bar lies below,
         or the other way round if down. strip and drain widen the source and the drain
         strips' Metal1 and stubs, for current. tie joins the gate bar to the first drain
-        strip (a diode); join runs the gate bar left into the previous device's; gate False
-        leaves the gate bar without a stub (joined by the next device)."""
-        mirror = db.DTrans.M0 if down else db.DTrans.R0
-        cell = self.ly.create_cell(kind, LIB, {"w": w, "l": l, "ng": ng})
-        if cell is None:
-            raise RuntimeError(f"{kind}: no PCell in {LIB} (KLAYOUT_PATH unset?)")
-        tr = db.DTrans(mirror, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), tr))
+        strip (a diode); join runs the gate bar left into the previous device's instead of
+        giving it a stub."""
+        cell, tr = self.pcell(kind, {"w": w, "l": l, "ng": ng}, x, y, mirror=down)
         strips = self.shapes_of(cell, "m1", tr)
         n = len(strips) - 1
         nets = [s if (n - i if flip else i) % 2 == 0 else d for i in range(n + 1)]
@@ -131,7 +127,7 @@ class Block:
                 xc = (b[0] + b[2]) / 2
                 self.box("m1", xc - width / 2, b[1], xc + width / 2, b[3])
         gates = self.shapes_of(cell, "poly", tr)
-        sg = -1 if down else 1                  # the gate bar's side: below (-1 from here on) or above
+        sg = -1 if down else 1                  # 1: the gate bar below the device, -1: above
         end = min(b[1] for b in strips) if down else max(b[3] for b in strips)
         total = fingers or ng
         stubs = []
@@ -157,7 +153,7 @@ class Block:
             edge = tied[1] + 0.3 if not down else tied[3] - 0.3
             self.box("m1", min(tied[0], cx[0]), m1[0], max(tied[2], cx[0]), m1[1])
             self.box("m1", tied[0], m1[0], tied[2], edge)
-        elif gate and not join:
+        elif not join:
             stubs.append(((cx[0] + cx[-1]) / 2, m1[0], "up" if down else "dn", g, STUB, [],
                           (cx[0], cx[-1], True)))
         bb = cell.dbbox().transformed(tr)
@@ -188,7 +184,7 @@ class Block:
         out = {}
         for net in nets:
             both = net if isinstance(net, tuple) else (net,)
-            w = max(self.w(n.rstrip("+")) for n in both) if net else TW
+            w = max(self.w(n) for n in both) if net else TW
             for n in both if net else ():
                 out[n] = edge + sign * w / 2
             edge += sign * (w + SPACE)
@@ -242,16 +238,11 @@ class Block:
             track = self.track(net, y_abs)
             track[1], track[2] = min(track[1], x_abs), max(track[2], x_abs)
             track[3].extend(loads)
-        # a net+ slot is a shield: a track of net that no stub of this row needs
-        for net, ty in list(ydn.items()) + list(yup.items()):
-            if net.endswith("+"):
-                t = self.track(net[:-1], snap(ty + dy))
-                t[1], t[2] = min(t[1], left + dx), max(t[2], right + dx)
         self.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
         self.devices += [bb.moved(db.DVector(dx, dy)) for bb in boxes]
         self.cell = self.top
         self.y = snap(high + dy)
-        self.last_up = {net: snap(y + dy) for net, y in yup.items() if not net.endswith("+")}
+        self.last_up = {net: snap(y + dy) for net, y in yup.items()}
         self.last_stubs = [(snap(st[0] + dx), yup[st[3]] + dy, st[4], st[3]) for st in stubs if st[2] == "up"]
         self.half = max(self.half, (right - left) / 2)
         return {"left": left + dx, "right": right + dx, "bottom": bottom + dy, "top": top + dy,
@@ -443,8 +434,8 @@ def finish(b, left, local=(), cap=None, caps=()):
     """Spines in both channels (left listed from the outside in, after vss; None leaves a
     slot), local spines just beside the rows for the nets in local (p side listed), the
     boost cap as two halves connected anti-parallel outside the channels (or up to two caps
-    to vss, (size, net), one each side), the ring, and the ptap bars tied to the vss spines. A port with one track and no spine is labelled
-    on its track."""
+    to vss, (size, net), one each side), the ring, and the ptap bars tied to the vss
+    spines. A port with one track and no spine is labelled on its track."""
     def reach(net):
         twin = b.mirror.get(net, net)
         if net in b.single:

@@ -321,9 +321,9 @@ bias, PA1, PA2, the comparator and the buffer. A block is rows of devices centre
 axis. Each terminal drops a Metal1 stub onto a Metal2 track beside its row, and Metal3
 spines join a net's tracks across rows. The p net of a pair takes the left channel and
 the n net the mirrored slot on the right, and their tracks are drawn equally long. A
-ptap bar runs under every NMOS row and a ptap ring closes the block. Supplies and tails
-are drawn 0.8 um wide with 2 x 2 via arrays, resistor stubs carrying current 0.8 um
-wide. The script writes each block's wires, with the devices whose current each
+ptap bar runs under every NMOS row or pair of rows (the comparator's two tail rows share
+one) and a ptap ring closes the block. Supplies and tails are drawn 0.8 um wide with
+2 x 2 via arrays, resistor stubs carrying current 0.8 um wide. The script writes each block's wires, with the devices whose current each
 carries, to `build/gds/CELL.wires.json`, and checks that no device lies more than
 20 um from a ptap (the kit's LU.b). It prints the farthest, 17.6 um in PA2.
 
