@@ -51,13 +51,8 @@ def read_wires(paths):
 
 
 def devices(cells):
-    """(cell, instance) -> kind, for every device that a wire carries current of."""
-    out = {}
-    for cell, wires in cells.items():
-        for w in wires:
-            for inst, _ in w["loads"]:
-                out[(cell, inst)] = None
-    return sorted(out)
+    """Every (cell, instance) whose current a wire carries, sorted."""
+    return sorted({(cell, inst) for cell, wires in cells.items() for w in wires for inst, _ in w["loads"]})
 
 
 def op_deck(devs, kinds, header, root, state):
