@@ -105,7 +105,7 @@ generated: setup
 
 # the drawn blocks from one klayout.db script (with each one's wires for the current-density
 # bench), then each block's DRC, LVS, C-only extraction and row (signoff/aitrx_{block}.toml)
-BLOCKS   := aitrx_term aitrx_bias aitrx_pa1 aitrx_pa2 aitrx_comp aitrx_buf
+BLOCKS   := aitrx_term aitrx_bias aitrx_pa1 aitrx_pa2 aitrx_comp aitrx_buf aitrx_inj
 PEXFLAGS ?=
 # each klayout gets its own TMPDIR: the kit's PCell library writes fixed-name files there,
 # and signoff builds the planted faults' layouts at once

@@ -35,7 +35,7 @@ xcvbi  vbi vss cap_cmim w=20u l=20u m=1
 xdmp   vdump ten_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.45p as=1.74p pd=11.2u ps=14.3u
 * return bias: one Iu unit (as xns's) into a PMOS diode of 64 return units (w 0.5 um l 2 um):
 * Iu/64 a unit, a ratio set by device count
-xnret  vbr vbi nre vss sg13_lv_nmos w=0.763u l=0.5u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u
+xnret  vbr vbi nre vss sg13_lv_nmos w=0.765u l=0.5u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u
 * its enable, in the source: full Vgs at every corner
 xnren  nre ten vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpdio  vbr vbr vdd vdd sg13_lv_pmos w=32u l=2u ng=64 ad=9.28p as=9.28p pd=101u ps=101u
@@ -76,12 +76,6 @@ xbp2 tp hp2 hbp2 vbi vbr vdump vdd vss aitrx_inj_bit n=4
 xbp1 tp hp1 hbp1 vbi vbr vdump vdd vss aitrx_inj_bit n=2
 xbp0 tp hp0 hbp0 vbi vbr vdump vdd vss aitrx_inj_bit n=1
 
-* wire estimate: top-plate bus along a 31-unit array (about 100 um of M4)
-ctpw tp vss 10f
-ctnw tn vss 10f
-* wire estimate: switch to PA1 output (switch placed at PA1's output)
-copw outp vss 1f
-conw outn vss 1f
 .ends aitrx_inj
 
 * One bit of one side: n unit cells in parallel (fingers: a wide bit's mismatch is that
@@ -89,9 +83,10 @@ conw outn vss 1f
 * gates, dump rail. The pull-down current is steered to the dump rail while h is low,
 * never switched off, so no charge waits on a drain node for the next fire.
 .subckt aitrx_inj_bit top h hb vbi vbr vdump vdd vss n=1
-* pull-down: n x Iu, unit w 0.763 um l 0.5 um (same L as the bias unit); its width sets
-* the LSB to 3 mV at tt_27 on the real PA1 (narrow-width effect: not w/4 um x 50 uA)
-xns  sn  vbi vss vss sg13_lv_nmos w={n*0.763u} l=0.5u ng={n} ad={n*0.22p} as={n*0.22p} pd={n*2.1u} ps={n*2.1u}
+* pull-down: n x Iu, unit w 0.765 um (on the 5 nm grid) l 0.5 um (same L as the bias unit);
+* its width sets the LSB to 3 mV at tt_27 on the real PA1 (narrow-width effect: not
+* w/4 um x 50 uA)
+xns  sn  vbi vss vss sg13_lv_nmos w={n*0.765u} l=0.5u ng={n} ad={n*0.22p} as={n*0.22p} pd={n*2.1u} ps={n*2.1u}
 * switch, also xns's cascode while the plate is high; 0.3 um a unit: its overlap kicks the plate
 xnw  bot h   sn  vss sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} ad={n*0.087p} as={n*0.087p} pd={n*1.18u} ps={n*1.18u}
 * steering: an NMOS from the dump rail holds sn where xnw holds it, so sn does not move as

@@ -20,7 +20,7 @@ import tomllib
 
 CORNERS = ("tt_27", "ss_1v08_m20", "ss_1v08_85", "ff_1v32_m20")
 CONFIGS = ("aitrx", "aitrx_schematic", "aitrx_term", "aitrx_bias", "aitrx_pa1", "aitrx_pa2",
-           "aitrx_comp", "aitrx_buf")
+           "aitrx_comp", "aitrx_buf", "aitrx_inj")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 MBEGIN, MEND = "<!-- model: begin -->", "<!-- model: end -->"
 # the model table: (label, figure, scale, format)

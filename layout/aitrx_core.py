@@ -703,7 +703,337 @@ def bias():
     return b
 
 
-BLOCKS = {"aitrx_term": term, "aitrx_bias": bias, "aitrx_pa1": pa1, "aitrx_pa2": pa2, "aitrx_comp": comp, "aitrx_buf": buf}
+def inj():
+    b = Block("aitrx_inj", ports=["outp", "outn", "code4", "code3", "code2", "code1", "code0", "pol", "fire",
+                                  "test_en", "en", "vbn", "vdd", "vss"])
+    b.balanced = [("outp", "outn"), ("tp", "tn")]
+    b.width.update({n: WIDE for n in ("vdd", "vss", "vdump")})
+    bits = (4, 3, 2, 1, 0)
+    sides = ("p", "n")
+    unit = 0.765                       # xns finger: 0.763 um in the first sizing, on the 5 nm grid here
+    pitch = 0.81 + GAP_MOS             # one-finger logic device and its gap
+    gate_w = 4 * pitch + 0.81
+
+    def um(v):
+        return f"{v:g}u"
+
+    def tuples(prefix):
+        return tuple(f"{prefix}{s}{k}" for s in sides for k in bits)
+
+    Y, N1, N2, H, HB, S, BOT = (tuples(p) for p in ("y", "n1", "n2", "h", "hb", "s", "b"))
+
+    # bit slices: each bit's gate, switches and current source in one column of rows, p left, n mirrored
+    centre, gap = 10.0, 2.2
+    slices, edge = {}, -centre / 2
+    for k in reversed(bits):
+        wide = max(2 ** k * 0.88 + 0.3, gate_w)
+        slices[("p", k)] = (snap(edge - gap - wide), snap(edge - gap))
+        edge = slices[("p", k)][0]
+    for k in bits:
+        lo, hi = slices[("p", k)]
+        slices[("n", k)] = (-hi, -lo)
+
+    def at(s, k, w):
+        lo, hi = slices[(s, k)]
+        return snap((lo + hi - w) / 2)
+
+    # ---- bottom: switches (left), the capacitor array, the vbi filter (right) ----
+    cp, rp, cu = 5.5, 4.8, 3.3         # array column and row pitch, unit side
+    y0 = 1.0
+    xm = [snap((c - 5) * cp + (cp - cu) / 2) for c in range(10)]
+    right_end = xm[9] + cu
+    tp_bus = (snap(xm[0] - 4.8), snap(xm[0] - 2.8))
+    tn_bus = (snap(right_end + 2.8), snap(right_end + 4.8))
+    x_tp, x_tn = snap(xm[0] - 3.8), snap(xm[0] - 5.2)
+    y_tp, y_tn = snap(y0 + rp + cu / 2), snap(y0 + cu / 2)
+
+    # switches and clamps in one well at the left edge, mirrored about the row: outp and its
+    # tp above, outn and its tn below, so that the two outputs keep apart
+    sw = [(ntap("1u"), 0.24), (pmos("0.5u", "0.13u", 1, "ten", "tp", "vdd", name="xclp"), 0.31),
+          (pmos("5u", "0.13u", 2, "ten_b", "outp", "tp", name="xswp"), 0.31),
+          (pmos("5u", "0.13u", 2, "ten_b", "outn", "tn", True, name="xswn", down=True), 0.31),
+          (pmos("0.5u", "0.13u", 1, "ten", "tn", "vdd", True, name="xcln", down=True), 0.31), (ntap("1u"), 0.24)]
+    widths = [1.0, 0.81, 1.32, 1.32, 0.81, 1.0]
+    x = snap(slices[("p", 4)][0] - 2.2)
+    placed = []
+    for (fn, over), w in zip(sw, widths):
+        x += over
+        placed.append((fn, 0.0, snap(x)))
+        x += w + over + 0.3
+    b.y = 0.0
+    r = b.row(placed, dn=["outn", "tn", "ten_b", "ten", "vdd"], up=["outp", "tp", "ten_b", "ten", "vdd"],
+              tap=False, centre=False)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] - 0.3, r["right"] + 0.4, r["top"] + 0.4)
+    pm = r["boxes"][1:5]
+    b.box("psd", pm[0].left, min(v.bottom for v in pm), pm[-1].right, max(v.top for v in pm))
+    top_sw = b.y
+
+    # vbi filter: the resistor upright right of the array's bus, its capacitor beside it
+    xc = snap(tn_bus[1] + 2.0)
+    x_r = snap(xc + 20.0 + 2.0)
+    b.y = top_sw            # clear of the switches' full-width vdd tracks
+    b.row([(res("0.5u", "18.5u", "vbi", "vbn", name="xrvbi"), 0.0, x_r)], dn=["vbn"], up=["vbi"],
+          tap=False, centre=False)
+    top_r = b.y
+    x_vbn = snap(x_r + 2.0)
+
+    # unit array: 8 x 8 units and a ring of dummies. Rows alternate p and n (odd rows p), so
+    # both sides see the same surroundings; every row has the same column pattern of bits,
+    # and the bits' bottom plates drop to Metal3 lines under their columns
+    pattern = [None, 4, 3, 4, 2, "x", 4, 3, 4, None]
+    mixed = {1: 1, 3: 0, 5: None, 7: 1, 2: 1, 4: None, 6: 0, 8: 1}   # the "x" column, by row
+    lines = {}
+    for c in range(1, 9):
+        if pattern[c] == "x":
+            for net, o in zip(("bp1", "bp0", "bn1", "bn0"), (-0.2, 0.8, 2.5, 3.5)):
+                lines.setdefault(net, []).append(snap(xm[c] + o))
+        else:
+            k = pattern[c]
+            for net, o in zip((f"bp{k}", f"bn{k}"), (0.55, 2.75)):
+                lines.setdefault(net, []).append(snap(xm[c] + o))
+    stacks = []
+    for row in range(10):
+        ym = snap(y0 + row * rp)
+        s = "p" if row % 2 else "n"
+        top = "tp" if s == "p" else "tn"
+        for c in range(10):
+            b.pcell("cmim", {"w": "3.3u", "l": "3.3u"}, xm[c], ym)
+            ring_unit = row in (0, 9) or c in (0, 9)
+            k = None if ring_unit else pattern[c] if pattern[c] != "x" else mixed[row]
+            if k is not None:
+                net = f"b{s}{k}"
+                xl = [v for v in lines[net] if xm[c] - 0.7 < v < xm[c] + cu + 0.7][0]
+                stacks.append((xl, snap(ym - 0.3)))
+            elif row not in (0, 9):
+                # a dummy: bottom plate to its row's top plate by a TopVia1 beside the MIM
+                xv = snap(xm[c] - 0.45) if c == 0 else snap(xm[c] + cu + 0.45)
+                b.box("m5", min(xv, xm[c]) - 0.5 if c == 0 else xm[c] + cu, ym - 0.6,
+                      xm[c] if c == 0 else xv + 0.5, ym + cu + 0.6)
+                b.via("tv1", xv, snap(ym + cu / 2), 0.42)
+        if row in (0, 9):
+            b.box("m5", xm[0] - 0.6, ym - 0.6, right_end + 0.6, ym + cu + 0.6)
+            for c in range(9):
+                b.via("tv1", snap((xm[c] + cu + xm[c + 1]) / 2), snap(ym + cu / 2), 0.42)
+        # top plates of the row on one TopMetal1 strap, to the tp bus (left) or the tn bus (right)
+        x0 = tp_bus[0] if s == "p" else snap(xm[0] - 1.1)
+        x1 = snap(right_end + 1.1) if s == "p" else tn_bus[1]
+        if row == 0:
+            x0 = snap(x_tn - 0.8)
+        b.box("tm1", x0, ym + 0.39, x1, ym + 2.91)
+    b.box("tm1", tp_bus[0], y0 + rp + 0.39, tp_bus[1], y0 + 9 * rp + 2.91)
+    b.box("tm1", tn_bus[0], y0 + 0.39, tn_bus[1], y0 + 8 * rp + 2.91)
+    for xs, ys in ((x_tp, y_tp), (x_tn, y_tn)):
+        b.via("tv1", xs, ys, 0.42)
+        b.via("m5", xs, ys, 0.80)
+        b.via("v4", xs, ys, VIA)
+        b.via("m4", xs, ys, 0.50)
+        b.via("v3", xs, ys, VIA)
+    for xs, ys in stacks:
+        b.via("v4", xs, ys, VIA)
+        b.via("m4", xs, ys, 0.38)
+        b.via("v3", xs, ys, VIA)
+    array_top = snap(y0 + 9 * rp + cu + 0.6)
+
+    # the bottom plates' band: one track a net, joined to the column lines below it
+    b.y = max(array_top + 0.4, top_sw, top_r)
+    band = {}
+    for net in BOT:
+        band[net] = snap(b.y + TW / 2)
+        t = b.track(net, band[net])
+        t[1], t[2] = min(lines[net]), max(lines[net])
+        b.y = snap(b.y + TW + SPACE)
+    column_lines = [(x, snap(y0 + rp - 0.3 - 0.25), band[net] + 0.45, net) for net in BOT for x in lines[net]]
+    for x, ya, yb, net in column_lines:
+        b.box("m3", x - TW / 2, ya, x + TW / 2, yb)
+        b.via("v2", x, band[net], VIA)
+    b.y = snap(b.y - SPACE)
+
+    # ---- return mirrors (xps, with xpdio's units) ----
+    def xps(s, k, n):
+        return pmos(um(n * 0.5), "2u", n, "vbr", f"b{s}{k}", "vdd", s == "n", name=f"xb{s}{k}.xps", fingers=2 ** k)
+
+    dio = pmos("4u", "2u", 8, "vbr", "vbr", "vdd", name="xpdio", fingers=64, tie=True)
+    nt = ntap("1u")
+    rows = []
+    rows.append(place(b, [nt, xps("p", 4, 8), nt, xps("p", 4, 8), nt, xps("n", 4, 8), nt, xps("n", 4, 8), nt],
+                      0.6, dn=["vbr"], up=["vdd", ("bp4", "bn4")]))
+    rows.append(place(b, [nt, xps("p", 3, 8), nt, xps("p", 2, 4), xps("p", 1, 2), xps("p", 0, 1), nt,
+                          pmos("0.5u", "0.13u", 1, "ten", "vbr", "vdd", name="xpoff"),
+                          pmos("10u", "0.13u", 4, "ten_b", "vdump", "vdd", name="xdmp", strip=0.26, drain=0.26), nt,
+                          xps("n", 0, 1), xps("n", 1, 2), xps("n", 2, 4), nt, xps("n", 3, 8), nt], 0.6,
+                      dn=["vbr", "ten", "ten_b"],
+                      up=["vdd", ("bp3", "bn3"), ("bp2", "bn2"), ("bp1", "bn1"), ("bp0", "bn0"), "vbr", "vdump"],
+                      tap=False))
+    for tap in (True, False):
+        rows.append(place(b, [nt, dio, nt, dio, nt, dio, nt, dio, nt], 0.6, dn=[], up=["vdd", "vbr"], tap=tap))
+    for r in rows:
+        b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+
+    # ---- current sources, switches, steering ----
+    def mirror(s, k, fn, w):
+        return (fn, 0.0, at(s, k, w))
+
+    dummy = nmos(um(unit), "0.5u", 1, "vss", "vss", "vss")
+    devs = [(dummy, 0.0, snap(slices[("p", 4)][0] - 1.18 - 1.0))]
+    for s in sides:
+        for k in bits:
+            n = 2 ** k
+            devs.append(mirror(s, k, nmos(um(n * unit), "0.5u", n, "vbi", f"s{s}{k}", "vss", s == "n",
+                                          name=f"xb{s}{k}.xns"), n * 0.88 + 0.3))
+    devs += [(nmos(um(unit), "0.5u", 1, "vbi", "vbr", "nre", name="xnret"), 0.0, -1.6),
+             (nmos("2u", "0.13u", 1, "ten", "nre", "vss", name="xnren"), 0.0, 0.3),
+             (dummy, 0.0, snap(slices[("n", 4)][1] + 1.0))]
+    b.row(devs, dn=["vbi", "ten"], up=["vss", S, "vbr", "nre"], centre=False)
+    b.row([mirror(s, k, nmos(um(2 ** k * 0.3), "0.13u", 2 ** k, f"h{s}{k}", f"b{s}{k}", f"s{s}{k}", s == "n",
+                             name=f"xb{s}{k}.xnw"), 2 ** k * 0.51 + 0.3) for s in sides for k in bits],
+          dn=[H], up=[S, BOT], centre=False)
+    b.row([mirror(s, k, nmos(um(2 ** k * 0.3), "0.13u", 2 ** k, f"hb{s}{k}", "vdump", f"s{s}{k}", s == "n",
+                             name=f"xb{s}{k}.xnd"), 2 ** k * 0.51 + 0.3) for s in sides for k in bits],
+          dn=[HB], up=[S, "vdump"], centre=False)
+
+    # ---- AND3 gates in the slices, control inverters in the middle ----
+    def gate(s, k, mos):
+        t = f"{s}{k}"
+        a, c = f"code{k}", "pol" if s == "n" else "pol_b"
+        y, h, hb = f"y{t}", f"h{t}", f"hb{t}"
+        if mos is nmos:
+            devs = [nmos("1.5u", "0.13u", 1, a, y, f"n1{t}", s == "n", name=f"xg{t}.xna"),
+                    nmos("1.5u", "0.13u", 1, c, f"n1{t}", f"n2{t}", s == "n", name=f"xg{t}.xnb"),
+                    nmos("1.5u", "0.13u", 1, "fire", f"n2{t}", "vss", s == "n", name=f"xg{t}.xnc"),
+                    nmos("1u", "0.13u", 1, y, h, "vss", s == "n", name=f"xg{t}.xin"),
+                    nmos("1u", "0.13u", 1, h, hb, "vss", s == "n", name=f"xg{t}.xjn")]
+        else:
+            devs = [pmos("1u", "0.13u", 1, a, y, "vdd", s == "n", name=f"xg{t}.xpa"),
+                    pmos("1u", "0.13u", 1, c, y, "vdd", s == "n", name=f"xg{t}.xpb"),
+                    pmos("1u", "0.13u", 1, "fire", y, "vdd", s == "n", name=f"xg{t}.xpc"),
+                    pmos("2u", "0.13u", 1, y, h, "vdd", s == "n", name=f"xg{t}.xip"),
+                    pmos("2u", "0.13u", 1, h, hb, "vdd", s == "n", name=f"xg{t}.xjp")]
+        if s == "n":
+            devs.reverse()
+        x0 = at(s, k, gate_w)
+        return [(fn, 0.0, snap(x0 + i * pitch)) for i, fn in enumerate(devs)]
+
+    controls = ["fire", "pol", "pol_b", "code0", "code1", "code2", "code3", "code4", "test_en", "en", "ten_b"]
+    xi = -2 * pitch + 0.5 * GAP_MOS - 0.81 / 2 - pitch / 2
+    logic = [g for s in sides for k in bits for g in gate(s, k, nmos)]
+    logic += [(fn, 0.0, snap(xi + i * pitch)) for i, fn in enumerate([
+        nmos("1u", "0.13u", 1, "test_en", "ten_b", "nte", name="xite_na"),
+        nmos("1u", "0.13u", 1, "en", "nte", "vss", name="xite_nb"),
+        nmos("0.5u", "0.13u", 1, "ten_b", "ten", "vss", name="xiti_n"),
+        nmos("0.5u", "0.13u", 1, "pol", "pol_b", "vss", name="xipo_n")])]
+    b.row(logic, dn=[Y, H] + controls, up=[Y, N1, N2, H, HB, "vss", "nte", "ten_b", "ten", "pol_b"], centre=False)
+    logic = [g for s in sides for k in bits for g in gate(s, k, pmos)]
+    logic += [(fn, 0.0, snap(xi + i * pitch)) for i, fn in enumerate([
+        pmos("1u", "0.13u", 1, "test_en", "ten_b", "vdd", name="xite_pa"),
+        pmos("1u", "0.13u", 1, "en", "ten_b", "vdd", name="xite_pb"),
+        pmos("1u", "0.13u", 1, "ten_b", "ten", "vdd", name="xiti_p"),
+        pmos("1u", "0.13u", 1, "pol", "pol_b", "vdd", name="xipo_p")])]
+    # ntaps in the gaps between slices, at most 30 um apart
+    for s in (-1, 1):
+        for x in (slices[("p", 4)][0] - gap / 2, slices[("p", 2)][0] - gap / 2, -centre / 2 - gap / 2):
+            logic.append((nt, 0.0, snap(s * x - 0.5)))
+    r = b.row(logic, dn=[Y, H] + controls, up=[Y, H, HB, "vdd", "ten_b", "ten", "pol_b"], tap=False, centre=False)
+    b.box("nwell", r["left"] - 0.4, r["bottom"] + 0.1, r["right"] + 0.4, r["top"] + 0.4)
+    # one pSD over each gate's PMOS and over the inverters', closing the notches between them
+    for i in range(0, 55, 5):
+        pm = r["boxes"][i:min(i + 5, 54)]
+        b.box("psd", pm[0].left, min(x.bottom for x in pm), pm[-1].right, max(x.top for x in pm))
+    b.y = snap(b.y)
+
+    # ---- spines ----
+    for net in b.tracks:
+        if net not in SUPPLIES:
+            b.single[net] = -1
+    extra = {"tp": [y_tp], "tn": [y_tn], "vbn": [snap(y0 + 30.0)], "vbi": [snap(y0 + 10.0)]}
+    pins = ["code4", "code3", "code2", "code1", "code0", "pol", "fire", "test_en", "en"]
+    for net in pins:
+        extra[net] = [b.y + 0.5]
+    bb = b.top.dbbox()
+    half = snap(max(-bb.left, bb.right, x_vbn + 1.0) + 1.0)
+    chan = {}
+    for sign, nets in ((-1, ("ten", "ten_b", "vdd", "vss")), (1, ("vbi", None, "vdd", "vss"))):
+        edge = sign * half
+        for net in nets:
+            w = b.w(net) if net else TW
+            if net:
+                chan.setdefault(net, []).append(snap(edge + sign * w / 2))
+            edge += sign * (w + SPACE)
+    xv = chan["vss"][0]
+
+    def span(net):
+        ys = [t[0] for t in b.tracks.get(net, [])] + extra.get(net, [])
+        return min(ys) - 0.45, max(ys) + 0.45
+
+    busy = [(x, ya, yb, TW) for x, ya, yb, _ in column_lines]
+    for net, xs in chan.items():
+        for x in xs:
+            busy.append((x, -1e9, 1e9, b.w(net)))
+
+    def claim(net, x):
+        ya, yb = span(net)
+        busy.append((x, ya, yb, b.w(net)))
+        b.spines.setdefault(net, []).append(x)
+
+    def free(net, lo, hi, prefer):
+        ya, yb = span(net)
+        w = b.w(net)
+        cands = sorted((snap(lo + i * 0.05) for i in range(int((hi - lo) / 0.05) + 1)),
+                       key=lambda v: abs(v - prefer))
+        for x in cands:
+            if all(yb2 < ya - 0.3 or ya2 > yb + 0.3 or abs(x - x2) >= (w + w2) / 2 + SPACE
+                   for x2, ya2, yb2, w2 in busy):
+                claim(net, x)
+                return x
+        raise RuntimeError(f"aitrx_inj: no room for the {net} spine in {lo:.2f}..{hi:.2f}")
+
+    for net, xs in chan.items():
+        for x in xs:
+            b.spines.setdefault(net, []).append(x)
+    claim("tp", x_tp)
+    claim("tn", x_tn)
+    claim("vbn", x_vbn)
+    for s in sides:
+        for k in bits:
+            t = f"{s}{k}"
+            g0 = at(s, k, gate_w)
+            lo, hi = slices[(s, k)]
+            for net in (f"h{t}", f"hb{t}", f"y{t}"):
+                free(net, g0, g0 + gate_w, g0 + gate_w / 2)
+            for net in (f"s{t}", f"b{t}"):
+                free(net, lo + 0.2, hi - 0.2, (lo + hi) / 2)
+    for net in pins + ["pol_b", "vbr", "vdump"]:
+        free(net, -centre / 2 + 0.3, centre / 2 - 0.3, 0.0)
+
+    # vbi capacitor: top plate to the vbi spine, bottom plate to the right vss spine
+    b.cmim(xc, y0, 20.0, "vbi", "vss", chan["vbi"][0], -xv, snap(y0 + 10.0), snap(y0 - 1.6), snap(xc + 1.0))
+    b.draw_spines(extra)
+
+    # outp and outn: equal tracks from the switches to the left edge, labelled there
+    ends = [b.tracks[n][0] for n in ("outp", "outn")]
+    x1 = max(t[2] for t in ends)
+    # tp and tn tracks over the same span, so that each output sees its own the same way
+    plates = [b.tracks[n][0] for n in ("tp", "tn")]
+    lo, hi = min(t[1] for t in plates), max(t[2] for t in plates)
+    for t in plates:
+        t[1], t[2] = lo, hi
+    for t, net in zip(ends, ("outp", "outn")):
+        t[1], t[2] = snap(xv - WIDE / 2 + 0.45), x1
+        b.box("m2pin", t[1] - 0.45, t[0] - TW / 2, t[1] + 0.3, t[0] + TW / 2)
+        b.top.shapes(b.layer("m2lbl")).insert(db.DText(net, db.DTrans(db.DVector(t[1], t[0]))))
+
+    x0, ya, x1, yb = b.ring(xv)
+    for x in (xv, -xv):
+        b.box("m3", x - WIDE / 2, ya + 0.1, x + WIDE / 2, yb - 0.1)
+        for y in [ya + 0.5, yb - 0.5] + [t + TAP / 2 for t in b.taps]:
+            b.box("m2", x - WIDE / 2, y - 0.4, x + WIDE / 2, y + 0.4)
+            b.vias("v1", x, y, 2, 2)
+            b.vias("v2", x, y, 2, 2)
+    b.draw_tracks()
+    return b
+
+
+BLOCKS = {"aitrx_term": term, "aitrx_bias": bias, "aitrx_pa1": pa1, "aitrx_pa2": pa2, "aitrx_comp": comp, "aitrx_buf": buf,
+          "aitrx_inj": inj}
 
 if __name__ == "__main__":
     only = os.environ.get("AITRX_CELLS")

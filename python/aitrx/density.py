@@ -85,10 +85,12 @@ def device_kinds(devs, root):
     """Each device's model from its cell's schematic: rppd, sg13_lv_nmos or sg13_lv_pmos."""
     kinds = {}
     for cell, inst in devs:
+        # a device inside a subcircuit is named by its path (xbp4.xns): its line holds the last part
+        leaf = inst.split(".")[-1]
         with open(os.path.join(root, "cells", f"{cell}.spice")) as f:
             for line in f:
                 word = line.split()
-                if word and word[0].lower() == inst.lower():
+                if word and word[0].lower() == leaf.lower():
                     model = next((m for m in word if m in ("rppd", "sg13_lv_nmos", "sg13_lv_pmos")), None)
                     if model:
                         kinds[(cell, inst)] = model

@@ -502,6 +502,17 @@ Iu / Gm1, and Gm1 = A1 / R_L1 rose. Fix: unit width 0.715 to 0.763 um in xns and
 alike: 2.98 mV. Run: `signoff sim signoff/aitrx.toml inj_lsb --corner tt_27`, before
 (in the sign-off run of the offset redesign) and after.
 
+**Drawn injector: the outputs' tracks coupled.** Symptom: the isolated injector left
+8.2 fF on outn and 7.6 fF on outp. Cause: outp and outn ran as neighbouring Metal2
+tracks from the switches across the left channel (2.75 fF between them), next to the
+tp and tn tracks. Fix: the switches at the left edge, the row mirrored about its
+length so that outp and its tp lie above the devices and outn and its tn below, and
+tp and tn tracks of one span (p/n 2.60 and 2.54 fF in `make pncap`). It still leaves
+5.12 to 5.22 fF against 5 fF, about 0.2 fF over: the switch's drain and its overlap
+to tp give about 2.6 fF, the wiring the rest. Runs: signoff sim
+signoff/aitrx_inj.toml inj_off at tt_27 (8.23, then 5.16 fF), then at the four
+corners (ss_1v08_85 worst).
+
 ## Controller flow
 
 aitrx_selftest through the stock ORFS flow on ihp-sg13g2: `flow/config.mk`,
