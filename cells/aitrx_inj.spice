@@ -65,16 +65,16 @@ xgp1 code1 pol_b fire hp1 hbp1 vdd vss aitrx_inj_and3
 xgp0 code0 pol_b fire hp0 hbp0 vdd vss aitrx_inj_and3
 
 * ---- arrays: bit k = 2^k unit cells ----
-xbn4 tn hn4 hbn4 vbi vbr vdump vdd vss aitrx_inj_bit n=16
-xbn3 tn hn3 hbn3 vbi vbr vdump vdd vss aitrx_inj_bit n=8
-xbn2 tn hn2 hbn2 vbi vbr vdump vdd vss aitrx_inj_bit n=4
-xbn1 tn hn1 hbn1 vbi vbr vdump vdd vss aitrx_inj_bit n=2
-xbn0 tn hn0 hbn0 vbi vbr vdump vdd vss aitrx_inj_bit n=1
-xbp4 tp hp4 hbp4 vbi vbr vdump vdd vss aitrx_inj_bit n=16
-xbp3 tp hp3 hbp3 vbi vbr vdump vdd vss aitrx_inj_bit n=8
-xbp2 tp hp2 hbp2 vbi vbr vdump vdd vss aitrx_inj_bit n=4
-xbp1 tp hp1 hbp1 vbi vbr vdump vdd vss aitrx_inj_bit n=2
-xbp0 tp hp0 hbp0 vbi vbr vdump vdd vss aitrx_inj_bit n=1
+xbn4 tn hn4 hbn4 vbi vbr vdump vdd vss aitrx_inj_bit n=16 wu=1.055u
+xbn3 tn hn3 hbn3 vbi vbr vdump vdd vss aitrx_inj_bit n=8 wu=1.025u
+xbn2 tn hn2 hbn2 vbi vbr vdump vdd vss aitrx_inj_bit n=4 wu=1.035u
+xbn1 tn hn1 hbn1 vbi vbr vdump vdd vss aitrx_inj_bit n=2 wu=1.2u
+xbn0 tn hn0 hbn0 vbi vbr vdump vdd vss aitrx_inj_bit n=1 wu=1.395u
+xbp4 tp hp4 hbp4 vbi vbr vdump vdd vss aitrx_inj_bit n=16 wu=1.055u
+xbp3 tp hp3 hbp3 vbi vbr vdump vdd vss aitrx_inj_bit n=8 wu=1.025u
+xbp2 tp hp2 hbp2 vbi vbr vdump vdd vss aitrx_inj_bit n=4 wu=1.035u
+xbp1 tp hp1 hbp1 vbi vbr vdump vdd vss aitrx_inj_bit n=2 wu=1.2u
+xbp0 tp hp0 hbp0 vbi vbr vdump vdd vss aitrx_inj_bit n=1 wu=1.395u
 
 .ends aitrx_inj
 
@@ -82,11 +82,11 @@ xbp0 tp hp0 hbp0 vbi vbr vdump vdd vss aitrx_inj_bit n=1
 * of its area). Ports: top plate, h (high = ramp down), hb = not h, NMOS and PMOS mirror
 * gates, dump rail. The pull-down current is steered to the dump rail while h is low,
 * never switched off, so no charge waits on a drain node for the next fire.
-.subckt aitrx_inj_bit top h hb vbi vbr vdump vdd vss n=1
-* pull-down: n x Iu, unit w 0.765 um (on the 5 nm grid) l 0.5 um (same L as the bias unit);
-* its width sets the LSB to 3 mV at tt_27 on the real PA1 (narrow-width effect: not
-* w/4 um x 50 uA)
-xns  sn  vbi vss vss sg13_lv_nmos w={n*0.765u} l=0.5u ng={n} ad={n*0.22p} as={n*0.22p} pd={n*2.1u} ps={n*2.1u}
+.subckt aitrx_inj_bit top h hb vbi vbr vdump vdd vss n=1 wu=0.765u
+* pull-down: n units of w wu, l 0.5 um (the bias unit's L). Each bit's wu sizes its current
+* for its capacitors and their drawn bottom-plate wiring, so that every bit ramps in the
+* same time and its step is 2^k LSB; the LSB is 3 mV at tt_27 on the real PA1
+xns  sn  vbi vss vss sg13_lv_nmos w={n*wu} l=0.5u ng={n} ad={n*wu*0.29u} as={n*wu*0.29u} pd={n*(2*wu+0.57u)} ps={n*(2*wu+0.57u)}
 * switch, also xns's cascode while the plate is high; 0.3 um a unit: its overlap kicks the plate
 xnw  bot h   sn  vss sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} ad={n*0.087p} as={n*0.087p} pd={n*1.18u} ps={n*1.18u}
 * steering: an NMOS from the dump rail holds sn where xnw holds it, so sn does not move as

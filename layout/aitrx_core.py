@@ -710,7 +710,8 @@ def inj():
     b.width.update({n: WIDE for n in ("vdd", "vss", "vdump")})
     bits = (4, 3, 2, 1, 0)
     sides = ("p", "n")
-    unit = 0.765                       # xns finger: 0.763 um in the first sizing, on the 5 nm grid here
+    unit = 0.765                       # xnret and dummies: the unit of the first sizing
+    width = {4: 1.055, 3: 1.025, 2: 1.035, 1: 1.2, 0: 1.395}    # xns fingers a bit, as cells/aitrx_inj.spice
     pitch = 0.81 + GAP_MOS             # one-finger logic device and its gap
     gate_w = 4 * pitch + 0.81
 
@@ -738,7 +739,7 @@ def inj():
         return snap((lo + hi - w) / 2)
 
     # ---- bottom: switches (left), the capacitor array, the vbi filter (right) ----
-    cp, rp, cu = 5.5, 4.8, 3.3         # array column and row pitch, unit side
+    cp, rp, cu = 6.5, 6.8, 3.3         # array column and row pitch, unit side
     y0 = 1.0
     xm = [snap((c - 5) * cp + (cp - cu) / 2) for c in range(10)]
     right_end = xm[9] + cu
@@ -878,7 +879,7 @@ def inj():
     for s in sides:
         for k in bits:
             n = 2 ** k
-            devs.append(mirror(s, k, nmos(um(n * unit), "0.5u", n, "vbi", f"s{s}{k}", "vss", s == "n",
+            devs.append(mirror(s, k, nmos(um(n * width[k]), "0.5u", n, "vbi", f"s{s}{k}", "vss", s == "n",
                                           name=f"xb{s}{k}.xns"), n * 0.88 + 0.3))
     devs += [(nmos(um(unit), "0.5u", 1, "vbi", "vbr", "nre", name="xnret"), 0.0, -1.6),
              (nmos("2u", "0.13u", 1, "ten", "nre", "vss", name="xnren"), 0.0, 0.3),
@@ -1008,16 +1009,17 @@ def inj():
     b.cmim(xc, y0, 20.0, "vbi", "vss", chan["vbi"][0], -xv, snap(y0 + 10.0), snap(y0 - 1.6), snap(xc + 1.0))
     b.draw_spines(extra)
 
-    # outp and outn: equal tracks from the switches to the left edge, labelled there
+    # outp and outn: equal tracks over the switches' span, labelled at their left ends,
+    # where the macro lands on them
     ends = [b.tracks[n][0] for n in ("outp", "outn")]
-    x1 = max(t[2] for t in ends)
+    left, right = min(t[1] for t in ends), max(t[2] for t in ends)
     # tp and tn tracks over the same span, so that each output sees its own the same way
     plates = [b.tracks[n][0] for n in ("tp", "tn")]
     lo, hi = min(t[1] for t in plates), max(t[2] for t in plates)
     for t in plates:
         t[1], t[2] = lo, hi
     for t, net in zip(ends, ("outp", "outn")):
-        t[1], t[2] = snap(xv - WIDE / 2 + 0.45), x1
+        t[1], t[2] = left, right
         b.box("m2pin", t[1] - 0.45, t[0] - TW / 2, t[1] + 0.3, t[0] + TW / 2)
         b.top.shapes(b.layer("m2lbl")).insert(db.DText(net, db.DTrans(db.DVector(t[1], t[0]))))
 
