@@ -17,8 +17,11 @@
 #   make test                                   pytest, the Icarus bench, the drawn blocks' p/n
 #                                               capacitance, then signoff run on each
 #                                               configuration in signoff/, whole
-#   make layout                                 every drawn block to build/gds (make pex: each
-#                                               block's own sign-off; make layout-png: pictures)
+#   make layout                                 every drawn block and the macro aitrx_rx to
+#                                               build/gds, its LEF to build/lef (make netlist:
+#                                               the macro's netlist for the benches; make pex:
+#                                               each drawn configuration's sign-off; make
+#                                               layout-png: pictures)
 #   make plots                                  the datasheet's plots into doc/ (doc/plots.py)
 #   make datasheet RUN="..."                    its results table and plots from the last
 #                                               whole sign-off in build/signoff
@@ -45,7 +48,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 
-.PHONY: setup rx hyst pd wake mc selftest test pytest signoff layout pex flow model datasheet cost generated plots clean
+.PHONY: setup rx hyst pd wake mc selftest test pytest signoff layout netlist pex flow model datasheet cost generated plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -53,19 +56,19 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-rx: setup layout
+rx: setup netlist
 	signoff sim $(CONFIG) rx --corner $(CORNER) --at rate_gbps=$(rate_gbps) --at spacing_um=$(SPACING) --at ibias_ua=$(IBIAS)
 
-hyst: setup layout
+hyst: setup netlist
 	signoff sim $(CONFIG) hyst --corner $(CORNER)
 
 # power-down: supply and rxd with en low (pd), then 32 bits 100 ns after en rises (wake)
-pd: setup layout
+pd: setup netlist
 	signoff sim $(CONFIG) pd --corner $(CORNER)
-wake: setup layout
+wake: setup netlist
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
-mc: setup layout
+mc: setup netlist
 	signoff sim $(MC_CONFIG) mc --corner tt_27 --samples $(SAMPLES)
 
 # the bench exits 0 whatever it finds: its closing figure is the verdict
@@ -78,7 +81,7 @@ pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # each configuration whole, one log each; fails unless every verdict is PASS or OPEN
-signoff: setup layout
+signoff: setup netlist
 	@[ -n "$(CONFIGS)" ] || { echo "make signoff: no configuration in signoff/" >&2; exit 1; }
 	@rm -rf $(LOGS); mkdir -p $(LOGS); bad=0; \
 	for c in $(CONFIGS); do \
@@ -104,29 +107,37 @@ generated: setup
 	$(VENV)/bin/python -m aitrx.prbs wake > benches/wake_bits.inc
 
 # the drawn blocks from one klayout.db script (with each one's wires for the current-density
-# bench), then each block's DRC, LVS, C-only extraction and row (signoff/aitrx_{block}.toml)
+# bench), the macro from a second, then each drawn configuration's DRC, LVS, C-only
+# extraction and row (signoff/aitrx_{block}.toml, signoff/aitrx_rx.toml)
 BLOCKS   := aitrx_term aitrx_bias aitrx_pa1 aitrx_pa2 aitrx_comp aitrx_buf aitrx_inj
 PEXFLAGS ?=
 # each klayout gets its own TMPDIR: the kit's PCell library writes fixed-name files there,
 # and signoff builds the planted faults' layouts at once
 KLAYOUT  := TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KTMP     := tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT
-.PHONY: layout-png pncap
+.PHONY: layout-png pncap netlist
 layout:
-	$(KTMP) && $(KLAYOUT) -r layout/aitrx_core.py
+	$(KTMP) && $(KLAYOUT) -r layout/aitrx_core.py && $(KLAYOUT) -r layout/aitrx_top.py
+# the macro's netlist for the receiver's benches (signoff/aitrx.toml, extracted): Magic's
+# extraction with the idle injector's parallel fingers merged, which signoff matches
+# against the schematic again
+netlist: layout
+	signoff extract signoff/aitrx_rx.toml aitrx_rx >/dev/null
+	$(PYTHON) layout/reduce.py build/extracted/aitrx_rx.spice build/extracted/aitrx_rx.reduced.spice
 # the extracted p and n capacitance of every differential node, side by side; fails above 5%
 pncap: layout
 	for b in $(BLOCKS); do signoff extract signoff/$$b.toml $$b >/dev/null || exit 1; done
 	$(PYTHON) layout/pncap.py --limit 5 $(BLOCKS)
 pex: layout
-	@status=0; for b in $(BLOCKS); do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
+	@status=0; for b in $(BLOCKS) aitrx_rx; do signoff run $(PEXFLAGS) signoff/$$b.toml || status=1; done; exit $$status
 layout-png: layout
 	$(KTMP) && for b in $(BLOCKS); do $(KLAYOUT) -rd gds=build/gds/$$b.gds -rd png=doc/layout_$$b.png -rd size=400 -r layout/png.py || exit 1; done
+	$(KTMP) && $(KLAYOUT) -rd gds=build/gds/aitrx_rx.gds -rd png=doc/layout_aitrx_rx.png -rd size=600 -r layout/png.py
 # the datasheet's plots: each bench's runs into its own folder under build/plots
 # (emptied first by signoff sim), then doc/plots.py writes doc/*.png from them
 PLOTS      := build/plots
 PLOT_JOBS  ?= 2
-plots: setup layout
+plots: setup netlist
 	signoff sim $(CONFIG) rx --corner tt_27,ss_1v08_85 --at rate_gbps=1 --at spacing_um=50 --at ibias_ua=50 -j $(PLOT_JOBS) --out $(PLOTS)/rx
 	signoff sim $(CONFIG) hyst --corner tt_27,ss_1v08_85,ff_1v32_m20 -j $(PLOT_JOBS) --out $(PLOTS)/hyst
 	signoff sim $(CONFIG) model --corner tt_27 -j $(PLOT_JOBS) --out $(PLOTS)/model
@@ -139,7 +150,7 @@ flow:
 build/model/aitrx_rx.osdi: model/aitrx_rx.va
 	@mkdir -p build/model
 	openvaf $< -o $@
-model: setup layout build/model/aitrx_rx.osdi
+model: setup netlist build/model/aitrx_rx.osdi
 	signoff sim $(CONFIG) model --corner $(CORNER)
 # the datasheet's results table (also the README's) and its plots, from the last whole
 # sign-off in build/signoff (make test or make signoff); RUN names that run

@@ -1,6 +1,6 @@
 * aitrx_rx: the analog top of the receiver. It only connects the blocks; each
-* block's sizes are explained in its own file. signoff lists the leaf blocks and
-* the benches include this file.
+* block's sizes are explained in its own file. Drawn as the macro by
+* layout/aitrx_top.py, which carries the wiring between blocks.
 .subckt aitrx_rx coilp coiln rxd ibias en inj_code4 inj_code3 inj_code2 inj_code1 inj_code0
 + inj_pol inj_fire test_en vdd vss
 * termination: sets the coil's common mode to vcm and damps the coil
@@ -17,14 +17,4 @@ xinj p1p p1n inj_code4 inj_code3 inj_code2 inj_code1 inj_code0 inj_pol inj_fire 
 * hysteresis comparator and the CMOS output buffer
 xcmp p2p p2n cp cn vbn vdd vss aitrx_comp
 xbuf cp cn rxd en vdd vss aitrx_buf
-* wire estimates, a side (the drawn blocks carry their own wiring once extracted):
-* PA1 to PA2 and the injector, about 200 um of metal 2
-cw1p p1p vss 11f
-cw1n p1n vss 11f
-* PA2 to the comparator, about 150 um
-cw2p p2p vss 9f
-cw2n p2n vss 9f
-* comparator to buffer, about 60 um
-cw3p cp vss 4f
-cw3n cn vss 4f
 .ends aitrx_rx

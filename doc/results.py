@@ -47,8 +47,8 @@ MODEL_FIGURES = (
      "{:.0f} / {:.0f} / {:.0f} / {:.0f}"),
     ("bench CPU time, min", ("cpu_s",), 1 / 60, "{:.1f}"),
 )
-# what each bench simulates: the receiver's benches run PA1, PA2 and the comparator
-# extracted (C only) and the other blocks schematic; the block configurations, the
+# what each bench simulates: the receiver's benches run the macro aitrx_rx extracted
+# whole (C only), the wiring between blocks included; the block configurations, the
 # block alone extracted
 NETLIST = {
     "model.prbs15_errors": "model",
@@ -58,7 +58,7 @@ NETLIST = {
     "flow": "routed (ORFS)",
     "density": "drawn wires, schematic currents",
 }
-NETLIST_DEFAULT = "extracted"
+NETLIST_DEFAULT = "aitrx_rx, extracted"
 
 
 def rows_of(path):

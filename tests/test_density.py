@@ -56,3 +56,12 @@ def test_currents_parsed_and_missing_refused():
 def test_no_wires_file_refused():
     with pytest.raises(MeasureError):
         read_wires([])
+
+
+def test_macro_load_names_its_block():
+    # the macro's TopVia2 and TopMetal2 strap carrying PA1's 2 mA: 0.2 and 2 / 3 / 16
+    cells = {"aitrx_rx": [wire("vdd", "TopMetal2", 3.0, "TopVia2", 1, [("aitrx_pa1", "xt", 1.0)])]}
+    table, worst = judge(cells, {("aitrx_pa1", "xt"): 2.0})
+    assert table[("aitrx_rx", "vdd", "TopVia2")][2] == pytest.approx(0.2)
+    assert worst[0] == pytest.approx(0.2)
+    assert table[("aitrx_rx", "vdd", "TopMetal2")][2] == pytest.approx(2 / 3 / 16)

@@ -5,12 +5,15 @@
 
 The layout script writes build/gds/CELL.wires.json: every Metal1 stub, Metal2 track,
 Metal3 spine and Via1/Via2 array with its width or via count and the schematic devices
-whose current it carries (instance, share). We take each device's current from the
+whose current it carries (instance, share). The macro's file (aitrx_rx) holds the supply
+wiring between blocks, up to TopMetal2, and names each device's block: (cell, instance,
+share). We take each device's current from the
 receiver's schematic at rest at the corner, once with the comparator held in each state
 (each judged on its own), with 55 uA of bias (the
 largest it is signed off at); the extraction is C only, so the extracted receiver has
 the same currents. Limits are the kit's DC current density (technology LEF): Metal1
-1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via.
+1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 and TopMetal2 16 mA/um; 0.4 mA a via
+up to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2.
 
 Prints, for each net and layer, the wire or via array nearest its limit (its width or
 via count and its current), then "worst_ratio = x": the largest current over its limit
@@ -32,8 +35,9 @@ from .measure import MeasureError
 # the blocks' instances in cells/aitrx_rx.spice
 INSTANCE = {"aitrx_term": "xterm", "aitrx_bias": "xbias", "aitrx_pa1": "xpa1", "aitrx_pa2": "xpa2",
             "aitrx_inj": "xinj", "aitrx_comp": "xcmp", "aitrx_buf": "xbuf"}
-LIMIT_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0}
-LIMIT_MA_PER_VIA = 0.4
+LIMIT_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
+                   "TopMetal1": 15.0, "TopMetal2": 16.0}
+LIMIT_MA_PER_VIA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 # supplies and tails: the nets whose wires the layout sizes for current; the others are printed
 JUDGED = {"vdd", "vss", "tl", "s1", "s2", "ptop"}
 IBIAS_UA = 55
@@ -50,9 +54,17 @@ def read_wires(paths):
     return cells
 
 
+def load(cell, entry):
+    """A wire's load as ((cell, instance), share): (instance, share) in its own cell, or
+    (cell, instance, share) in a block of the macro."""
+    if len(entry) == 3:
+        return (entry[0], entry[1]), entry[2]
+    return (cell, entry[0]), entry[1]
+
+
 def devices(cells):
     """Every (cell, instance) whose current a wire carries, sorted."""
-    return sorted({(cell, inst) for cell, wires in cells.items() for w in wires for inst, _ in w["loads"]})
+    return sorted({load(cell, x)[0] for cell, wires in cells.items() for w in wires for x in w["loads"]})
 
 
 def op_deck(devs, kinds, header, root, state):
@@ -119,12 +131,12 @@ def judge(cells, cur):
     worst = (0.0, None)
     for cell, wires in cells.items():
         for w in wires:
-            i = sum(share * cur[(cell, inst)] for inst, share in w["loads"])
+            i = sum(share * cur[dev] for dev, share in (load(cell, x) for x in w["loads"]))
             checks = []
             if w["layer"]:
                 checks.append((w["layer"], w["width"], i / w["width"] / LIMIT_MA_PER_UM[w["layer"]]))
             if w["via"]:
-                checks.append((w["via"], w["vias"], i / w["vias"] / LIMIT_MA_PER_VIA))
+                checks.append((w["via"], w["vias"], i / w["vias"] / LIMIT_MA_PER_VIA[w["via"]]))
             for layer, size, ratio in checks:
                 key = (cell, w["net"], layer)
                 if key not in table or ratio > table[key][2]:
@@ -163,12 +175,12 @@ def main():
     except (MeasureError, OSError, KeyError, ValueError) as e:
         print(f"aitrx.density: {e}", file=sys.stderr)
         return 1
-    print(f"{'cell':11} {'net':6} {'layer':7} {'width':>11} {'mA':>7} {'of limit':>8}")
+    print(f"{'cell':11} {'net':6} {'layer':9} {'width':>11} {'mA':>7} {'of limit':>8}")
     for (cell, net, layer), (size, i, ratio) in sorted(table.items()):
         if i > 0:
-            unit = "vias" if layer.startswith("Via") else "um"
+            unit = "vias" if "Via" in layer else "um"
             mark = "" if net in JUDGED else "  (not judged)"
-            print(f"{cell:11} {net:6} {layer:7} {size:6g} {unit:4} {i:7.3f} {100 * ratio:7.0f}%{mark}")
+            print(f"{cell:11} {net:6} {layer:9} {size:6g} {unit:4} {i:7.3f} {100 * ratio:7.0f}%{mark}")
     ratio, where = worst
     if where:
         print(f"worst: {where[0]} {where[1]} {where[2]} ({where[3]:g}) carries {where[4]:.3f} mA at {where[5]}")

@@ -49,6 +49,7 @@ PRBS15_OPTIONS = ".option reltol=1e-3"   # bit errors only: halves the run (R10)
 CMP_GRID = 5e-12                          # model_cmp's input PWL: model_latch's largest step
 TL_RANGE = (10e-12, 2e-9)         # bisection bounds of tl and tb: nothing here is faster than 10 ps
 LIMITS = "signoff/aitrx.limits.toml"      # the hysteresis window, from the specification's row
+TOP = "$ROOT/cells/aitrx_rx.spice"        # the receiver's top, carried by the netlist
 
 RUN_TIMEOUT = 900                         # s, one ngspice run; the PRBS-15 takes about 170
 
@@ -91,6 +92,9 @@ class Runner:
             if old not in text:
                 raise BenchError(f"{body} has no '{old}'")
             text = text.replace(old, new)
+        if cells:
+            # the netlist carries the receiver, extracted, as signoff gives it to its own decks
+            text = "\n".join(l for l in text.splitlines() if l.strip() != f".include {TOP}")
         text = text.replace("$ROOT", self.root).replace("$PDK_ROOT", self.pdk)
         deck = [f"* model bench, step {name}: {body} at {os.environ.get('SIGNOFF_CORNER', '?')}"]
         if cells:
@@ -222,7 +226,7 @@ def rx_run(runner, tag, spacing, model=None, k60=None):
     subst = ()
     if model is not None:
         after = [*model, *after]
-        subst = [("$ROOT/cells/aitrx_rx.spice", "$ROOT/model/aitrx_rx_model.spice")]
+        subst = [(TOP, "$ROOT/model/aitrx_rx_model.spice")]
     log = runner.run(tag, "benches/rx.sp", after, cells=model is None, subst=subst)
     raw = measure.read_raw(runner.path("rx.raw"))
     os.replace(runner.path("rx.raw"), runner.path(f"{tag}.raw"))
@@ -503,7 +507,7 @@ def main():
         fig["trip_hi_tr_mv"], fig["trip_lo_tr_mv"] = tr["trip_hi_mv"], tr["trip_lo_mv"]
 
         # 3: the model's own hysteresis; the latch's time constants do not move slow trips
-        model_top = [("$ROOT/cells/aitrx_rx.spice", "$ROOT/model/aitrx_rx_model.spice")]
+        model_top = [(TOP, "$ROOT/model/aitrx_rx_model.spice")]
         mh = trips(runner, "benches/hyst.sp", "hyst_model", subst=model_top, cells=False,
                    after=model_cards(fe, cmp))
         fig["trip_hi_mv"], fig["trip_lo_mv"] = mh["trip_hi_mv"], mh["trip_lo_mv"]
