@@ -1,8 +1,8 @@
 fe_noise: input-referred noise ESTIMATE of the front end (coil, termination, PA1, PA2)
 * A differential source in series with the Rx coil (lrx, rrx of the link), the
 * termination with its centre tap on the bias's vcm, PA1 and PA2 biased by aitrx_bias.
-* Output: PA2's differential output, the comparator's input. Loads as in the analog
-* top: the injector with test_en low and the wire estimates; the comparator's input
+* Output: PA2's differential output, the comparator's input. Loads as in the macro:
+* the injector with test_en low and wire estimates; the comparator's input
 * pair as 25 fF a side, an ESTIMATE (its operating point at zero input is its
 * metastable point, which .noise cannot use).
 * Band 10 MHz to 5 GHz: above it the chain's two poles (about 3.5 GHz) and the
@@ -29,7 +29,7 @@ xpa1 coilp coiln p1p p1n vbn vdd 0 aitrx_pa1
 * the injector, test mode off
 xinj p1p p1n 0 0 0 0 0 0 0 0 vdd vbn vdd 0 aitrx_inj
 xpa2 p1p p1n p2p p2n vbn vdd 0 aitrx_pa2
-* wire estimates of the analog top, PA1 to PA2 and PA2 to the comparator
+* wire estimates, PA1 to PA2 and PA2 to the comparator (the macro extracts about 10 and 6 fF)
 cw1p p1p 0 11f
 cw1n p1n 0 11f
 cw2p p2p 0 9f

@@ -4,10 +4,11 @@
 * aitrx_fe card and the corner's header after the text.
 * The transistor Tx drives two Rx coils, each into the fitted front end (aitrx_fe) less PA2's
 * output pole. Its output reaches a transistor comparator through two rppd of PA2's load
-* geometry, PA2's output resistance, which with the top's wire estimate and the comparator's
-* own input makes that pole again; each comparator drives a buffer and 20 fF. A probe
-* over the lead-in sets k so that the first comparator's input peaks, for the smaller sign,
-* where the front end's own output does for a 60 mV coil pulse: the chain's pulse at 50 um.
+* geometry, PA2's output resistance, which with a wire estimate (9 fF; the macro extracts
+* about 6) and the comparator's own input makes that pole again; each comparator drives a
+* buffer and 20 fF. A probe over the lead-in sets k so that the first comparator's input
+* peaks, for the smaller sign, where the front end's own output does for a 60 mV coil
+* pulse: the chain's pulse at 50 um.
 * The second coil's k is M(25 um)/M(50 um) times larger: the chain's pulse at 25 um.
 .param ui = 1n
 .param kc = 0.05

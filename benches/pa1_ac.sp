@@ -16,7 +16,7 @@ vin inn vcm dc 0 ac 0.5 180
 xpa1 inp inn p1p p1n nb vdd 0 aitrx_pa1
 * load: PA2's input, biased as in the chain
 xpa2 p1p p1n p2p p2n nb vdd 0 aitrx_pa2
-* PA1 to PA2 wire estimate, as in the top (cells/aitrx_rx.spice)
+* PA1 to PA2 wire estimate (the macro's extraction: about 10 fF a side)
 cw1p p1p 0 11f
 cw1n p1n 0 11f
 .control

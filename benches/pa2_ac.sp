@@ -12,7 +12,7 @@ vip inp vcm dc 0 ac 0.5
 vin inn vcm dc 0 ac 0.5 180
 xpa2 inp inn p2p p2n nb vdd 0 aitrx_pa2
 xc p2p p2n cp cn nb vdd 0 aitrx_comp
-* PA2 to comparator wire estimate, as in the top (cells/aitrx_rx.spice)
+* PA2 to comparator wire estimate (the macro's extraction: about 6 fF a side)
 cw2p p2p 0 9f
 cw2n p2n 0 9f
 .nodeset v(cp)=0.5 v(cn)={vdd}

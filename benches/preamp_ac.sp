@@ -1,9 +1,9 @@
 preamp_ac: PA1 -> PA2 with their real loads, biased by aitrx_bias
 * Gains at 10 MHz, each stage's -3 dB frequency, output common modes and each
 * stage's supply current. Stage loads:
-*   PA1 output: PA2's input pair, the top's wire estimate (11 fF a side), and the
+*   PA1 output: PA2's input pair, a wire estimate (11 fF a side; the macro extracts 10), and the
 *   injector with test_en low (its open series switches, R3).
-*   PA2 output: the top's wire estimate (9 fF a side) and the comparator's input
+*   PA2 output: a wire estimate (9 fF a side; the macro extracts 6) and the comparator's input
 *   pair, 25 fF a side: an ESTIMATE, since the
 *   comparator's operating point at zero input is its metastable point, which an
 *   AC analysis cannot use; the rx bench carries the real comparator.
@@ -23,7 +23,7 @@ xpa1 inp inn p1p p1n vbn vdd1 0 aitrx_pa1
 * the injector, test mode off
 xinj p1p p1n 0 0 0 0 0 0 0 0 vdd1 vbn vdd1 0 aitrx_inj
 xpa2 p1p p1n p2p p2n vbn vdd2 0 aitrx_pa2
-* wire estimates, as in the top (cells/aitrx_rx.spice)
+* wire estimates of the wiring between blocks
 cw1p p1p 0 11f
 cw1n p1n 0 11f
 cw2p p2p 0 9f

@@ -1,7 +1,8 @@
 * selftest: the self-test controller (Icarus, through ngspice's d_cosim) on the
 * transistor receiver, and in the same run a slow ramp on a second copy of the
 * receiver. Run by benches/selftest_cosim.sh (a command bench), which puts a title,
-* the signoff header and the cells (aitrx_rx among them) before this text and replaces @VVP@ and @ROOT@.
+* the signoff header and the cells (aitrx_rx among them) before this text and replaces
+* @VVP@ and @ROOT@.
 *
 * Copy 1 (xst): coil attached, no Tx. The controller drives the injector pins and
 * reads rxd; it reports code_rise and code_fall. Copy 2 (xrp): the hyst bench's ramp,

@@ -24,7 +24,9 @@ clean-clone ``.ci/run`` at commit 66bc68a, once the model, the controller's rese
 and flow, and the datasheet were built. "The budgeted run" is the clean-clone
 ``.ci/run`` at commit 2c87b38, after the findings D1 to D4 and D9 to D11 were
 answered, on the same views. "The drawn blocks' run" is the clean-clone ``.ci/run`` at
-commit aff4742, with six of the seven blocks drawn and extracted. The crossings come from ``design/aitrx_cross.toml``; the
+commit aff4742, with six of the seven blocks drawn and extracted. "The macro's run" is the
+clean-clone ``.ci/run`` at commit 32db66b, with every block drawn and the receiver
+simulated as one macro extracted whole. The crossings come from ``design/aitrx_cross.toml``; the
 first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.toml``.
 
 .. list-table::
@@ -407,7 +409,8 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        pa2_ac 9 fF a side on PA2's, as ``cells/aitrx_rx.spice`` does.
      - The budgeted run at ss_1v08_85: preamp_bandwidth_pa1 3.25 GHz (3.52
        before), aitrx_pa1's bandwidth 3.02 GHz (3.31 before), aitrx_pa2's
-       3.86 GHz (4.51 before).
+       3.86 GHz (4.51 before). The macro's extraction puts about 10 and 6 fF a
+       side of wiring on those nodes; the receiver's rows now run on it.
    * - D10 CI past its time
      - 45 minutes on 8 cores against an aim of 30, about 172 CPU-minutes; the
        model fault alone 46 CPU-minutes.
@@ -486,5 +489,4 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        while on.
 
 Not reached by any review and not yet checked here: noise, supply rejection, the
-start-up of the vbn filter, mismatch at ff_1v32_m20, and the core's own top level (the
-wiring between blocks stays an estimate).
+start-up of the vbn filter and mismatch at ff_1v32_m20.

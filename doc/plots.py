@@ -80,12 +80,14 @@ def run_dir(runs, bench, corner, params=()):
 
 
 def netlist_note(d):
-    """Which of the drawn blocks the run simulated extracted, from its cells.spice."""
+    """What the run simulated extracted (the macro, or which drawn blocks), from its cells.spice."""
     try:
         with open(os.path.join(d, "cells.spice")) as f:
             text = f.read()
     except OSError as e:
         raise PlotError(f"cannot read {d}/cells.spice: {e}") from e
+    if "* aitrx_rx, extracted" in text:
+        return "the macro extracted"
     drawn = ("aitrx_term", "aitrx_bias", "aitrx_pa1", "aitrx_pa2", "aitrx_comp", "aitrx_buf")
     ext = [b for b in drawn if f"* {b}, extracted" in text]
     if len(ext) == len(drawn):
@@ -266,6 +268,8 @@ def main(argv):
     ap.add_argument("--out", default=os.path.join(ROOT, "doc"))
     ap.add_argument("--no-model", action="store_true",
                     help="leave out the model's delay plot (the model bench is not built yet)")
+    ap.add_argument("--commit", help="the commit that the runs were made at, when it is not this "
+                                     "tree's HEAD (a clean clone's sign-off)")
     a = ap.parse_args(argv[1:])
     global RUN, MODEL_CORNERS
     runs = a.runs
@@ -273,7 +277,7 @@ def main(argv):
         runs, RUN = ("signoff", a.signoff), "signoff run"
         MODEL_CORNERS = ["tt_27", "ss_1v08_m20", "ss_1v08_85", "ff_1v32_m20"]
     try:
-        rev = commit()
+        rev = a.commit or commit()
         plot_hyst(runs, a.out, rev)
         plot_rx(runs, a.out, rev)
         if a.no_model:

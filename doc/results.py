@@ -19,8 +19,8 @@ import sys
 import tomllib
 
 CORNERS = ("tt_27", "ss_1v08_m20", "ss_1v08_85", "ff_1v32_m20")
-CONFIGS = ("aitrx", "aitrx_schematic", "aitrx_term", "aitrx_bias", "aitrx_pa1", "aitrx_pa2",
-           "aitrx_comp", "aitrx_buf", "aitrx_inj")
+CONFIGS = ("aitrx", "aitrx_schematic", "aitrx_rx", "aitrx_term", "aitrx_bias", "aitrx_pa1",
+           "aitrx_pa2", "aitrx_comp", "aitrx_buf", "aitrx_inj")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 MBEGIN, MEND = "<!-- model: begin -->", "<!-- model: end -->"
 # the model table: (label, figure, scale, format)
@@ -57,6 +57,7 @@ NETLIST = {
     "tb_selftest": "RTL (Icarus)",
     "flow": "routed (ORFS)",
     "density": "drawn wires, schematic currents",
+    "preamp_ac": "bias, PA1, injector and PA2 extracted alone, wire estimates",
 }
 NETLIST_DEFAULT = "aitrx_rx, extracted"
 

@@ -316,8 +316,9 @@ signoff/aitrx_pa1.toml` and `signoff sim signoff/aitrx_pa1.toml pa1_ac --schemat
 
 ## The drawn blocks
 
-Six of the seven blocks are drawn by `layout/aitrx_core.py`: the termination, the
-bias, PA1, PA2, the comparator and the buffer. A block is rows of devices centred on one
+Every block is drawn by `layout/aitrx_core.py`: the termination, the bias, PA1, PA2,
+the comparator and the buffer here, and the injector with the macro (its notes are in
+"Injector and self-test"). A block is rows of devices centred on one
 axis. Each terminal drops a Metal1 stub onto a Metal2 track beside its row, and Metal3
 spines join a net's tracks across rows. The p net of a pair takes the left channel and
 the n net the mirrored slot on the right, and their tracks are drawn equally long. A
@@ -430,6 +431,76 @@ a delay that meets its 450 ps. The row is kept and listed. Run: the clean-clone
 `.ci/run` at commit aff4742 (`signoff/aitrx_buf.toml`, and the edges of its rx run at
 ss_1v08_85).
 
+## The macro
+
+`layout/aitrx_top.py` assembles `aitrx_rx` from the blocks' GDS. The chain stands on one
+axis with the coil pins on the lower edge: termination, PA1, PA2, comparator and buffer,
+15 um apart. The bias sits right of PA1, beside its tail, with its upper edge at PA1's,
+and the injector right of PA2, beside PA1's outputs. Each block's Metal3 spines are
+carried on past its edge, so everything between blocks is joined in the gaps and beside
+the blocks:
+- the chain's p and n wires as mirrored Metal5 verticals 8 um apart (Metal4 is taken at
+  each block's lower edge by its boost caps' wires), turning in to the inputs' narrower
+  tracks at their ends;
+- vbn on Metal3 across the PA1/PA2 gap to the bias and the injector, and on Metal4 down
+  the left of PA2 to the comparator; vcm down the bias's spine and along the
+  termination's track; en on a Metal5 bus along the upper edge and down the left side;
+- the supplies by a via stack at each end of each block's vdd and vss spines (2 x 2
+  Via3 and Via4, two TopVia1, a TopVia2) onto 3 um TopMetal2 straps that run to a
+  4 um vdd trunk on the left edge and a vss trunk on the right one.
+
+The pins are on metal at the outline: coilp, coiln (Metal5) and ibias (Metal3) on the
+lower edge, rxd, en and the test pins on the upper edge (Metal3), vdd and vss on the
+trunks (TopMetal2). The script writes the LEF abstract (size, pins, an obstruction on
+each metal over the rest), the supply wiring with its loads for the density bench, and
+labels the chain's nets on their wires, which benches probe. `signoff/aitrx_rx.toml`
+checks DRC, LVS against the blocks' schematics, the LEF and one row: the extracted p and
+n capacitance of each node of the chain, blocks and wiring together, within 5%. Its
+planted fault crosses the wires from PA2 to the comparator, and LVS catches it. The
+receiver's benches simulate the macro extracted whole, so `cells/aitrx_rx.spice` lost
+its wire estimates.
+
+**The chain's p and n wires side by side.** Symptom: with the macro extracted, the rx
+delay at ss_1v08_85 read 462.6 ps and the width spread 98.4 ps, against 440.1 and
+79.4 ps with the blocks extracted alone and the estimates. Cause: the first cut ran each
+pair as Metal5 verticals 2 um apart and the injector's outputs as Metal4 lines 1 um
+apart. The wiring put 6.8 fF between p1p and p1n and 3.1 fF between p2p and p2n, which a
+differential signal sees twice, while the wiring's whole load was near the estimates
+(12.9, 7.0 and 3.7 fF a side on the three nodes against 11, 9 and 4 fF). Fix: the
+verticals at -+4 um, and the injector's outputs 3 um apart beside PA2 (one on Metal5,
+one on Metal4) and 8 um apart across the gap: 1.0 and 0.7 fF, 440.7 ps and 81.2 ps.
+The final macro's wiring between blocks is 9.7, 5.9 and 3.7 fF a side.
+Runs: signoff sim rx at ss_1v08_85 before and after, the coupling from the extracted
+netlists set against the blocks' own.
+
+**The injector's outputs unbalanced.** Symptom: after that fix wiring_balance read 9.6%
+on PA1's outputs (20.35 and 18.39 fF). Cause: the p wire crossed the gap low and climbed
+16 um further beside PA2, and crossed the axis where the n wire stopped short. Fix: the
+p wire crosses high and the n wire low, and the n wire's run across starts under p1p's
+vertical, so both are about equally long: 1.5% (18.79 and 19.08 fF). Run: `signoff run
+signoff/aitrx_rx.toml`.
+
+**The macro's simulation cost.** Symptom: rx at tt_27 took 274 s of CPU time with the
+macro extracted, against 136 s at commit aff4742. Cause: Magic gives each finger its own
+instance, and the injector's unit cells made 433 of the macro's 572 MOS, idle in every
+bench but the self-test. Fix: `layout/reduce.py` (in `make netlist`) merges the
+injector's fingers that share nets, w and l into one instance with m, their junction
+areas and perimeters averaged so that the totals are Magic's, and drops the shorted
+dummies, as LVS does; every capacitor and every other block's device stays as Magic
+extracted it. The receiver's configuration names the result as its extracted netlist,
+which signoff matches against the schematic again. The rx figures did not move (295.16
+and 25.90 ps both ways) and the run took 141 s. Runs: signoff sim rx tt_27 on the
+unreduced and the reduced netlist.
+
+**The floorplan.** The first cut put the bias left of PA2: 335.6 x 356.5 um
+(0.120 mm2), with the space left of PA1 and right of the termination empty. The bias
+moved beside PA1, whose tail and upper edge it shares, and ibias went to the lower
+edge: 259.4 x 356.5 um (0.092 mm2), four times the plan's 0.02 mm2. The blocks cover
+0.052 mm2 of it, the injector 0.025 mm2 (its array at the wider pitch of "Injector and
+self-test"). The chain's column is as tall as its five blocks and four gaps, and the
+narrower blocks leave its sides empty. Runs: `make layout`, `signoff run
+signoff/aitrx_inj.toml`.
+
 ## Injector and self-test
 
 **Switched current source dumped charge.** Symptom: code 31 read 171 mV with a
@@ -507,11 +578,30 @@ alike: 2.98 mV. Run: `signoff sim signoff/aitrx.toml inj_lsb --corner tt_27`, be
 tracks from the switches across the left channel (2.75 fF between them), next to the
 tp and tn tracks. Fix: the switches at the left edge, the row mirrored about its
 length so that outp and its tp lie above the devices and outn and its tn below, and
-tp and tn tracks of one span (p/n 2.60 and 2.54 fF in `make pncap`). It still leaves
-5.12 to 5.22 fF against 5 fF, about 0.2 fF over: the switch's drain and its overlap
-to tp give about 2.6 fF, the wiring the rest. Runs: signoff sim
-signoff/aitrx_inj.toml inj_off at tt_27 (8.23, then 5.16 fF), then at the four
-corners (ss_1v08_85 worst).
+tp and tn tracks of one span. That left 5.12 to 5.22 fF against 5 fF: the switch's
+drain and its overlap to tp give about 2.6 fF, and the tracks ran on under the vdd and
+vss spines to the cell's edge for their labels. Fix: the tracks end at the switches'
+span, where the macro lands on them: 3.94 to 4.04 fF. Runs: signoff sim
+signoff/aitrx_inj.toml inj_off at tt_27 (8.23, then 5.16 fF) and at the four corners
+(ss_1v08_85 worst), then `signoff run signoff/aitrx_inj.toml`.
+
+**Drawn injector: the bits' bottom plates.** Symptom: with the injector extracted,
+inj_lsb read 2.10 mV a code (2.98 mV with the schematic), the ramp took 4.1 ns, and the
+self-test read codes 9 and 9, 51 mV against the ramp's 34.3 mV (5.6 LSB). Cause: the
+ramp is current-mode, so whatever capacitance a bit's bottom plate carries besides its
+MIM takes its share of the bit's current. The drawn plates carry their column lines
+under the array, the band tracks and the bit slice: 17 to 21 fF on bits 0 and 1 and
+70 fF on bit 4, against 17 to 270 fF of MIM, so the bits kept 48 to 82% of their
+current. The array's rows, p and n alternating, also set the bottom plates 0.3 um apart,
+29 fF between a bit's p and n plates. Fix: the array's pitch 6.5 x 6.8 um (plates 2 um
+apart, 12.5 fF between bit 4's two sides), and each bit's source unit sized for its own
+plate load, so that every bit again ramps in about the same time and steps 2^k LSB:
+1.055, 1.025, 1.035, 1.2 and 1.395 um for bits 4 to 0, set in two passes from the steps
+of codes 1, 2, 4, 8 and 16. Codes 1 to 16 now step 3.04, 6.22, 12.26, 24.53 and
+48.58 mV (within 2.2% of 3 mV a code), and both self-test cases read 0.43 LSB. Code 31
+compresses by 7.6 LSB, against 3.0 before: the searches use codes below 16 and the
+reset's code 31 needs only to exceed the trips. Runs: inj_lsb tt_27 on the macro, and a
+copy of its run folder with codes 2, 4 and 8 in place of 1, 16 and 31; selftest tt_27.
 
 ## Controller flow
 
@@ -1189,35 +1279,35 @@ run folders by hand with each step, and `mc --corner tt_27,ss_1v08_m20,ss_1v08_8
 CI runs every configuration whole (`make test`). Its budget is the whole sign-off at most
 46 times the CPU time of the rx run at tt_27 and 1 Gb/s in the same run, no run over 12
 CPU-minutes, and about 30 minutes on 8 cores. The table is the clean-clone `.ci/run` at
-commit aff4742 (with `../shared` beside it, as CI has it), from `make cost`
+commit 32db66b (with `../shared` beside it, as CI has it), from `make cost`
 (`doc/cost.py`): each run's time from its run folder, with one single-threaded run a
 core, in CPU-minutes, and the number of runs in parentheses. DRC, LVS and extraction are
-the checks' wall times in each configuration's report. `make pncap`'s six extractions
-(a few seconds each) are not in it.
+the checks' wall times in each configuration's report. `make pncap`'s seven extractions
+and `make netlist`'s (a few seconds each) are not in it.
 
 | Configuration | Bench or check | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | CPU-min |
 |---|---|---|---|---|---|---|
-| aitrx | density | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.2 |
+| aitrx | density | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.06 (1) | 0.2 |
 | aitrx | flow | 1.60 (1) |  |  |  | 1.6 |
-| aitrx | hyst | 0.18 (1) | 0.17 (1) | 0.18 (1) | 0.18 (1) | 0.7 |
-| aitrx | inj_lsb | 0.63 (1) | 0.63 (1) | 0.61 (1) | 0.61 (1) | 2.5 |
-| aitrx | mc | 6.01 (50) | 5.71 (50) | 6.50 (50) |  | 18.2 |
-| aitrx | model | 3.04 (1) | 2.89 (1) | 2.88 (1) | 2.89 (1) | 11.7 |
-| aitrx | pd | 0.04 (1) | 0.04 (1) | 0.03 (1) | 0.04 (1) | 0.1 |
-| aitrx | preamp_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
-| aitrx | rx | 5.79 (3) | 5.81 (3) | 9.67 (5) | 6.05 (3) | 27.3 |
-| aitrx | selftest | 6.72 (2) |  |  |  | 6.7 |
+| aitrx | hyst | 0.18 (1) | 0.18 (1) | 0.17 (1) | 0.17 (1) | 0.7 |
+| aitrx | inj_lsb | 1.23 (1) | 1.24 (1) | 1.25 (1) | 1.29 (1) | 5.0 |
+| aitrx | mc | 7.63 (50) | 6.58 (50) | 6.11 (50) |  | 20.3 |
+| aitrx | model | 3.08 (1) | 2.93 (1) | 2.98 (1) | 3.13 (1) | 12.1 |
+| aitrx | pd | 0.05 (1) | 0.05 (1) | 0.05 (1) | 0.05 (1) | 0.2 |
+| aitrx | preamp_ac | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.1 |
+| aitrx | rx | 7.04 (3) | 7.21 (3) | 11.41 (5) | 7.42 (3) | 33.1 |
+| aitrx | selftest | 7.88 (2) |  |  |  | 7.9 |
 | aitrx | tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx | wake | 2.47 (1) | 2.41 (1) | 2.36 (1) | 2.38 (1) | 9.6 |
-| aitrx | fault comp_alpha_one: hyst | 0.14 (1) | 0.15 (1) | 0.15 (1) | 0.14 (1) | 0.6 |
-| aitrx | fault model_comp_alpha_one: model | 0.18 (1) | 0.19 (1) | 0.19 (1) | 0.19 (1) | 0.8 |
-| aitrx | fault pa1_load_short: hyst | 0.16 (1) | 0.17 (1) | 0.17 (1) | 0.17 (1) | 0.7 |
+| aitrx | wake | 2.78 (1) | 2.87 (1) | 2.84 (1) | 2.75 (1) | 11.2 |
+| aitrx | fault comp_alpha_one: hyst | 0.16 (1) | 0.17 (1) | 0.17 (1) | 0.16 (1) | 0.7 |
+| aitrx | fault model_comp_alpha_one: model | 0.20 (1) | 0.23 (1) | 0.21 (1) | 0.20 (1) | 0.8 |
+| aitrx | fault pa1_load_short: hyst | 0.17 (1) | 0.19 (1) | 0.18 (1) | 0.21 (1) | 0.8 |
 | aitrx | fault selftest_wrong_half: tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx_bias | bias_vbn | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
+| aitrx_bias | bias_vbn | 0.00 (1) | 0.01 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
 | aitrx_bias | drc |  |  |  |  | 0.1 |
 | aitrx_bias | lvs |  |  |  |  | 0.0 |
 | aitrx_bias | pex |  |  |  |  | 0.0 |
-| aitrx_buf | buf_delay | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_buf | buf_delay | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
 | aitrx_buf | drc |  |  |  |  | 0.1 |
 | aitrx_buf | lvs |  |  |  |  | 0.0 |
 | aitrx_buf | pex |  |  |  |  | 0.0 |
@@ -1225,29 +1315,42 @@ the checks' wall times in each configuration's report. `make pncap`'s six extrac
 | aitrx_comp | drc |  |  |  |  | 0.1 |
 | aitrx_comp | lvs |  |  |  |  | 0.0 |
 | aitrx_comp | pex |  |  |  |  | 0.0 |
-| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.01 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
+| aitrx_inj | inj_off | 0.04 (1) | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.1 |
+| aitrx_inj | drc |  |  |  |  | 0.1 |
+| aitrx_inj | lvs |  |  |  |  | 0.0 |
+| aitrx_inj | pex |  |  |  |  | 0.0 |
+| aitrx_pa1 | pa1_ac | 0.00 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
 | aitrx_pa1 | drc |  |  |  |  | 0.1 |
 | aitrx_pa1 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa1 | pex |  |  |  |  | 0.0 |
-| aitrx_pa2 | pa2_ac | 0.00 (1) | 0.01 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
+| aitrx_pa2 | pa2_ac | 0.00 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
 | aitrx_pa2 | drc |  |  |  |  | 0.1 |
 | aitrx_pa2 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa2 | pex |  |  |  |  | 0.0 |
-| aitrx_schematic | mc | 3.46 (50) |  |  |  | 3.5 |
+| aitrx_rx | pncap | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
+| aitrx_rx | drc |  |  |  |  | 0.1 |
+| aitrx_rx | lvs |  |  |  |  | 0.1 |
+| aitrx_rx | pex |  |  |  |  | 0.1 |
+| aitrx_rx | lef |  |  |  |  | 0.0 |
+| aitrx_schematic | mc | 3.58 (50) |  |  |  | 3.6 |
 | aitrx_term | term_r | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
 | aitrx_term | drc |  |  |  |  | 0.1 |
 | aitrx_term | lvs |  |  |  |  | 0.0 |
 | aitrx_term | pex |  |  |  |  | 0.0 |
-| all | |  |  |  |  | 85.0 |
+| all | |  |  |  |  | 99.7 |
 
-85.0 CPU-minutes in all; 10.6 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
-took 136 s, so the sign-off costs 37.6 rx runs against the budget's 46. The whole
-`.ci/run`, under `/usr/bin/time`: 719 s of wall time on 8 cores, 5133 s of user and 56 s
-of system CPU time, 86.5 CPU-minutes (38.2 rx runs), pip, KLayout and Icarus included.
-On 2 cores that is about 44 minutes. The drawn blocks' own configurations cost under
-0.2 CPU-minutes each, the density bench 0.2; with six blocks extracted the rx run at
-tt_27 took 136 s against 150 s with three at commit a19f17f (the machine's load differs
-between runs, so this is no saving).
+99.7 CPU-minutes in all; 12.5 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
+took 174 s, so the sign-off costs 34.4 rx runs against the budget's 46. The whole
+`.ci/run` took 14.6 minutes of wall time on 8 cores (from its log's times; it was not run
+under `/usr/bin/time`). On 2 cores that is about 50 minutes.
+
+With the macro extracted whole, the receiver's benches simulate the injector's devices
+too, idle but evaluated at every step. Magic's netlist, one instance a finger, doubled
+the rx run (274 s at tt_27 alone); with the injector's fingers merged (`make netlist`,
+"The macro" above) it took 141 s alone and 174 s here with eight runs at once,
+against 136 s at commit aff4742 and 150 s at commit 724b0b1. The whole sign-off moved
+from 85.0 and 97.9 CPU-minutes at those commits to 99.7: inj_lsb doubled (2.5 to 5.0),
+since its injector is active, and the macro's own configuration costs 0.3.
 
 This machine is the faster of the two seen: the run at commit 2c87b38 took 209
 CPU-minutes with an rx run of 4.6 to 5 CPU-minutes (44 to 46 rx runs). What changed since
@@ -1265,4 +1368,5 @@ power-down added device instances to the bias, injector and buffer, so the same 
 give the devices other draws. They moved again at commit aff4742 (offset sigma 2.08 mV
 extracted, 2.00 mV on the schematics, the least hold margin 8.66 mV at ss_1v08_m20), where
 the boost caps and the comparator's degeneration became two devices each and the buffer
-was resized.
+was resized, and at commit 32db66b (1.85 mV extracted, the least hold margin 9.76 mV),
+where the macro's netlist took the place of the blocks' and numbers its devices anew.
