@@ -488,8 +488,13 @@ def finish(b, left, local=(), cap=None, caps=()):
             xl = snap(xb) if net in b.right else snap(xa)
             b.box("m2pin", xl - 0.3, y - b.w(net) / 2, xl + 0.3, y + b.w(net) / 2)
             b.top.shapes(b.layer("m2lbl")).insert(db.DText(net, db.DTrans(db.DVector(xl, y))))
+    close(b, xv)
+
+
+def close(b, xv):
+    """The ring, the vss spines (at +-xv) down and up to it with Via1 and Via2 at each ptap
+    bar, and the tracks."""
     x0, y0, x1, y1 = b.ring(xv)
-    # vss spines down and up to the ring, Via1 and Via2 at each ptap bar
     for x in (xv, -xv):
         b.box("m3", x - WIDE / 2, y0 + 0.1, x + WIDE / 2, y1 - 0.1)
         for y in [y0 + 0.5, y1 - 0.5] + [yb + TAP / 2 for yb in b.taps]:
@@ -1023,14 +1028,7 @@ def inj():
         b.box("m2pin", t[1] - 0.45, t[0] - TW / 2, t[1] + 0.3, t[0] + TW / 2)
         b.top.shapes(b.layer("m2lbl")).insert(db.DText(net, db.DTrans(db.DVector(t[1], t[0]))))
 
-    x0, ya, x1, yb = b.ring(xv)
-    for x in (xv, -xv):
-        b.box("m3", x - WIDE / 2, ya + 0.1, x + WIDE / 2, yb - 0.1)
-        for y in [ya + 0.5, yb - 0.5] + [t + TAP / 2 for t in b.taps]:
-            b.box("m2", x - WIDE / 2, y - 0.4, x + WIDE / 2, y + 0.4)
-            b.vias("v1", x, y, 2, 2)
-            b.vias("v2", x, y, 2, 2)
-    b.draw_tracks()
+    close(b, xv)
     return b
 
 
