@@ -442,12 +442,12 @@ the blocks:
 - the chain's p and n wires as mirrored Metal5 verticals 8 um apart (Metal4 is taken at
   each block's lower edge by its boost caps' wires), turning in to the inputs' narrower
   tracks at their ends;
-- vbn on Metal3 across the PA1/PA2 gap to the bias and the injector, and on Metal4 down
+- vbn on Metal3 across the PA1/PA2 gap to the bias and the injector, and on Metal4 up
   the left of PA2 to the comparator; vcm down the bias's spine and along the
   termination's track; en on a Metal5 bus along the upper edge and down the left side;
-- the supplies by a via stack at each end of each block's vdd and vss spines (2 x 2
-  Via3 and Via4, two TopVia1, a TopVia2) onto 3 um TopMetal2 straps that run to a
-  4 um vdd trunk on the left edge and a vss trunk on the right one.
+- the supplies by a via stack on each of a block's vdd and vss spines, just past its
+  upper edge (2 x 2 Via3 and Via4, two TopVia1, a TopVia2), onto 3 um TopMetal2 straps
+  that run to a 4 um vdd trunk on the left edge and a vss trunk on the right one.
 
 The pins are on metal at the outline: coilp, coiln (Metal5) and ibias (Metal3) on the
 lower edge, rxd, en and the test pins on the upper edge (Metal3), vdd and vss on the
@@ -581,7 +581,7 @@ length so that outp and its tp lie above the devices and outn and its tn below, 
 tp and tn tracks of one span. That left 5.12 to 5.22 fF against 5 fF: the switch's
 drain and its overlap to tp give about 2.6 fF, and the tracks ran on under the vdd and
 vss spines to the cell's edge for their labels. Fix: the tracks end at the switches'
-span, where the macro lands on them: 3.94 to 4.04 fF. Runs: signoff sim
+span, where the macro lands on them: 3.93 to 4.04 fF. Runs: signoff sim
 signoff/aitrx_inj.toml inj_off at tt_27 (8.23, then 5.16 fF) and at the four corners
 (ss_1v08_85 worst), then `signoff run signoff/aitrx_inj.toml`.
 
@@ -598,7 +598,7 @@ apart, 12.5 fF between bit 4's two sides), and each bit's source unit sized for 
 plate load, so that every bit again ramps in about the same time and steps 2^k LSB:
 1.055, 1.025, 1.035, 1.2 and 1.395 um for bits 4 to 0, set in two passes from the steps
 of codes 1, 2, 4, 8 and 16. Codes 1 to 16 now step 3.04, 6.22, 12.26, 24.53 and
-48.58 mV (within 2.2% of 3 mV a code), and both self-test cases read 0.43 LSB. Code 31
+48.58 mV (within 4% of 3 mV a code), and both self-test cases read 0.43 LSB. Code 31
 compresses by 7.6 LSB, against 3.0 before: the searches use codes below 16 and the
 reset's code 31 needs only to exceed the trips. Runs: inj_lsb tt_27 on the macro, and a
 copy of its run folder with codes 2, 4 and 8 in place of 1, 16 and 31; selftest tt_27.
@@ -1342,7 +1342,10 @@ and `make netlist`'s (a few seconds each) are not in it.
 99.7 CPU-minutes in all; 12.5 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
 took 174 s, so the sign-off costs 34.4 rx runs against the budget's 46. The whole
 `.ci/run` took 14.6 minutes of wall time on 8 cores (from its log's times; it was not run
-under `/usr/bin/time`). On 2 cores that is about 50 minutes.
+under `/usr/bin/time`). On 2 cores that is about 50 minutes. A second clean-clone run at
+commit e09a578 (a refactor of the layout script that leaves every GDS unchanged, and these
+documents) was green with every row's value the same: 86.6 CPU-minutes, the rx run 143 s
+(36.3 rx runs), 12.8 minutes of wall time; the machine's load differs between the two.
 
 With the macro extracted whole, the receiver's benches simulate the injector's devices
 too, idle but evaluated at every step. Magic's netlist, one instance a finger, doubled
