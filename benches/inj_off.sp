@@ -35,7 +35,6 @@ set capp = $&cp
 alter @iap[acmag] = 0
 alter @ian[acmag] = 1
 ac lin 1 $&fm $&fm
-let w = 2 * pi * fm
 let cn = imag(1 / v(outn)) / w * 1e15
 set capn = $&cn
 op

@@ -2,12 +2,12 @@
 * Per side a 5-bit cap_cmim array (unit Cu = 16.9 fF, bit k = 2^k units). Each bit's
 * bottom plate idles at vdd and is driven by a current-starved inverter: pull-down
 * 2^k x Iu from an NMOS mirror of vbn (Iu about 7 uA), steered rather than switched;
-* pull-up (return) 2^k x Iu/64 from a PMOS mirror, always on. Current and capacitance
-* both scale with the bit, so every code ramps in the same time
-*   T = Cu * Vramp / Iu = 16.9 fF * 0.85 V / 7 uA = 2.0 ns,
-* and returns 64 times slower. During the ramp PA1's load carries the flat step
-* code * Iu, an equivalent input step of code * Iu / Gm1 (Gm1 = A1 / R_L1): the LSB
-* follows the bias current and PA1's Gm, not vdd or the cap corner (those move T).
+* pull-up (return) 2^k x Iu/64 from a PMOS mirror, always on. On the MIM alone a unit
+* ramps in T = Cu * Vramp / Iu = 16.9 fF * 0.85 V / 7 uA = 2.0 ns and returns 64 times
+* slower. During the ramp PA1's load carries the flat step code * Iu, an equivalent
+* input step of code * Iu / Gm1 (Gm1 = A1 / R_L1): the LSB follows the bias current and
+* PA1's Gm, not vdd or the cap corner (those move T). A drawn bottom plate's wiring takes
+* its share of the bit's current, so each bit's source is widened for its own plate (wu).
 * pol = 1: the outn-side array steps down (positive differential step, rxd high);
 * pol = 0: the outp side. Stepping down keeps the top plates below vdd.
 * fire gates every bit: codes change only while fire is low.
@@ -33,8 +33,8 @@ xrvbi  vbn vbi vss rppd w=0.5u l=18.5u b=0 m=1
 xcvbi  vbi vss cap_cmim w=20u l=20u m=1
 * dump rail: the steered pull-down currents (2 x 31 x Iu) in test mode only; 10 um for 30 mV
 xdmp   vdump ten_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.45p as=1.74p pd=11.2u ps=14.3u
-* return bias: one Iu unit (as xns's) into a PMOS diode of 64 return units (w 0.5 um l 2 um):
-* Iu/64 a unit, a ratio set by device count
+* return bias: one 0.765 um unit of the first sizing into a PMOS diode of 64 return units
+* (w 0.5 um l 2 um): its current / 64 a unit, a ratio set by device count
 xnret  vbr vbi nre vss sg13_lv_nmos w=0.765u l=0.5u ng=1 ad=0.22p as=0.22p pd=2.1u ps=2.1u
 * its enable, in the source: full Vgs at every corner
 xnren  nre ten vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -84,8 +84,8 @@ xbp0 tp hp0 hbp0 vbi vbr vdump vdd vss aitrx_inj_bit n=1 wu=1.395u
 * never switched off, so no charge waits on a drain node for the next fire.
 .subckt aitrx_inj_bit top h hb vbi vbr vdump vdd vss n=1 wu=0.765u
 * pull-down: n units of w wu, l 0.5 um (the bias unit's L). Each bit's wu sizes its current
-* for its capacitors and their drawn bottom-plate wiring, so that every bit ramps in the
-* same time and its step is 2^k LSB; the LSB is 3 mV at tt_27 on the real PA1
+* for its capacitors and their drawn bottom-plate wiring, so that its step is 2^k LSB; the
+* LSB is 3 mV at tt_27 on the real PA1
 xns  sn  vbi vss vss sg13_lv_nmos w={n*wu} l=0.5u ng={n} ad={n*wu*0.29u} as={n*wu*0.29u} pd={n*(2*wu+0.57u)} ps={n*(2*wu+0.57u)}
 * switch, also xns's cascode while the plate is high; 0.3 um a unit: its overlap kicks the plate
 xnw  bot h   sn  vss sg13_lv_nmos w={n*0.3u} l=0.13u ng={n} ad={n*0.087p} as={n*0.087p} pd={n*1.18u} ps={n*1.18u}

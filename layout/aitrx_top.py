@@ -98,7 +98,7 @@ class Macro:
         if side > 0:
             at = db.DPoint(2 * blk["axis"] - at.x, at.y)
         p = db.Point(round(at.x * 1000), round(at.y * 1000))
-        hit = [q for q in blk["region"][key].each() if q.inside(p) or q.bbox().contains(p)]
+        hit = [q for q in blk["region"][key].each() if q.inside(p)]
         if not hit:
             raise RuntimeError(f"{blk['name']}: no {key} shape of {net} at {at}")
         return key, hit[0].bbox().to_dtype(0.001)

@@ -3,7 +3,7 @@
     python3 layout/reduce.py IN OUT
 
 IN is Magic's flat extraction of aitrx_rx (signoff extract). Magic gives every finger its
-own instance, and the injector's 62 unit cells make four fifths of the macro's MOS, idle
+own instance, and the injector's 62 unit cells make three quarters of the macro's MOS, idle
 in every bench but the self-test. Fingers of the injector with the same nets, model, w and
 l become one instance with m = their count, their junction areas and perimeters averaged
 (a finger read with drain and source the other way round is turned first), so the totals
@@ -55,12 +55,13 @@ def reduce(lines):
         key = (model, d, g, s, b, params["w"], params["l"])
         if key in groups:
             merged += 1
-        groups.setdefault(key, (len(out), word[0], params, []))[3].append(params)
-        if groups[key][3][0] is params:
+        else:
+            groups[key] = (len(out), word[0], [])
             out.append(None)
-    for (model, d, g, s, b, w, l), (slot, name, first, fingers) in groups.items():
+        groups[key][2].append(params)
+    for (model, d, g, s, b, w, l), (slot, name, fingers) in groups.items():
         k = len(fingers)
-        params = OrderedDict(first)
+        params = OrderedDict(fingers[0])
         for p in ("ad", "as", "pd", "ps"):
             params[p] = f"{sum(value(f[p]) for f in fingers) / k:.6g}"
         params["m"] = str(k)

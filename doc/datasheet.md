@@ -47,7 +47,7 @@ aitrx_rx (`cells/aitrx_rx.spice`):
 | en | in | CMOS, vdd | 1: on; 0: off (see "Power-down") |
 | inj_code4 .. inj_code0 | in | CMOS, vdd | injector code; change only while inj_fire is low |
 | inj_pol | in | CMOS, vdd | 1: positive differential step (drives rxd high); 0: negative |
-| inj_fire | in | CMOS, vdd | high: the step ramps in over 2 ns; low: it returns 51 times slower |
+| inj_fire | in | CMOS, vdd | high: the step ramps in over about 3.6 ns; low: it returns 52 times slower |
 | test_en | in | CMOS, vdd | 1: injector connected to PA1's outputs; 0: isolated, its bias off |
 | vdd, vss | supply | | 1.08 to 1.32 V |
 
@@ -104,10 +104,12 @@ A whole self-test takes 352 clocks (7.0 us) in the controller's Icarus bench.
 
 Code map:
 
-- Code c injects an equivalent input step of c LSB. The LSB is 2.98 mV at tt_27
-  (`injector_lsb`, inj_lsb bench on the receiver) against a 3 mV design.
-- The step ramps in over about 2 ns and returns 51 times slower. A full-scale reset
-  leaves a return step of at most 1.91 mV at the input (`injector_return_step`).
+- Code c injects an equivalent input step of c LSB. The LSB is 3.04 mV at tt_27
+  (`injector_lsb`, inj_lsb bench on the macro) against a 3 mV design; codes 1 to 16 step
+  within 4% of 3 mV a code (design notes, "Injector and self-test").
+- The full-scale step lasts 3.6 ns at half height and returns 52 times slower (187 ns).
+  A full-scale reset leaves a return step of at most 1.41 mV at the input
+  (`injector_return_step`).
 - code_rise = c gives trip_hi at (c - 1/2) LSB; code_fall likewise gives -trip_lo.
 - Hysteresis = (code_rise + code_fall - 1) LSB.
 

@@ -595,7 +595,7 @@ under the array, the band tracks and the bit slice: 17 to 21 fF on bits 0 and 1 
 current. The array's rows, p and n alternating, also set the bottom plates 0.3 um apart,
 29 fF between a bit's p and n plates. Fix: the array's pitch 6.5 x 6.8 um (plates 2 um
 apart, 12.5 fF between bit 4's two sides), and each bit's source unit sized for its own
-plate load, so that every bit again ramps in about the same time and steps 2^k LSB:
+plate load, so that every bit again steps 2^k LSB:
 1.055, 1.025, 1.035, 1.2 and 1.395 um for bits 4 to 0, set in two passes from the steps
 of codes 1, 2, 4, 8 and 16. Codes 1 to 16 now step 3.04, 6.22, 12.26, 24.53 and
 48.58 mV (within 4% of 3 mV a code), and both self-test cases read 0.43 LSB. Code 31
