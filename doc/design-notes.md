@@ -1345,7 +1345,12 @@ took 174 s, so the sign-off costs 34.4 rx runs against the budget's 46. The whol
 under `/usr/bin/time`). On 2 cores that is about 50 minutes. A second clean-clone run at
 commit e09a578 (a refactor of the layout script that leaves every GDS unchanged, and these
 documents) was green with every row's value the same: 86.6 CPU-minutes, the rx run 143 s
-(36.3 rx runs), 12.8 minutes of wall time; the machine's load differs between the two.
+(36.3 rx runs), 12.8 minutes of wall time; the machine's load differs between the two. A
+third, at commit 8555548 (comments, documents and a plainer reduce.py whose output is
+byte-identical), was green with the same values: 108.2 CPU-minutes, the rx run 152 s,
+42.7 rx runs, 15.8 minutes. The ratio moves with how the one rx run at tt_27 shares the
+machine with the others (136 to 174 s across these runs) more than the total does, so
+the margin to 46 is smaller than one run suggests.
 
 With the macro extracted whole, the receiver's benches simulate the injector's devices
 too, idle but evaluated at every step. Magic's netlist, one instance a finger, doubled
