@@ -3,6 +3,9 @@
 # the measurement scripts (numpy, scipy) that the benches run after ngspice.
 #
 #   make rx CORNER=tt_27 RATE=1G [SPACING=50] [IBIAS=50]   PRBS-7 through the coil pair
+#   make rx-mc                                  the whole PRBS-7 at ss_1v08_85 on the 16
+#                                               mismatch samples of the rx_mc row (CI runs
+#                                               that row's 33 bits), each die's k from its probe
 #   make hyst CORNER=ss_1v08_m20                slow ramp: trip points, hysteresis
 #   make pd CORNER=ss_1v08_85                   supply current and rxd with en low
 #   make wake CORNER=ss_1v08_85                 32 bits 100 ns after en rises
@@ -39,6 +42,7 @@ RATE     ?= 1G
 SPACING  ?= 50
 IBIAS    ?= 50
 SAMPLES  ?= 50
+JOBS     ?= 8
 MC_CONFIG ?= signoff/aitrx_schematic.toml
 VENV     := .venv
 PYTHON   ?= python3
@@ -48,7 +52,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 rate_gbps = $(patsubst %G,%,$(RATE))
 
-.PHONY: setup rx hyst pd wake mc selftest test pytest signoff layout netlist pex flow model datasheet cost generated plots clean
+.PHONY: setup rx rx-mc hyst pd wake mc selftest test pytest signoff layout netlist pex flow model datasheet cost generated plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -58,6 +62,10 @@ $(VENV)/.done: requirements.txt
 
 rx: setup netlist
 	signoff sim $(CONFIG) rx --corner $(CORNER) --at rate_gbps=$(rate_gbps) --at spacing_um=$(SPACING) --at ibias_ua=$(IBIAS)
+
+# the rx_mc row's samples and coupling (signoff/aitrx.toml) on the whole period
+rx-mc: setup netlist
+	signoff sim $(CONFIG) rx_mc --corner ss_1v08_85 --samples 16 --at rate_gbps=1 --at pattern=127 --at pulse_mv=60.6 --at pulse_floor_mv=60 -j $(JOBS) --out build/rx-mc
 
 hyst: setup netlist
 	signoff sim $(CONFIG) hyst --corner $(CORNER)
@@ -104,6 +112,7 @@ test: pytest selftest pncap signoff
 generated: setup
 	$(VENV)/bin/python -m aitrx.coil > benches/link.inc
 	$(VENV)/bin/python -m aitrx.prbs > benches/prbs7.inc
+	$(VENV)/bin/python -m aitrx.prbs short > benches/prbs7_short.inc
 	$(VENV)/bin/python -m aitrx.prbs wake > benches/wake_bits.inc
 
 # the drawn blocks from one klayout.db script (with each one's wires for the current-density

@@ -1,11 +1,16 @@
-* ramp.inc: the slow differential ramp of the hyst and mc decks (needs vspan, tramp,
-* link.inc and the top). The ramp sits in series with the Rx coil, from -vspan to
-* +vspan and back over tramp each way. The coil and the termination divide it, so
-* every trip point is read as v(coilp) - v(coiln), the receiver's own input (R6).
-* At -vspan the comparator has one state only, so the run starts in a known state.
-.param tsettle = 20n
+* ramp.inc: the slow differential ramp of the hyst and mc decks. The deck gives vspan,
+* tsettle, its ramp source vramp (from b to coiln) and its slow windows t_up0 to t_up1
+* (rising) and t_dn0 to t_dn1 (falling), and includes link.inc and the top. The ramp sits in
+* series with the Rx coil. The coil and the termination divide it, so every trip point is
+* read as v(coilp) - v(coiln), the receiver's own input (R6); aitrx.measure refuses a trip
+* outside its window. At -vspan the comparator has one state only, so the run starts in a
+* known state.
 .csparam vddc = {vdd}
-.csparam tstopc = {tsettle + 2 * tramp}
+.csparam tstopc = {t_dn1}
+.csparam tup0c = {t_up0}
+.csparam tup1c = {t_up1}
+.csparam tdn0c = {t_dn0}
+.csparam tdn1c = {t_dn1}
 
 vdd vdd 0 {vdd}
 * bias current, and its line from the generator: about 200 um of wire and a drain
@@ -14,7 +19,6 @@ cib ibias 0 50f
 vlo lo 0 0
 lrx coilp a {lrx}
 rrx a b {rrx}
-vramp b coiln pwl(0 {-vspan} {tsettle} {-vspan} {tsettle + tramp} {vspan} {tsettle + 2 * tramp} {-vspan})
 xdut coilp coiln rxd ibias vdd lo lo lo lo lo lo lo lo vdd 0 aitrx_rx
 crxd rxd 0 20f
 * start the comparator low (data idles low, the ramp starts low): a failed or
@@ -33,5 +37,9 @@ save v(coilp) v(coiln) v(rxd)
 * 8 ns one sample in 150 stopped with 'timestep too small' at ss_1v08_85 as its latch flipped
 tran 1n $&tstopc 0 2n
 echo "vdd=$&vddc" > hyst.meta
+echo "t_up0=$&tup0c" >> hyst.meta
+echo "t_up1=$&tup1c" >> hyst.meta
+echo "t_dn0=$&tdn0c" >> hyst.meta
+echo "t_dn1=$&tdn1c" >> hyst.meta
 write hyst.raw v(coilp) v(coiln) v(rxd)
 .endc

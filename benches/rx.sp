@@ -7,17 +7,26 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 * k is set at each corner with one scaling step: a probe run over the lead-in
 * measures both pulse signs at v(coilp) - v(coiln) (R6) with the starting k, and the
 * full run uses k60 * M(spacing) / M(50 um), where k60 makes the smaller sign
-* 60 mV at 50 um. A k60 given as a parameter (the model bench's second spacing, on
+* pulse_mv (60 mV) at 50 um. A k60 given as a parameter (the model bench's second spacing, on
 * the same corner and cells) skips the probe. Figures come from aitrx.measure.
+*
+* pattern = 33 runs the mismatch bench's shorter pattern in place of the whole period:
+* the same lead-in, then 33 bits that hold the PRBS's longest runs. A run whose smallest
+* judged pulse falls below pulse_floor_mv is refused by aitrx.measure.
 
 .param rate_gbps = 1
 .param ui = {1e-9 / rate_gbps}
 .param kc = 0.05
 .param k60_given = 0
 .param ibias_ua = 50
+.param pattern = 127
+.param pulse_mv = 60
+.param pulse_floor_mv = 0
 
 .include $ROOT/benches/link.inc
 .include $ROOT/benches/prbs7.inc
+.include $ROOT/benches/prbs7_short.inc
+.param nbits = {pattern == 33 ? nbits_short : nbits_prbs}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/aitrx_rx.spice
 
@@ -29,9 +38,17 @@ aitrx rx: PRBS-7 from a kit inverter through the coil pair into the receiver
 .csparam mratioc = {mratio}
 .csparam kprobec = {kc}
 .csparam k60c = {k60_given}
+.csparam patternc = {pattern}
+.csparam nbitsc = {nbits}
+.csparam pulsec = {pulse_mv}
+.csparam floorc = {pulse_floor_mv}
 
 * Tx chiplet
 .include $ROOT/benches/tx.inc
+
+* the Tx data: the whole period, or (pattern = 33) the shorter pattern
+.param use_short = {pattern == 33 ? 1 : 0}
+bdata din 0 v = use_short * v(dshort) + (1 - use_short) * v(dprbs)
 
 * Rx coil, outside the core
 lrx coilp rxl {lrx}
@@ -71,7 +88,7 @@ else
   let ta = t0c + 7 * uic
   let tb = t0c + 8 * uic
   meas tran pneg min vd from=$&ta to=$&tb
-  let k60 = kprobec * 0.06 / min(ppos, -pneg)
+  let k60 = kprobec * pulsec * 1e-3 / min(ppos, -pneg)
 end
 let kuse = k60 * mratioc
 echo "k60 = $&k60"
@@ -105,6 +122,9 @@ echo "ui=$&uic" > rx.meta
 echo "t0=$&t0c" >> rx.meta
 echo "vdd=$&vddc" >> rx.meta
 echo "rate_gbps=$&ratec" >> rx.meta
+echo "pattern=$&patternc" >> rx.meta
+echo "nbits=$&nbitsc" >> rx.meta
+echo "pulse_floor_mv=$&floorc" >> rx.meta
 write rx.raw v(coilp) v(coiln) v(rxd) i(vdd) v(xdut.p2p) v(xdut.p2n) v(xdut.cp) v(xdut.cn)
 .endc
 .end

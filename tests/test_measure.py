@@ -17,13 +17,14 @@ T0 = prbs.T0_UI * UI
 DT = 2e-12
 
 
-def synthetic_rx(flip=(), latency=350e-12, width_skew=0.0, drop_pulses=()):
+def synthetic_rx(flip=(), latency=350e-12, width_skew=0.0, drop_pulses=(), bits=None):
     """Input pulses at each data edge and an rxd that follows the data after a latency.
 
     flip: bit indices that rxd gets wrong. width_skew: rising outputs come this much late.
     drop_pulses: bit indices whose input pulse is left out (rxd ignores that too).
+    bits: the rx bench's PRBS-7 unless given.
     """
-    bits = prbs.bench_bits()
+    bits = prbs.bench_bits() if bits is None else bits
     n = len(bits)
     t = np.arange(0, T0 + (n + 3) * UI, DT)
     vin = np.zeros_like(t)
@@ -161,6 +162,55 @@ def test_fewer_than_127_bits_are_refused():
         measure.rx_figures(t[m], vin[m], rxd[m], bits, T0, UI, VDD)
 
 
+def test_the_short_pattern_is_a_window_of_the_period_with_its_longest_runs():
+    bits = prbs.short_bits()
+    period = prbs.prbs7(prbs.JUDGED)
+    judged = bits[prbs.LEAD_IN:]
+    assert bits[:prbs.LEAD_IN] == prbs.bench_bits()[:prbs.LEAD_IN]
+    assert len(judged) == prbs.SHORT_JUDGED
+    assert judged == (period * 2)[prbs.SHORT_START:prbs.SHORT_START + prbs.SHORT_JUDGED]
+    text = "".join(map(str, judged))
+    assert "1" * 7 in text and "0" * 6 in text and "0101010" in text
+
+
+@pytest.mark.parametrize("pattern,judged", [(127, 127), (33, 33)])
+def test_the_meta_file_names_the_pattern(pattern, judged):
+    bits = prbs.bench_bits() if pattern == 127 else prbs.short_bits()
+    got, n = measure.rx_pattern({"pattern": pattern, "nbits": len(bits)})
+    assert got == bits and n == judged
+
+
+@pytest.mark.parametrize("meta", [{"pattern": 64, "nbits": 72}, {"nbits": 135},
+                                  {"pattern": 33, "nbits": 135}, {"pattern": 127, "nbits": 41}])
+def test_an_unknown_pattern_or_a_wrong_bit_count_is_refused(meta):
+    with pytest.raises(measure.MeasureError):
+        measure.rx_pattern(meta)
+
+
+def write_rx_run(path, pattern, floor_mv):
+    bits = prbs.bench_bits() if pattern == 127 else prbs.short_bits()
+    t, vin, rxd, bits = synthetic_rx(bits=bits)
+    vci, vco = comparator_waves(t, vin, rxd, 100e-12)
+    write_raw(path / "rx.raw", ["time", "v(coilp)", "v(coiln)", "v(rxd)", "i(vdd)", "v(xdut.p2p)",
+                                "v(xdut.p2n)", "v(xdut.cp)", "v(xdut.cn)"],
+              [t, vin / 2, -vin / 2, rxd, -2e-3 * np.ones_like(t), vci / 2, -vci / 2, vco / 2, -vco / 2])
+    (path / "rx.meta").write_text(f"ui={UI}\nt0={T0}\nvdd={VDD}\nrate_gbps=1\npattern={pattern}\n"
+                                  f"nbits={len(bits)}\npulse_floor_mv={floor_mv}\n")
+    return measure.rx_figures(t, vin, rxd, bits, T0, UI, VDD, judged=len(bits) - prbs.LEAD_IN)
+
+
+@pytest.mark.parametrize("pattern", [127, 33])
+def test_a_run_below_its_pulse_floor_is_refused(tmp_path, capsys, pattern):
+    least = write_rx_run(tmp_path, pattern, 0)["pulse_min_mv"]
+    assert measure.main(["measure", "rx", str(tmp_path)]) == 0
+    assert "bit_errors = 0" in capsys.readouterr().out
+    write_rx_run(tmp_path, pattern, least - 0.1)
+    assert measure.main(["measure", "rx", str(tmp_path)]) == 0
+    write_rx_run(tmp_path, pattern, least + 0.1)
+    assert measure.main(["measure", "rx", str(tmp_path)]) != 0
+    assert "below the run's floor" in capsys.readouterr().err
+
+
 def ramp(trip_hi, trip_lo, up_first=True, n=4001, amp=0.08):
     """A triangular ramp and the output of an ideal hysteresis comparator."""
     half = np.linspace(-amp, amp, n)
@@ -203,6 +253,22 @@ def test_trip_points_in_the_wrong_order_are_refused():
     t, vin, rxd = ramp(0.019, -0.013)
     with pytest.raises(measure.MeasureError):
         measure.hyst_figures(t, vin, VDD - rxd, VDD)
+
+
+def test_trips_inside_the_slow_windows_are_read():
+    # up from 0 to 4 us, down from 4 to 8 us (1 ns a point): trips at 2474.5 and 6326.5 ns
+    t, vin, rxd = ramp(0.019, -0.013)
+    fig = measure.hyst_figures(t, vin, rxd, VDD, windows=((2.0e-6, 3.0e-6), (6.0e-6, 7.0e-6)))
+    assert fig["trip_hi_mv"] == pytest.approx(19, abs=0.05)
+
+
+@pytest.mark.parametrize("windows", [((2.6e-6, 3.0e-6), (6.0e-6, 7.0e-6)),     # rising trip before its window
+                                     ((2.0e-6, 3.0e-6), (6.0e-6, 6.3e-6)),     # falling trip after its window
+                                     ((2.4715e-6, 3.0e-6), (6.0e-6, 7.0e-6))])  # within its window's first 5 ns
+def test_a_trip_outside_its_slow_window_is_refused(windows):
+    t, vin, rxd = ramp(0.019, -0.013)
+    with pytest.raises(measure.MeasureError):
+        measure.hyst_figures(t, vin, rxd, VDD, windows=windows)
 
 
 def test_a_ramp_that_never_trips_is_refused():
@@ -261,7 +327,7 @@ def test_whole_hyst_command_on_a_good_file(tmp_path, capsys):
     t, vin, rxd = ramp(0.019, -0.013)
     write_raw(tmp_path / "hyst.raw", ["time", "v(coilp)", "v(coiln)", "v(rxd)"],
               [t, vin / 2, -vin / 2, rxd])
-    (tmp_path / "hyst.meta").write_text("vdd=1.2\n")
+    (tmp_path / "hyst.meta").write_text("vdd=1.2\nt_up0=0\nt_up1=4.1e-6\nt_dn0=4.1e-6\nt_dn1=8.2e-6\n")
     assert measure.main(["measure", "hyst", str(tmp_path)]) == 0
     assert "hysteresis_mv = 32" in capsys.readouterr().out
 

@@ -8,9 +8,10 @@ DIR defaults to $SIGNOFF_DIR, the run folder that signoff gives a post script.
 DIR holds the bench's raw file (rx.raw, hyst.raw, wake.raw) and its meta file
 (lines of name=value that the deck echoes). Figures are printed as
 "name = value". A measurement that cannot be made raises MeasureError and the
-command exits non-zero: a truncated file, a missing signal, fewer than 127
-compared bits, a pulse with no output crossing (delay, width), trip points in
-the wrong order. A missed pulse is a bit error, not a refusal: the
+command exits non-zero: a truncated file, a missing signal, a pattern that the
+meta file does not name, fewer bits compared than the pattern judges, a pulse
+with no output crossing (delay, width), trip points in the wrong order or
+outside the ramp's slow windows. A missed pulse is a bit error, not a refusal: the
 bit errors are printed before delay and width refuse.
 """
 import os
@@ -277,6 +278,22 @@ def rx_figures(t, vin, rxd, bits, t0, ui, vdd, lead=prbs.LEAD_IN, judged=prbs.JU
     return fig
 
 
+def rx_pattern(meta):
+    """The rx deck's bits (lead-in first) and judged count, from the pattern its meta file
+    names: the whole PRBS-7 period (127), or the mismatch bench's shorter pattern (33). The
+    deck's bit count must be the pattern's."""
+    pattern = meta.get("pattern")
+    if pattern == prbs.JUDGED:
+        bits = prbs.bench_bits()
+    elif pattern == prbs.SHORT_JUDGED:
+        bits = prbs.short_bits()
+    else:
+        raise MeasureError(f"the meta file names no known pattern (pattern = {pattern})")
+    if meta.get("nbits") != len(bits):
+        raise MeasureError(f"pattern {pattern:g} has {len(bits)} bits, the deck ran {meta.get('nbits')}")
+    return bits, int(pattern)
+
+
 # ---------------------------------------------------------------- wake
 
 def wake_figures(t, vin, rxd, en, vbn, bits, t0, ui, vdd, t_off, t_on, vcmp_in=None, vcmp_out=None):
@@ -307,14 +324,27 @@ def wake_figures(t, vin, rxd, en, vbn, bits, t0, ui, vdd, t_off, t_on, vcmp_in=N
 
 # ---------------------------------------------------------------- hyst
 
-def hyst_figures(t, vin, rxd, vdd):
-    """Trip points from a slow ramp up and down (either order), read at the receiver input."""
+# a trip must fall this long after its slow window opens, so that no fast ramp before
+# the window leads it
+WINDOW_SETTLE = 5e-9
+
+
+def hyst_figures(t, vin, rxd, vdd, windows=None):
+    """Trip points from a slow ramp up and down (either order), read at the receiver input.
+    windows: ((t_up0, t_up1), (t_dn0, t_dn1)), the ramp's slow spans; a rising output
+    crossing must fall in the first, a falling one in the second, each at least
+    WINDOW_SETTLE after it opens."""
     ct, cd = crossings(t, rxd, vdd / 2)
     ups = [x for x, d in zip(ct, cd) if d > 0]
     downs = [x for x, d in zip(ct, cd) if d < 0]
     if len(ups) != 1 or len(downs) != 1:
         raise MeasureError(f"expected one rising and one falling output crossing, "
                            f"got {len(ups)} and {len(downs)}")
+    if windows is not None:
+        for name, x, (w0, w1) in (("rising", ups[0], windows[0]), ("falling", downs[0], windows[1])):
+            if not w0 + WINDOW_SETTLE <= x <= w1:
+                raise MeasureError(f"the {name} output crossing at {x * 1e9:.1f} ns is outside its slow "
+                                   f"window, {(w0 + WINDOW_SETTLE) * 1e9:.1f} to {w1 * 1e9:.1f} ns")
     hi = interp(t, vin, ups[0])
     lo = interp(t, vin, downs[0])
     if not hi > lo:
@@ -380,8 +410,13 @@ def main(argv):
             ivdd = -signal(raw, "i(vdd)", "vdd#branch")
             vci = signal(raw, "v(xdut.p2p)") - signal(raw, "v(xdut.p2n)")
             vco = signal(raw, "v(xdut.cp)") - signal(raw, "v(xdut.cn)")
-            fig = rx_figures(t, vin, rxd, prbs.bench_bits(), meta["t0"], meta["ui"], meta["vdd"],
+            bits, judged = rx_pattern(meta)
+            fig = rx_figures(t, vin, rxd, bits, meta["t0"], meta["ui"], meta["vdd"], judged=judged,
                              ivdd=ivdd, rate_gbps=meta["rate_gbps"], vcmp_in=vci, vcmp_out=vco)
+            floor = meta.get("pulse_floor_mv", 0.0)
+            if floor > 0 and not fig.get("pulse_min_mv", 0.0) >= floor:
+                raise MeasureError(f"the smallest judged pulse, {fig.get('pulse_min_mv', 0.0):.2f} mV, "
+                                   f"is below the run's floor of {floor:g} mV")
         elif bench == "wake":
             vci = signal(raw, "v(xdut.p2p)") - signal(raw, "v(xdut.p2n)")
             vco = signal(raw, "v(xdut.cp)") - signal(raw, "v(xdut.cn)")
@@ -389,7 +424,8 @@ def main(argv):
                                prbs.wake_bits(), meta["t0"], meta["ui"], meta["vdd"], meta["t_off"],
                                meta["t_on"], vcmp_in=vci, vcmp_out=vco)
         else:
-            fig = hyst_figures(t, vin, rxd, meta["vdd"])
+            fig = hyst_figures(t, vin, rxd, meta["vdd"], windows=((meta["t_up0"], meta["t_up1"]),
+                                                                   (meta["t_dn0"], meta["t_dn1"])))
     except (MeasureError, KeyError) as e:
         print(f"measure {bench}: refused: {e}", file=sys.stderr)
         return 1
