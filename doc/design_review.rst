@@ -487,6 +487,11 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
        ss_1v08_m20.
      - pd and wake at the four corners: the generator gives 48.9 to 52.5 uA
        while on.
+   * - Link over mismatch at ss_1v08_85
+     - Three of 16 dice lost bits.
+     - high
+     - PA2's boost 1.4 pF, comparator loads 0.8 times, degeneration 261 ohm, PA2 pair 22 um.
+     - rx_mc: 0 errors on 16 samples (clean-clone .ci/run).
 
 Not reached by any review and not yet checked here: noise, supply rejection, the
 start-up of the vbn filter and mismatch at ff_1v32_m20.

@@ -545,13 +545,13 @@ def pa2():
     b = Block("aitrx_pa2", [("inp", "inn"), ("s1", "s2"), ("outn", "outp")])
     b.width.update({n: WIDE for n in ("vdd", "vss", "tl", "ptop")})
     # sizes as cells/aitrx_pa2.spice
-    pair = ("12u", "0.22u", 2)        # one half of xm1 or xm2 (24u, ng 4)
+    pair = ("11u", "0.22u", 2)        # one half of xm1 or xm2 (22u, ng 4)
     dum_pair = ("6u", "0.22u", 1)
     tail = ("40u", "0.5u", 10)
     dum_tail = ("4u", "0.5u", 1)
     rl, rs = ("2u", "9.28u"), ("2u", "1.69u")
     rcm = ("4u", "1.3u")               # common-mode rppd from vdd to the loads' top
-    cap = 15.26                        # each half of the 0.7 pF boost cap (um square)
+    cap = 21.6                         # each half of the 1.4 pF boost cap (um square)
     place(b, [nmos(*dum_tail, "vss", "vss", "vss"), nmos(*tail, "vbn", "tl", "vss", name="xt"),
               nmos(*dum_tail, "vss", "vss", "vss")], GAP_MOS,
           dn=["vss", "vbn"], up=["vss", None, "tl"])
@@ -581,9 +581,9 @@ def comp():
     dum_pair = ("4u", "0.18u", 1)
     tail = ("16u", "0.5u", 4)         # one half of xt1 or xt2 (32u, ng 8)
     dum_tail = ("4u", "0.5u", 1)
-    rd = ("2.14u", "0.5u")            # each half of the degeneration
-    diode = ("4u", "0.13u", 2)
-    cross = ("10u", "0.13u", 2)
+    rd = ("1.5u", "0.5u")             # each half of the degeneration
+    diode = ("3.2u", "0.13u", 2)
+    cross = ("8u", "0.13u", 2)
     dum_p = ("4u", "0.13u", 1)
     cap = 8.15                         # each half of the 200 fF bypass (um square)
     # tails in two rows, A B over B A, dummies at the ends

@@ -47,6 +47,7 @@ SHORT_JUDGED = 24                         # judged bits of the short rx runs (R1
 LATCH_BITS = prbs.bench_bits()[:prbs.LEAD_IN] + [1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0]
 PRBS15_OPTIONS = ".option reltol=1e-3"   # bit errors only: halves the run (R10)
 CMP_GRID = 5e-12                          # model_cmp's input PWL: model_latch's largest step
+FLIPS_BACK = "flips back"               # cmp_delays: the model latch flipped back between two edges
 TL_RANGE = (10e-12, 2e-9)         # bisection bounds of tl and tb: nothing here is faster than 10 ps
 LIMITS = "signoff/aitrx.limits.toml"      # the hysteresis window, from the specification's row
 TOP = "$ROOT/cells/aitrx_rx.spice"        # the receiver's top, carried by the netlist
@@ -368,7 +369,9 @@ def block_edges(t, chains, meta, notes):
 def cmp_delays(runner, cmp, vcm2, t, chains, edges, vdd):
     """The model comparator alone on the comparator inputs that model_latch recorded: the
     mean delays (to q = 0, to rxd at vdd/2) over the edges, as block_edges measures them,
-    or None if one is missed. The inputs are resampled on a 5 ps grid: on the recorded
+    None if one is missed, or FLIPS_BACK if q crosses more than once, or with the wrong sign,
+    between one edge and the next (a latch too fast, flipped back by the undershoot after a
+    large pulse). The inputs are resampled on a 5 ps grid: on the recorded
     time points, ngspice's transient stalled just short of a PWL corner (model_latch's
     own steps are 5 ps at most, so the grid loses nothing)."""
     grid = np.arange(0.0, t[-1], CMP_GRID)
@@ -385,6 +388,14 @@ def cmp_delays(runner, cmp, vcm2, t, chains, edges, vdd):
         cross.append((measure.crossings(tt, measure.signal(raw, f"v(cp{i})")
                                         - measure.signal(raw, f"v(cn{i})"), 0.0),
                       measure.crossings(tt, measure.signal(raw, f"v(rxd{i})"), vdd / 2)))
+    for i, ((ot, od), _) in enumerate(cross):
+        mine = sorted((e for e in edges if e[0] == i), key=lambda e: e[1])
+        for e, end in zip(mine, [e[1] for e in mine[1:]] + [tt[-1]]):
+            signs = [sg for x, sg in zip(ot, od) if e[1] <= x < end]
+            if not signs:
+                return None
+            if len(signs) > 1 or signs[0] != e[5]:
+                return FLIPS_BACK
     dq, dr = [], []
     for i, te, tp, _, _, d in edges:
         (ot, od), (rt, rd) = cross[i]
@@ -412,16 +423,20 @@ def bisect_log(lo, hi, too_slow, steps=10):
 def fit_latch(runner, cmp, vcm2, t, chains, edges, vdd):
     """tl to the transistors' comparator delay (input peak to its output crossing zero),
     then tb to their rxd delay (input peak to rxd at vdd/2), both means over every edge of
-    both amplitudes in model_latch."""
+    both amplitudes in model_latch. A latch that flips back counts as too fast, one that
+    misses an edge as too slow."""
     want_q = float(np.mean([e[3] for e in edges]))
     want_r = float(np.mean([e[4] for e in edges]))
 
-    def run(tl, tb):
-        return cmp_delays(runner, dict(cmp, tl=tl, tb=tb), vcm2, t, chains, edges, vdd)
+    def too_slow(tl, tb, k, want):
+        d = cmp_delays(runner, dict(cmp, tl=tl, tb=tb), vcm2, t, chains, edges, vdd)
+        if d is FLIPS_BACK:
+            return False
+        return d is None or d[k] > want
 
     tb0 = TL_RANGE[0]
-    tl = bisect_log(*TL_RANGE, lambda x: (run(x, tb0) or (np.inf, np.inf))[0] > want_q)
-    tb = bisect_log(*TL_RANGE, lambda x: (run(tl, x) or (np.inf, np.inf))[1] > want_r)
+    tl = bisect_log(*TL_RANGE, lambda x: too_slow(x, tb0, 0, want_q))
+    tb = bisect_log(*TL_RANGE, lambda x: too_slow(tl, x, 1, want_r))
     return tl, tb, want_q, want_r
 
 

@@ -839,7 +839,7 @@ operating point lands on the latch's symmetric solution, which the .nodeset does
 move. A 2 uA current into one output did not move it either, and neither did a
 .nodeset of the latched levels with the sources (scratch op runs on that corner's run
 folder). Left as it is: PA2 is fitted there with the comparator's load at balance, and
-the delay still agrees within 3.5%. Forcing a latched state would need an input offset
+the delay still agrees within 6.6%. Forcing a latched state would need an input offset
 or a kick that the fit would then carry.
 
 ## Met in the first cut, answered by the corner closure
@@ -1273,6 +1273,99 @@ cause. Fix: 2 ns steps; every one of the sign-off's 150 draws passes, and each f
 sample passes at 1, 2 and 4 ns (sample 14) or at 1 and 2 ns (sample 2). Runs: the failing
 run folders by hand with each step, and `mc --corner tt_27,ss_1v08_m20,ss_1v08_85
 --samples 50` at 4 ns, at 4 ns with the well on vdd, and at 2 ns.
+
+## The link over mismatch at ss_1v08_85
+
+**Bit errors on mismatch dice at ss_1v08_85.** Symptom: the link was run only on the
+nominal die, and mismatch only on static trips. The rx_mc row (the rx deck over 16
+fixed-seed mismatch samples at ss_1v08_85, the 33 bits of the PRBS-7 that hold its
+longest runs, each die's k from its own probe so that its smallest pulse is 60.2 to
+60.4 mV) failed on the design at commit 977cd2f: samples 5, 10 and 11 lost 11, 12 and 13
+bits; sample 14 received with 540 ps of delay and 552 ps of width spread; the other
+twelve took 421 to 492 ps and 61 to 204 ps. On the whole period (`make rx-mc`, the same
+samples) samples 5, 10, 11 and 14 lost 32, 58, 36 and 25 bits and the others took 425 to
+506 ps and 72 to 281 ps. The nominal die gave 0 errors, 440 ps and 81 ps. Runs: `signoff
+sim signoff/aitrx.toml rx_mc --corner ss_1v08_85 --samples 16`, and the same with
+`--at pattern=127`, on that commit's cells with this bench.
+
+Cause, at ss_1v08_85 in the chain: in a held state the comparator's tail drains sit at
+0.12 to 0.14 V against a Vdsat of about 0.23 V and its low output at 0.21 V, so the
+conducting pair device has under 0.1 V across it and a flip starts short of current. At
+balance the latch regenerates with a time constant of about 140 ps: 0.23 mS of net
+negative conductance on about 32 fF differential, from about 65 fF a node (46 fF of
+devices, 14 to 18 fF of the macro's wiring, 11 fF of the buffer's input). A falling pulse
+reaches the comparator at about 175 mV against its trips of 54 mV, and the latch starts
+over; 0.2 to 1 ns later PA2's boost gives back about 26 mV of the other sign, and the die's
+offset (10 to 13 mV at the comparator's input on the failing samples) adds to it. A flip
+still slow then is pulled back. The buffer's first stage is not what fails: with its
+mirror at L 0.2 um and 1.54 times wider on the same dice the width spread did not fall
+(scratch; its figures were not kept).
+
+Attempts, on scratch copies of the cells and the layout script, the macro extracted, the
+same 16 dice (their figures were not kept, only their direction):
+1. Headroom for tails and pair: PA2's 100 ohm common-mode rppd removed, so the
+   comparator's input sits higher: the hysteresis fell to 25 mV at ss_1v08_m20, and with
+   more degeneration to restore it the errors did not fall. Tails at a lower Vdsat
+   (saturated at 1.08 V): more errors.
+2. Regeneration gain: alpha 3 and 4, wider loads, a wider pair, and a low alpha with more
+   degeneration and bypass: each slower or with more errors.
+3. Less give-back and less node capacitance (kept): PA2's boost 0.7 to 1.4 pF (its
+   give-back halves, the hysteresis stays) and the comparator's loads 0.8 times as wide
+   (diode 3.2 um, cross 8 um; 0.65 times lost bits, an alpha other than 2.5 was worse).
+   16 of 16 samples received error-free (367 to 403 ps, 55 to 167 ps of width spread).
+
+The smaller loads lowered the trips: hysteresis 27.2 / 23.9 / 24.3 / 30.0 mV at tt_27 /
+ss_1v08_m20 / ss_1v08_85 / ff_1v32_m20, under the row's 24 mV at ss_1v08_m20. The
+degeneration halves, 2.14 um wide, went to 1.7 um (26.3 mV at ss_1v08_m20) and then to
+1.5 um, 261 ohm in all (27.9 mV). PA1's own bandwidth row then read 2.98 GHz at
+ss_1v08_85 against 3 (3.02 before): with the larger boost caps PA2's sources follow its
+gates less, and its pair's gate capacitance loads PA1 more; 1.2 pF read 2.99 GHz. PA2's
+pair at 22 um in place of 24 gives 3.14 GHz. With the boost back at 0.7 pF and the rest as
+kept, sample 12 lost 6 bits and the delay reached 442 ps: the boost is needed. Runs:
+`signoff sim` hyst at the four corners and rx_mc for each step, and `signoff run
+signoff/aitrx_pa1.toml` and `signoff/aitrx_pa2.toml`, on scratch copies.
+
+Result (the kept design): rx_mc 0 errors on each of the 16 samples, delay 391 to 429 ps,
+width spread 65 to 235 ps (nine over 100); `make rx-mc` 0 errors, 392 to 429 ps and 95 to
+235 ps. On the nominal die at ss_1v08_85 the delay is 398 ps and the width spread 72 ps
+(440 and 81 before); with 45 and 55 uA 413 and 408 ps, 87 and 79 ps. The margin in pulse:
+at 54.5 mV (floor 54 mV) samples 2 and 5 lose 12 and 13 bits and the rest take up to
+484 ps; at 57.5 mV (floor 57 mV) sample 5 loses 1 bit and the rest take up to 456 ps, so the
+margin in pulse is under 5%. Runs: rx_mc as above on the kept cells, with `--at pulse_mv=54.5
+--at pulse_floor_mv=54` and `--at pulse_mv=57.5 --at pulse_floor_mv=57`. The width spread
+over mismatch is the comparator's: a die's offset moves its two trips apart from the
+pulse's centre, so rise and fall regenerate from different overdrives; it is printed by
+width_spread_mismatch, a stretch row, and listed.
+
+**The model's latch fit ran to its bound at ff_1v32_m20.** Symptom: with the kept
+comparator, the model bench at ff_1v32_m20 fitted tl and tb at their lower bound of
+10 ps, and the model's delay read 63 ps against the transistors' 219 ps (71%), with 63351
+PRBS-15 errors at 25 and 31.5 um. Cause: on the 25 um chain the faster comparator flips
+94 ps before its input's peak, and a model latch fast enough for that average flips back
+on the undershoot after the pulse; its output then runs one edge behind, reads as late,
+and the bisection took it for too slow. Fix: `cmp_delays` reports a model latch that
+flips back between two edges, or crosses with the wrong sign, as too fast (a counted
+crossing alone did not do: a flip back and a missed edge together keep the count).
+tl is then 87 ps and tb 53 ps at ff_1v32_m20, and the model's delay agrees within 7.9,
+11.2, 13.6 and 6.6% at tt_27, ss_1v08_m20, ss_1v08_85 and ff_1v32_m20 (6.8, 9.1, 5.8
+and 5.4% at 25 um), with 0 PRBS-15 errors. Runs: the model bench at the four corners
+(signoff sim), and its latch step by hand from the ff_1v32_m20 run folder with tl from
+10 to 120 ps.
+
+**Budget for rx_mc.** rx_mc's 16 runs take about 6 rx runs of the same sign-off (about
+100 s each against 267 s for the rx run at tt_27, with eight runs at once). Paid first:
+- the mc deck ramps fast to within 2 mV of zero and keeps the hyst deck's 0.08 mV/ns only
+  from 2 to 32 mV either way (0.81 us a run against 1.77); aitrx.measure refuses a trip
+  outside those windows or within 5 ns of one opening. Over 16 samples at ss_1v08_m20 the
+  trips agree within 0.006 mV, and the runs took 171 s against 262 s (about 3.8 rx runs
+  over the 150 extracted and 50 schematic samples of a sign-off);
+- inj_lsb steps up to 0.5 ns in place of 0.2 ns: lsb_mv 3.0438 against 3.0434 mV and
+  ret_step_mv 1.3779 against 1.3778 mV at tt_27, 1.3494 against 1.3495 mV at ss_1v08_85,
+  in 88 s against 131 s (about 0.7 rx runs over the four corners).
+A largest probe step of 5 ps in place of 2 ps was tried for rx_mc: seven of 16 dice then
+fell below the 60 mV floor (59.93 mV), so the probe keeps 2 ps. Runs: `signoff sim` mc
+(16 samples at ss_1v08_m20) and inj_lsb (tt_27, ss_1v08_85) with each deck, run folders'
+times as `doc/cost.py` reads them.
 
 ## Sign-off cost
 
