@@ -4,7 +4,8 @@
 * down against inp's PMOS pulling y up. One inverter restores and drives rxd.
 .subckt aitrx_buf inp inn out en vdd vss
 * P 4 um at minimum L: about 0.23 mA at tt_27 with its gate low and about 5 fF on each comparator
-* output; sized with the buffer's own wiring extracted (y and a carry 4 to 5 fF)
+* output; sized with the buffer's own wiring extracted (y and a carry 4 to 5 fF); its and the
+* mirror's sources drawn 0.26 um wide, for the 0.35 mA of a held state at ff_1v32_m20
 xp1 a inn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xp2 y inp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * N mirror 2 : 2.2 um: the ratio balances rise against fall, which counts twice in the

@@ -344,3 +344,15 @@ def test_selftest_hysteresis_from_codes():
     assert fig["hyst_error_lsb"] == pytest.approx(1 / 3)
     with pytest.raises(measure.MeasureError):
         measure.selftest_figures(32, 6, 32.0)
+
+
+def test_unordered_trips_read_as_a_negative_hysteresis_when_asked():
+    # a model with no hysteresis: up at -0.35 mV, down at -0.30 mV
+    t, vin, _ = ramp(0.019, -0.013)
+    half = len(vin) // 2
+    rxd = np.zeros_like(vin)
+    rxd[np.argmax(vin[:half] >= -0.00035):half + np.argmax(vin[half:] <= -0.0003)] = VDD
+    with pytest.raises(measure.MeasureError):
+        measure.hyst_figures(t, vin, rxd, VDD)
+    fig = measure.hyst_figures(t, vin, rxd, VDD, ordered=False)
+    assert fig["hysteresis_mv"] < 0

@@ -329,11 +329,12 @@ def wake_figures(t, vin, rxd, en, vbn, bits, t0, ui, vdd, t_off, t_on, vcmp_in=N
 WINDOW_SETTLE = 5e-9
 
 
-def hyst_figures(t, vin, rxd, vdd, windows=None):
+def hyst_figures(t, vin, rxd, vdd, windows=None, ordered=True):
     """Trip points from a slow ramp up and down (either order), read at the receiver input.
     windows: ((t_up0, t_up1), (t_dn0, t_dn1)), the ramp's slow spans; a rising output
     crossing must fall in the first, a falling one in the second, each at least
-    WINDOW_SETTLE after it opens."""
+    WINDOW_SETTLE after it opens. ordered=False reads a high trip below the low one as a
+    negative hysteresis (a model with none) instead of refusing it."""
     ct, cd = crossings(t, rxd, vdd / 2)
     ups = [x for x, d in zip(ct, cd) if d > 0]
     downs = [x for x, d in zip(ct, cd) if d < 0]
@@ -347,7 +348,7 @@ def hyst_figures(t, vin, rxd, vdd, windows=None):
                                    f"window, {(w0 + WINDOW_SETTLE) * 1e9:.1f} to {w1 * 1e9:.1f} ns")
     hi = interp(t, vin, ups[0])
     lo = interp(t, vin, downs[0])
-    if not hi > lo:
+    if ordered and not hi > lo:
         raise MeasureError(f"trip points in the wrong order: high {hi * 1e3:.2f} mV, "
                            f"low {lo * 1e3:.2f} mV")
     return {

@@ -202,15 +202,16 @@ def fit_ac(runner):
 
 # ---------------------------------------------------------------- transistors
 
-def trips(runner, body, tag, subst=(), cells=True, after=()):
-    """Trip points from a ramp deck on the top it includes (the model's, through subst)."""
+def trips(runner, body, tag, subst=(), cells=True, after=(), ordered=True):
+    """Trip points from a ramp deck on the top it includes (the model's, through subst);
+    ordered as measure.hyst_figures takes it."""
     runner.run(tag, body, after, cells=cells, subst=subst)
     raw = measure.read_raw(runner.path("hyst.raw"))
     meta = measure.read_meta(runner.path("hyst.meta"))
     os.replace(runner.path("hyst.raw"), runner.path(f"{tag}.raw"))
     vin = measure.signal(raw, "v(coilp)") - measure.signal(raw, "v(coiln)")
     return measure.hyst_figures(measure.signal(raw, "time"), vin, measure.signal(raw, "v(rxd)"),
-                                meta["vdd"])
+                                meta["vdd"], ordered=ordered)
 
 
 def short_bits():
@@ -521,10 +522,12 @@ def main():
                "vcmo": cmp_op["cmp_cm_v"]}
         fig["trip_hi_tr_mv"], fig["trip_lo_tr_mv"] = tr["trip_hi_mv"], tr["trip_lo_mv"]
 
-        # 3: the model's own hysteresis; the latch's time constants do not move slow trips
+        # 3: the model's own hysteresis; the latch's time constants do not move slow trips.
+        # A model fitted on transistors with no hysteresis may read its trips in either
+        # order: that is a hysteresis of about zero, outside the window below
         model_top = [(TOP, "$ROOT/model/aitrx_rx_model.spice")]
         mh = trips(runner, "benches/hyst.sp", "hyst_model", subst=model_top, cells=False,
-                   after=model_cards(fe, cmp))
+                   after=model_cards(fe, cmp), ordered=False)
         fig["trip_hi_mv"], fig["trip_lo_mv"] = mh["trip_hi_mv"], mh["trip_lo_mv"]
         fig["hysteresis_mv"] = mh["hysteresis_mv"]
         if not window[0] <= mh["hysteresis_mv"] <= window[1]:

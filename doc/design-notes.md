@@ -1352,6 +1352,26 @@ and 5.4% at 25 um), with 0 PRBS-15 errors. Runs: the model bench at the four cor
 (signoff sim), and its latch step by hand from the ff_1v32_m20 run folder with tl from
 10 to 120 ps.
 
+**The buffer's strips past the kit's current density.** Symptom: in the clean-clone
+`.ci/run` at commit 7f1c108 current_density read 1.097 of the limit at ff_1v32_m20: the
+buffer's vdd and vss Metal1 source strips, 0.16 um, carry 0.176 mA each. Cause: with
+the comparator's smaller loads, the buffer's first stage draws 0.35 mA in a held state
+at that corner, half of it in each strip. Fix: the sources of its PMOS pair and of its
+mirror drawn 0.26 um wide (Metal1 only; the devices are unchanged): 0.68 of the limit.
+The worst is now the comparator's vdd strip, 0.983 at ff_1v32_m20. DRC and LVS pass, and
+buf_delay reads 132 to 260 ps. Runs: density at the four corners (signoff sim),
+`signoff run signoff/aitrx_buf.toml`.
+
+**The model fault stopped at ff_1v32_m20.** Symptom: in the same run the planted
+alpha-one comparator's model fault failed: at ff_1v32_m20 the model bench stopped with
+"trip points in the wrong order: high -0.37 mV, low -0.36 mV", so model_hysteresis gave
+no value instead of failing. Cause: with alpha 1 the transistors' trips read -0.35 and
+-0.39 mV, and the model fitted on them, with no hysteresis, read its own in the other
+order. Fix: the model bench reads the model's trips in either order (-0.004 mV of
+hysteresis there), which the window then rejects; the hyst and mc decks still refuse
+trips in the wrong order. Run: the model bench at ff_1v32_m20 on a copy with the fault's
+patch: model_hysteresis -0.0038 mV, missed.
+
 **Budget for rx_mc.** rx_mc's 16 runs take about 6 rx runs of the same sign-off (about
 100 s each against 267 s for the rx run at tt_27, with eight runs at once). Paid first:
 - the mc deck ramps fast to within 2 mV of zero and keeps the hyst deck's 0.08 mV/ns only
