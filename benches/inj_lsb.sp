@@ -58,8 +58,9 @@ xinj2 op2 on2 0 0 0 0 0 0 0 0 vddp nb vddp 0 aitrx_inj
 .control
 set num_threads=1
 save v(xdut.p1p) v(xdut.p1n) v(coilp) v(coiln) i(vdd) i(vprb)
-* steps up to 0.5 ns: lsb_mv and ret_step_mv move by under 0.001 mV against 0.2 ns
-tran 0.5n 1300n
+* steps up to 1 ns: against 0.2 ns, lsb_mv moves by 0.002 mV, ret_step_mv by under
+* 0.001 mV and t_ramp_ns by under 0.03 ns
+tran 1n 1300n
 let vp1 = v(xdut.p1p) - v(xdut.p1n)
 let vin = v(coilp) - v(coiln)
 meas tran p1a find vp1 at=35n

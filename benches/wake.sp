@@ -62,7 +62,10 @@ let k60 = kprobec * 0.06 / min(ppos, -pneg)
 echo "k60 = $&k60"
 alterparam kc = $&k60
 reset
-tran 2p $&tstopc 0 5p
+* steps up to 10 ps: 130 of the run's 177 ns are quiet; against 5 ps the woken bits'
+* delay reads up to 2.6 ps later and their width spread within 0.5 ps, in two thirds
+* of the time
+tran 2p $&tstopc 0 10p
 * the generator's current while on
 let ta = t0c - uic
 meas tran igen_on avg i(vib) from=$&uic to=$&ta
