@@ -1325,14 +1325,18 @@ kept, sample 12 lost 6 bits and the delay reached 442 ps: the boost is needed. R
 `signoff sim` hyst at the four corners and rx_mc for each step, and `signoff run
 signoff/aitrx_pa1.toml` and `signoff/aitrx_pa2.toml`, on scratch copies.
 
-Result (the kept design): rx_mc 0 errors on each of the 16 samples, delay 391 to 429 ps,
-width spread 65 to 235 ps (nine over 100); `make rx-mc` 0 errors, 392 to 429 ps and 95 to
-235 ps. On the nominal die at ss_1v08_85 the delay is 398 ps and the width spread 72 ps
-(440 and 81 before); with 45 and 55 uA 413 and 408 ps, 87 and 79 ps. The margin in pulse:
-at 54.5 mV (floor 54 mV) samples 2 and 5 lose 12 and 13 bits and the rest take up to
-484 ps; at 57.5 mV (floor 57 mV) sample 5 loses 1 bit and the rest take up to 456 ps, so the
-margin in pulse is under 5%. Runs: rx_mc as above on the kept cells, with `--at pulse_mv=54.5
---at pulse_floor_mv=54` and `--at pulse_mv=57.5 --at pulse_floor_mv=57`. The width spread
+Result (the kept design, the clean-clone `.ci/run` at commit 088e485): rx_mc 0 errors on
+each of the 16 samples, delay 393 to 431 ps, width spread 65 to 237 ps (ten over 100). On
+the nominal die at ss_1v08_85 the delay is 397 ps and the width spread 72 ps (440 and
+81 ps at commit 977cd2f); with 45 uA the delay is 413 ps and the spread 87 ps at most,
+so both bias-tolerance rows are met. `make rx-mc` on the cells of commit 088e485: 0 errors
+on the whole period on each sample, 393 to 431 ps, 96 to 236 ps (twelve over 100).
+The margin in pulse, on the cells of commit 7f1c108: at 54.5 mV (floor 54 mV) samples 2
+and 5 lose 12 and 13 bits and the rest take up to 484 ps; at 57.5 mV (floor 57 mV)
+sample 5 loses 1 bit and the rest take up to 456 ps, so the margin in pulse is under 5%.
+Runs: rx_mc with `--at pulse_mv=54.5 --at pulse_floor_mv=54` and `--at pulse_mv=57.5
+--at pulse_floor_mv=57` (signoff sim). (The commit message of 7f1c108 gives 398 and
+72 ps, 413 and 408 ps: runs made before PA2's pair went to 22 um.) The width spread
 over mismatch is the comparator's: a die's offset moves its two trips apart from the
 pulse's centre, so rise and fall regenerate from different overdrives; it is printed by
 width_spread_mismatch, a stretch row, and listed.
@@ -1372,13 +1376,15 @@ hysteresis there), which the window then rejects; the hyst and mc decks still re
 trips in the wrong order. Run: the model bench at ff_1v32_m20 on a copy with the fault's
 patch: model_hysteresis -0.0038 mV, missed.
 
-**Budget for rx_mc.** rx_mc's 16 runs take about 6 rx runs of the same sign-off (about
-100 s each against 267 s for the rx run at tt_27, with eight runs at once). Paid first:
+**Budget for rx_mc.** Estimated from `signoff sim` runs, rx_mc's 16 runs take about 6 rx
+runs of the same sign-off (about 100 s each against 267 s for the rx run at tt_27, with
+eight runs at once). Paid first:
 - the mc deck ramps fast to within 2 mV of zero and keeps the hyst deck's 0.08 mV/ns only
   from 2 to 32 mV either way (0.81 us a run against 1.77); aitrx.measure refuses a trip
-  outside those windows or within 5 ns of one opening. Over 16 samples at ss_1v08_m20 the
-  trips agree within 0.006 mV, and the runs took 171 s against 262 s (about 3.8 rx runs
-  over the 150 extracted and 50 schematic samples of a sign-off);
+  outside those windows or within 5 ns of one opening, as the old +-35 mV span refused a
+  trip past it (now past 32 mV); the sign-off's 200 samples lie 8.5 to 24.1 mV from zero. Over 16 samples at ss_1v08_m20 the trips agree
+  within 0.006 mV, and the runs took 171 s against 262 s (about 3.8 rx runs over the
+  150 extracted and 50 schematic samples of a sign-off);
 - inj_lsb steps up to 0.5 ns in place of 0.2 ns: lsb_mv 3.0438 against 3.0434 mV and
   ret_step_mv 1.3779 against 1.3778 mV at tt_27, 1.3494 against 1.3495 mV at ss_1v08_85,
   in 88 s against 131 s (about 0.7 rx runs over the four corners).
@@ -1387,83 +1393,96 @@ fell below the 60 mV floor (59.93 mV), so the probe keeps 2 ps. Runs: `signoff s
 (16 samples at ss_1v08_m20) and inj_lsb (tt_27, ss_1v08_85) with each deck, run folders'
 times as `doc/cost.py` reads them.
 
+**The budget, over in the first whole run.** Symptom: the clean-clone `.ci/run` at commit
+3b9bcbc took 239.5 CPU-minutes against 292 s for its rx run at tt_27: 49.2 rx runs, over
+the 46. In that run rx_mc took 39.3 CPU-minutes (8.1 rx runs, not 6), and every bench
+took more rx runs than at commit 32db66b (mc 7.6 against 7.0, model 5.5 against 4.2,
+wake 5.0 against 3.9): its rx run at tt_27 was quick against the other rx runs at 1 Gb/s
+and 50 um (307 to 336 s). Fix, two more savings, each against the step before at the
+four corners: the wake deck steps up to 10 ps in place of 5 ps (130 of its 177 ns are
+quiet): the woken bits' delay reads up to 2.6 ps later, their width spread within
+0.5 ps, the bit errors and vbn's settling the same, in 201 to 214 s against 301 to
+321 s; inj_lsb steps up to 1 ns: lsb_mv within 0.002 mV, ret_step_mv within 0.001 mV and
+t_ramp_ns within 0.03 ns of 0.2 ns, in 48 to 64 s against 71 to 82 s. Runs: `signoff sim`
+wake and inj_lsb at the four corners with each deck, at once. The result is in "Sign-off
+cost" below.
+
 ## Sign-off cost
 
 CI runs every configuration whole (`make test`). Its budget is the whole sign-off at most
 46 times the CPU time of the rx run at tt_27 and 1 Gb/s in the same run, no run over 12
-CPU-minutes, and about 30 minutes on 8 cores. The table is the clean-clone `.ci/run` at
-commit 32db66b (with `../shared` beside it, as CI has it), from `make cost`
-(`doc/cost.py`): each run's time from its run folder, with one single-threaded run a
-core, in CPU-minutes, and the number of runs in parentheses. DRC, LVS and extraction are
-the checks' wall times in each configuration's report. `make pncap`'s seven extractions
-and `make netlist`'s (a few seconds each) are not in it.
+CPU-minutes, and about 40 minutes on 8 cores of the slower machine. The table is the
+clean-clone `.ci/run` at commit 088e485 (with `../shared` beside it, as CI has it), from
+`make cost` (`doc/cost.py`): each run's time from its run folder, with one
+single-threaded run a core, in CPU-minutes, and the number of runs in parentheses. DRC,
+LVS and extraction are the checks' wall times in each configuration's report. `make
+pncap`'s seven extractions and `make netlist`'s (a few seconds each) are not in it.
 
 | Configuration | Bench or check | tt_27 | ss_1v08_m20 | ss_1v08_85 | ff_1v32_m20 | CPU-min |
 |---|---|---|---|---|---|---|
-| aitrx | density | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.06 (1) | 0.2 |
-| aitrx | flow | 1.60 (1) |  |  |  | 1.6 |
-| aitrx | hyst | 0.18 (1) | 0.18 (1) | 0.17 (1) | 0.17 (1) | 0.7 |
-| aitrx | inj_lsb | 1.23 (1) | 1.24 (1) | 1.25 (1) | 1.29 (1) | 5.0 |
-| aitrx | mc | 7.63 (50) | 6.58 (50) | 6.11 (50) |  | 20.3 |
-| aitrx | model | 3.08 (1) | 2.93 (1) | 2.98 (1) | 3.13 (1) | 12.1 |
-| aitrx | pd | 0.05 (1) | 0.05 (1) | 0.05 (1) | 0.05 (1) | 0.2 |
-| aitrx | preamp_ac | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.1 |
-| aitrx | rx | 7.04 (3) | 7.21 (3) | 11.41 (5) | 7.42 (3) | 33.1 |
-| aitrx | selftest | 7.88 (2) |  |  |  | 7.9 |
+| aitrx | density | 0.07 (1) | 0.10 (1) | 0.07 (1) | 0.07 (1) | 0.3 |
+| aitrx | flow | 2.85 (1) |  |  |  | 2.8 |
+| aitrx | hyst | 0.34 (1) | 0.32 (1) | 0.40 (1) | 0.51 (1) | 1.6 |
+| aitrx | inj_lsb | 0.85 (1) | 1.03 (1) | 1.01 (1) | 1.01 (1) | 3.9 |
+| aitrx | mc | 11.63 (50) | 13.23 (50) | 12.04 (50) |  | 36.9 |
+| aitrx | model | 5.55 (1) | 5.42 (1) | 5.10 (1) | 5.73 (1) | 21.8 |
+| aitrx | pd | 0.11 (1) | 0.06 (1) | 0.10 (1) | 0.06 (1) | 0.3 |
+| aitrx | preamp_ac | 0.06 (1) | 0.06 (1) | 0.09 (1) | 0.11 (1) | 0.3 |
+| aitrx | rx | 11.84 (3) | 11.89 (3) | 21.21 (5) | 13.12 (3) | 58.1 |
+| aitrx | rx_mc |  |  | 35.19 (16) |  | 35.2 |
+| aitrx | selftest | 13.55 (2) |  |  |  | 13.6 |
 | aitrx | tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx | wake | 2.78 (1) | 2.87 (1) | 2.84 (1) | 2.75 (1) | 11.2 |
-| aitrx | fault comp_alpha_one: hyst | 0.16 (1) | 0.17 (1) | 0.17 (1) | 0.16 (1) | 0.7 |
-| aitrx | fault model_comp_alpha_one: model | 0.20 (1) | 0.23 (1) | 0.21 (1) | 0.20 (1) | 0.8 |
-| aitrx | fault pa1_load_short: hyst | 0.17 (1) | 0.19 (1) | 0.18 (1) | 0.21 (1) | 0.8 |
+| aitrx | wake | 2.99 (1) | 3.02 (1) | 3.02 (1) | 3.11 (1) | 12.1 |
+| aitrx | fault comp_alpha_one: hyst | 0.35 (1) | 0.41 (1) | 0.42 (1) | 0.34 (1) | 1.5 |
+| aitrx | fault model_comp_alpha_one: model | 0.44 (1) | 0.52 (1) | 0.47 (1) | 0.55 (1) | 2.0 |
+| aitrx | fault pa1_load_short: hyst | 0.42 (1) | 0.42 (1) | 0.40 (1) | 0.41 (1) | 1.6 |
 | aitrx | fault selftest_wrong_half: tb_selftest | 0.00 (1) |  |  |  | 0.0 |
-| aitrx_bias | bias_vbn | 0.00 (1) | 0.01 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
-| aitrx_bias | drc |  |  |  |  | 0.1 |
+| aitrx_bias | bias_vbn | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_bias | drc |  |  |  |  | 0.2 |
 | aitrx_bias | lvs |  |  |  |  | 0.0 |
 | aitrx_bias | pex |  |  |  |  | 0.0 |
-| aitrx_buf | buf_delay | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
-| aitrx_buf | drc |  |  |  |  | 0.1 |
+| aitrx_buf | buf_delay | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.1 |
+| aitrx_buf | drc |  |  |  |  | 0.2 |
 | aitrx_buf | lvs |  |  |  |  | 0.0 |
 | aitrx_buf | pex |  |  |  |  | 0.0 |
-| aitrx_comp | comp_trip | 0.03 (1) | 0.04 (1) | 0.04 (1) | 0.04 (1) | 0.1 |
-| aitrx_comp | drc |  |  |  |  | 0.1 |
+| aitrx_comp | comp_trip | 0.07 (1) | 0.08 (1) | 0.08 (1) | 0.08 (1) | 0.3 |
+| aitrx_comp | drc |  |  |  |  | 0.2 |
 | aitrx_comp | lvs |  |  |  |  | 0.0 |
 | aitrx_comp | pex |  |  |  |  | 0.0 |
-| aitrx_inj | inj_off | 0.04 (1) | 0.03 (1) | 0.03 (1) | 0.03 (1) | 0.1 |
-| aitrx_inj | drc |  |  |  |  | 0.1 |
-| aitrx_inj | lvs |  |  |  |  | 0.0 |
-| aitrx_inj | pex |  |  |  |  | 0.0 |
-| aitrx_pa1 | pa1_ac | 0.00 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
-| aitrx_pa1 | drc |  |  |  |  | 0.1 |
+| aitrx_inj | inj_off | 0.09 (1) | 0.09 (1) | 0.09 (1) | 0.09 (1) | 0.4 |
+| aitrx_inj | drc |  |  |  |  | 0.2 |
+| aitrx_inj | lvs |  |  |  |  | 0.1 |
+| aitrx_inj | pex |  |  |  |  | 0.1 |
+| aitrx_pa1 | pa1_ac | 0.01 (1) | 0.02 (1) | 0.01 (1) | 0.01 (1) | 0.1 |
+| aitrx_pa1 | drc |  |  |  |  | 0.2 |
 | aitrx_pa1 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa1 | pex |  |  |  |  | 0.0 |
-| aitrx_pa2 | pa2_ac | 0.00 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
-| aitrx_pa2 | drc |  |  |  |  | 0.1 |
+| aitrx_pa2 | pa2_ac | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_pa2 | drc |  |  |  |  | 0.2 |
 | aitrx_pa2 | lvs |  |  |  |  | 0.0 |
 | aitrx_pa2 | pex |  |  |  |  | 0.0 |
 | aitrx_rx | pncap | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
-| aitrx_rx | drc |  |  |  |  | 0.1 |
-| aitrx_rx | lvs |  |  |  |  | 0.1 |
-| aitrx_rx | pex |  |  |  |  | 0.1 |
+| aitrx_rx | drc |  |  |  |  | 0.4 |
+| aitrx_rx | lvs |  |  |  |  | 0.2 |
+| aitrx_rx | pex |  |  |  |  | 0.2 |
 | aitrx_rx | lef |  |  |  |  | 0.0 |
-| aitrx_schematic | mc | 3.58 (50) |  |  |  | 3.6 |
-| aitrx_term | term_r | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.00 (1) | 0.0 |
-| aitrx_term | drc |  |  |  |  | 0.1 |
+| aitrx_schematic | mc | 7.54 (50) |  |  |  | 7.5 |
+| aitrx_term | term_r | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.01 (1) | 0.0 |
+| aitrx_term | drc |  |  |  |  | 0.2 |
 | aitrx_term | lvs |  |  |  |  | 0.0 |
 | aitrx_term | pex |  |  |  |  | 0.0 |
-| all | |  |  |  |  | 99.7 |
+| all | |  |  |  |  | 203.1 |
 
-99.7 CPU-minutes in all; 12.5 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
-took 174 s, so the sign-off costs 34.4 rx runs against the budget's 46. The whole
-`.ci/run` took 14.6 minutes of wall time on 8 cores (from its log's times; it was not run
-under `/usr/bin/time`). On 2 cores that is about 50 minutes. A second clean-clone run at
-commit e09a578 (a refactor of the layout script that leaves every GDS unchanged, and these
-documents) was green with every row's value the same: 86.6 CPU-minutes, the rx run 143 s
-(36.3 rx runs), 12.8 minutes of wall time; the machine's load differs between the two. A
-third, at commit 8555548 (comments, documents and a plainer reduce.py whose output is
-byte-identical), was green with the same values: 108.2 CPU-minutes, the rx run 152 s,
-42.7 rx runs, 15.8 minutes. The ratio moves with how the one rx run at tt_27 shares the
-machine with the others (136 to 174 s across these runs) more than the total does, so
-the margin to 46 is smaller than one run suggests.
+203.1 CPU-minutes in all; 25.4 minutes on 8 cores at best. The rx run at tt_27 and 1 Gb/s
+took 298 s, so the sign-off costs 40.8 rx runs against the budget's 46. The whole
+`.ci/run` took 29.9 minutes of wall time on 8 cores (`time`: 206 CPU-minutes of user
+time). rx_mc is 7.1 rx runs of it; the mc deck's windows, the wake deck's 10 ps and
+inj_lsb's 1 ns steps paid for it ("The link over mismatch at ss_1v08_85"). The run before,
+at commit 3b9bcbc, with the wake deck at 5 ps and inj_lsb at 0.5 ns, read 239.5
+CPU-minutes and 49.2 rx runs. Earlier runs on this machine read 34.4 to 42.7 rx runs
+(commits 32db66b, e09a578, 8555548) with the rx run at 136 to 174 s; the ratio moves
+with how the one rx run at tt_27 shares the machine with the others more than the total
+does, so the margin to 46 is smaller than one run suggests.
 
 With the macro extracted whole, the receiver's benches simulate the injector's devices
 too, idle but evaluated at every step. Magic's netlist, one instance a finger, doubled
