@@ -492,6 +492,11 @@ first cut's R1 cross cases came from a configuration then at ``signoff/aitrx_r1.
      - high
      - PA2's boost 1.4 pF, comparator loads 0.8 times, degeneration 261 ohm, PA2 pair 22 um.
      - rx_mc: 0 errors on 16 samples (clean-clone .ci/run at commit 088e485).
+   * - Statements wider than their runs
+     - Power-down current, rxd after en falls, the code map and "over mismatch" claimed more than was run.
+     - low
+     - Each narrowed to what the runs show.
+     - pd, inj_lsb, mc and rx_mc, clean-clone .ci/run at commit 088e485.
 
 Not reached by any review and not yet checked here: noise, supply rejection, the
 start-up of the vbn filter and mismatch at ff_1v32_m20.

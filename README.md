@@ -4,14 +4,16 @@ aitrx recovers 1.0 Gb/s NRZ from the pulses that a neighbour chiplet's
 inverter-driven coil induces in a 500 um x 500 um two-turn receive coil, on IHP
 SG13G2 (sg13_lv MOS, rppd, cap_cmim). A self-test injects pulses of either sign
 through a 5-bit capacitor array and finds the comparator's own trip points, for a
-production tester that has no coil. An enable (en) turns it off to about 0.1 uA with a shared
-bias generator left on, and it receives again 100 ns after en rises. It is delivered as
-one macro, `aitrx_rx` (266 x 355 um, pins on metal at the outline, a LEF abstract), and
-every binding row is met at the four locked corners and over mismatch on the macro
-extracted whole, and so is every own row but one, the buffer's own delay against its
-planned share. At ss_1v08_85 the link receives every bit on each of 16 fixed-seed
-mismatch samples with a 60 mV pulse; its margin in pulse there is under 5%. A Verilog-A model, fitted from the blocks at each corner, follows the
-transistors' delay (see "Status" for what is not met).
+production tester that has no coil. An enable (en) turns it off to at most 0.122 uA at
+the four signed-off corners (more with fast transistors at 85 C), with a shared bias
+generator left on, and it receives again 100 ns after en rises. It is delivered as one
+macro, `aitrx_rx` (266 x 355 um, pins on metal at the outline, a LEF abstract). Every
+binding row is met at the four locked corners on the macro extracted whole, and offset
+and hold margin over mismatch, and so is every own row but one, the buffer's own delay
+against its planned share. At ss_1v08_85 the link receives every bit on each of 16
+fixed-seed mismatch samples with a 60 mV pulse; its margin in pulse there is under 5%. A
+Verilog-A model, fitted from the blocks at each corner, follows the transistors' delay
+(see "Status" for what is not met).
 
 ```
  Tx chiplet (bench only)                  aitrx_rx (the macro)

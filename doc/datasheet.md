@@ -104,9 +104,9 @@ A whole self-test takes 352 clocks (7.0 us) in the controller's Icarus bench.
 
 Code map:
 
-- Code c injects an equivalent input step of c LSB. The LSB is 3.04 mV at tt_27
-  (`injector_lsb`, inj_lsb bench on the macro) against a 3 mV design; codes 1 to 16 step
-  within 4% of 3 mV a code (design notes, "Injector and self-test").
+- Codes 1 to 16 inject c LSB, within 4%; above 16 the step compresses, and code 31
+  injects about 23 LSB. The LSB is 3.04 mV at tt_27 (`injector_lsb`, inj_lsb bench on
+  the macro) against a 3 mV design (design notes, "Injector and self-test").
 - The full-scale step lasts 3.6 ns at half height and returns 52 times slower (187 ns).
   A full-scale reset leaves a return step of at most 1.41 mV at the input
   (`injector_return_step`).
@@ -119,17 +119,18 @@ low, which a trial would otherwise take for "not flipped".
 
 The injector sits on PA1's outputs, so PA1's input offset cancels in the hysteresis.
 The trip points reported by the codes do not include PA1's offset. Code 0 for an edge
-means that code 31 did not flip it, or that its reset did not hold.
+means that code 31 (about 23 LSB) did not flip it, or that its reset did not hold.
 
 ## Power-down
 
-With en low the receiver draws at most 0.122 uA from vdd and ibias together (the pd
-bench over its last 100 ns of 500, at every corner, with the bias generator left on).
+With en low the receiver draws at most 0.122 uA from vdd and ibias together at the four
+signed-off corners (the pd bench over its last 100 ns of 500, with the bias generator
+left on); with fast transistors at 85 C the leakage exceeds this bound.
 aitrx_bias opens the ibias path with a PMOS switch, so a shared generator's output rises
 to vdd and its current stops; vbn, the PMOS mirror and vcm go to their rails, so every
 tail is off. The injector's test_en is gated by en inside it, so it is isolated whatever
-its pins do. rxd is below 0.001% of vdd
-from 1 ns after en falls, also when it was high. The coil's common mode follows vcm to
+its pins do. rxd is below 0.1% of vdd from 1 ns after en falls, also when it was high
+(powerdown_rxd). The coil's common mode follows vcm to
 vss.
 
 After en rises, vbn settles to 1% in 40 to 59 ns (the wake bench), most of it vcm's
