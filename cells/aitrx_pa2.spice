@@ -1,6 +1,6 @@
 * aitrx_pa2: second preamplifier. NMOS pair, rppd loads on a common-mode rppd, rppd
 * source degeneration bypassed by a boost cap, tail mirrored from vbn. outp rises with inp.
-* DC gain A2 = RL/(Rs + 1/gm) = 1240/(253 + 1/gm), 1.66 to 1.86 over corners: rppd ratio (R1).
+* DC gain A2 = RL/(Rs + 1/gm) = 1240/(253 + 1/gm), 1.63 to 1.83 over corners (preamp_ac): rppd ratio (R1).
 * Output common mode vdd - 0.35 V: the comparator's pair and tails keep some Vds there.
 .subckt aitrx_pa2 inp inn outp outn vbn vdd vss
 * loads: 1.24 kohm (w 2 um, R = (260*l + 66)/w), 0.23 mA a side: 0.29 V drop
